@@ -1,0 +1,51 @@
+# scirect build and sign-off
+
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SCHEMATICS := $(wildcard xschem/*.sch)
+GRID := tests/cases/mos_grid.csv
+
+.PHONY: all venv gds netlists signoff test clean
+
+all: signoff
+
+# Python environment
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/.installed
+
+# Layouts
+gds: venv
+	$(PYTHON) -m scirect.build --out build/gds --grid $(GRID)
+
+# Schematic netlists
+netlists: venv
+	rm -rf build/xschem build/netlist
+	$(PYTHON) -m scirect.schematic --grid $(GRID) --out build/xschem
+	for sch in $(SCHEMATICS) build/xschem/*.sch; do \
+	  scripts/netlist.sh $$sch build/netlist || exit 1; \
+	done
+
+# Sign-off of every configuration, all run even when one fails
+signoff: gds netlists
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+test: venv
+	$(PYTHON) -m pytest
+
+clean:
+	rm -rf build/gds build/netlist build/xschem build/extracted build/signoff build/runs

@@ -1,0 +1,278 @@
+Design review
+=============
+
+The plan of the dual-path rectifier was reviewed before the block was built.
+It was read against the statement of work, the locked limits and the sign-off
+documentation, for failures in normal operation, at limits and mode changes,
+and against the budgets. One schematic run and one trial layout of an
+isolated p-well backed two of the findings. A second reading of the plan,
+without simulation, found four further cases.
+
+Every finding is kept here with its fix and the test or run that covers it.
+Step numbers refer to the Work order section of *Dual-path rectifier on
+SG13G2*. Where the covering test or run does not exist yet, the row says "not
+built yet" and names the step that will build it. When you add that test or
+run, name it in the row.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Two sine sources tied to GND held VINP and VINN at 0 V DC. The
+       DC-coupled first stage of the HP path then shorted a pin every half
+       period, so PCE would read a few percent because of the bench.
+     - serious
+     - Drive with one floating source of 2A between VINP and VINN and
+       1 GOhm from VINN to GND, as in the paper's floating-ground
+       measurement. P_in is the mean of v x i delivered by that source.
+     - Not built yet. Step 4, paths, for a pin common mode of about +A in the
+       path runs, and step 6, the dual-path block, for the auto bench's hand
+       check of VOUT against 2N(A - dV).
+   * - 2
+     - The HP path is never disconnected and its short devices get up to 2A
+       of gate drive, so at 0.4 V per side it holds VOUT near 2.9 V alone. A
+       schematic run gave 2.91 V with the LP nMOS at a tenth, so
+       ``lp_nmos_tenth`` cannot fail ``vout_0v4``.
+     - serious
+     - The HP path is not weakened to expose the fault. The path study
+       measures the same table on the real design. If the fault survives,
+       it stays in pending as a listed miss with its measured VOUT, and
+       ``lp_nmos_tenth_range`` applies the same patch against
+       ``pce_range``.
+     - Not built yet. Step 4, paths, for the path study's table, and step 6,
+       the dual-path block, for the two fault entries.
+   * - 3
+     - At 3 minutes per point, auto, sweep, capload and the LP-tenth fault
+       alone take 108 core-minutes, which is 54 minutes on 2 cores before
+       DRC, LVS, extraction and the other faults. A switch bench by
+       transient bisection would add about 540 core-minutes.
+     - serious
+     - Budget CI as runs times measured minutes, with a total of
+       90 core-minutes. Merge identical parallel fingers in the extracted
+       netlist, run the sweep as a continuation and take the switch-over
+       point from the comparator's DC trip.
+     - The stage cell's milliseconds per step goes into the budget document
+       in step 1, stage cell, which is being built. The rest is not
+       built yet (step 4, paths, for the HP path's point, and step 6, the
+       dual-path block, for the measured budget table and CI's run time).
+   * - 4
+     - Magic writes about 1,600 PSP instances for the block, one per finger.
+       A 20-device schematic path took 28 s for 2 us, which scales to about
+       37 minutes for the same run of the block, far beyond 3 minutes.
+     - serious
+     - Merge identical parallel fingers, which is exact with "c" parasitics,
+       set ``.ic`` on every stage output, coupling node and VREF, and measure
+       milliseconds per step on the stage cell and the HP path. The auto
+       point target is 1.5 minutes on the reduced netlist.
+     - The stage cell's milliseconds per step goes into the budget document
+       in step 1, stage cell, which is being built. The rest is not
+       built yet (step 4, paths, for the finger reduction and its comparison
+       with the full netlist, and step 6, the dual-path block, for the
+       measured budget table).
+   * - 5
+     - The settle test watched only VOUT and accepted a 0.2 % step between
+       two windows of 111 ns. VREF and the capacitive-load bench settle with
+       time constants of several microseconds, so capload could read 0.83 V
+       for 1.0 V.
+     - serious
+     - Extrapolate the residual from three windows with
+       tau = W / ln(d1/d2) and require at most 0.2 % on VOUT, VREF and V_O.
+       The capload bench's length follows from its time constant. Case 4 of
+       the second review tightens this rule.
+     - Not built yet. Step 3, equations and measurement, for the settle
+       function's unit tests just inside and just outside 0.2 % and a hand
+       check of tau on an RC case.
+   * - 6
+     - From an all-zero start VREF is 0 V, so an inverter supplied from VREF
+       holds S1 and S2 open, and FORCE_LP has the same supply. At 0.12 V per
+       side at ss the REF path may never lift VREF far enough, and no bench
+       starting from ``.ic`` values would see it.
+     - serious
+     - Supply the switch driver from the larger of VREF and a small start-up
+       pump of LP-type devices, or connect the LP path by a scheme that
+       needs no bias. A start-up bench runs from all-zero at 0.12 V per side.
+     - Not built yet. Step 5, comparator and switches, for the startup
+       bench.
+   * - 7
+     - Inside the hysteresis band the block has two steady states, and the
+       ``.ic`` values of each sweep point chose the mode. The 2 dB grid could
+       then interpolate across a PCE notch below 20 % and report a
+       contiguous range.
+     - serious
+     - Run the sweep as a continuation, rising and then falling, record the
+       selected path at each point, add 0.5 dB points where it changes,
+       count the worse branch and never interpolate across a change of
+       path.
+     - Not built yet. Step 3, equations and measurement, for unit tests of
+       the range function with a notch between two passing points, and
+       step 6, the dual-path block, for the falling branch of the sweep.
+   * - 8
+     - The comparator stack is VREF's only DC load and carries the REF
+       path's whole output current at VOUT = 1.0 V, so a deck with VREF
+       forced measures the wrong current. Rows with samples are judged at tt
+       only, so ss and ff were never judged.
+     - serious
+     - Find the operating VREF where the REF path's output current meets the
+       stack's current with VOUT at 1.0 V, and compare the method once with
+       a full transient. The locked twin rows ``comp_current_corners`` and
+       ``switch_hysteresis_corners`` hold at all three corners.
+     - Not built yet. Step 5, comparator and switches, for the comparator
+       bench that the twin rows judge and its full-transient comparison.
+   * - 9
+     - The kit's netgen setup merges parallel MOS devices by adding their
+       widths and drops ``ng``, so 5 fingers of 2 um pass LVS against
+       10 fingers of 1 um. The statement of work asks for LVS of W, L and nf.
+     - serious
+     - A project finger check counts the extracted fingers of every device
+       and compares them with the schematic's ``ng``, and the
+       ``fingers_halved`` fault must fail it. State in the README that
+       signoff's LVS merges parallel devices and does not compare finger
+       counts.
+     - Not built yet. Step 2, primitives, for the finger check's unit tests
+       and the ``fingers_halved`` fault.
+   * - 10
+     - Signoff runs a command once per corner with a default limit of
+       30 minutes and counts a time-out as a failure. Eight sweep points at
+       3 minutes each already take 24 minutes in one run.
+     - serious
+     - Each bench sets ``minutes`` to twice its measured run time, runs its
+       points in sequence on one ngspice thread and stays inside the
+       90 core-minute total.
+     - Not built yet. Each bench gets its limit when it is built in steps 2
+       to 6, and step 6, the dual-path block, completes the measured budget
+       table and CI's run time.
+   * - 11
+     - In a trial layout an NWell ring cut open by 1 um, with nBuLay kept,
+       passed the kit's DRC and LVS, because Magic treats everything over
+       nBuLay as isolated and the ring rules check width only. In silicon
+       the gap shorts the p-well, and with it the stage input, to the
+       substrate.
+     - serious
+     - A project guard-ring check tests that the NWell ring and the p+ ring
+       are closed around every isolated p-well, and the ``no_guard_ring``
+       fault includes a ring with a gap.
+     - Not built yet. Step 2, primitives, for the guard-ring check's unit
+       tests with a gap of one grid step and the ``no_guard_ring`` fault.
+   * - M1
+     - The area budget had no line for the 28 coupling capacitors.
+     - minor
+     - A line of 9000 um2 was added, for a total of 51000 um2 against the
+       60000 um2 row.
+     - Not built yet. Step 6, the dual-path block, for the ``area`` row.
+   * - M2
+     - The auto bench's point at 0.60 V per side repeated sweep point k = 0.
+     - minor
+     - ``lv_stress_top`` reads ``sweep.lv_stress_top_v``.
+     - Not built yet. Step 6, the dual-path block, for the sweep bench.
+   * - M3
+     - The ``no_hysteresis`` patch removed MN6 and MN7 from the schematic
+       only, so the extracted block kept its hysteresis.
+     - minor
+     - The patch removes MN6 and MN7 in the layout as well, and the fault
+       must fail ``switch_hysteresis_corners``.
+     - Not built yet. Step 6, the dual-path block, for the
+       ``no_hysteresis`` fault.
+   * - M4
+     - A fault copy could be judged on a GDS or netlist built before its
+       patch was applied.
+     - minor
+     - Every fault entry that patches a source has a ``build`` that remakes
+       what the patch touches.
+     - Not built yet. Step 2, primitives, for the first faults, and step 6,
+       the dual-path block, for the rest.
+   * - M5
+     - ngspice reports the current of a forcing source as negative, and a
+       negative current always meets a lone max.
+     - minor
+     - Currents are printed as magnitudes.
+     - Not built yet. Step 5, comparator and switches, for the comparator
+       bench's ``i_na``.
+   * - M6
+     - Under a layout fault only nets labelled in the top cell can be probed
+       or given ``.ic`` values.
+     - minor
+     - VREF, V_O and every stage output are labelled in the block's top
+       cell.
+     - Not built yet. Step 6, the dual-path block.
+   * - M7
+     - The plan did not define the selection with FORCE_LP and FORCE_HP both
+       high.
+     - minor
+     - FORCE_HP wins, because the LP path is the one at risk at high input.
+       A force input is high at 1.0 V or more.
+     - Not built yet. Step 5, comparator and switches.
+   * - M8
+     - VOUT is not clamped and reached up to 4.6 V at the top input in the
+       schematic sweep, above the 3.63 V that one hv device may see.
+     - minor
+     - S3 and the comparator's VOUT branch are hv devices, stacked or
+       protected by a shunt clamp chosen with the comparator, and
+       ``hv_stress_sweep`` judges them at every sweep point.
+     - Not built yet. Step 3, equations and measurement, for the stress
+       measurement, and step 6, the dual-path block, for the sweep.
+
+Second review
+-------------
+
+These cases were found by reading the plan only. None of the parts they
+concern is built yet, so each fix is a rule for the part and a pending row
+until its bench exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Trips at 2.15 V rising and 2.10 V falling meet the 50 mV row, yet at
+       0.305 V per side both paths head for about 2.18 V and HP alone for
+       about 2.04 V, so the LP path is switched out and back in without end.
+       The band of about 0.301 to 0.312 V per side lies between 0.5 dB sweep
+       points.
+     - serious
+     - A project row requires at every corner that the hysteresis at the
+       actual switch-over exceeds, with margin, the drop of VOUT when the LP
+       path disconnects. MN6 and MN7 are sized for it, and a bench point is
+       placed just above the rising trip.
+     - Not built yet. Step 5, comparator and switches, and step 6, the
+       dual-path block.
+   * - R2
+     - No row requires the block to switch between paths, so a block stuck
+       in either mode passes every row.
+     - serious
+     - Project rows from the sweep require at every corner that S1, S2 and
+       S3 conduct at the lowest input, that all three are off at 0.60 V per
+       side, and that a switch-over is found in both directions.
+     - Not built yet. Step 6, the dual-path block.
+   * - R3
+     - The start-up bench prints its result but no limit judges it, and it
+       is not run at ff.
+     - serious
+     - Project rows require ``startup.lp_connected`` and a minimum
+       ``startup.vout_v``, and the bench runs at tt, ss and ff.
+     - Not built yet. Step 5, comparator and switches.
+   * - R4
+     - The settle formula passes a node that is speeding up towards a flip.
+       Window means of 100.00, 100.02 and 100.10 mV give d1 = 0.02 mV,
+       d2 = 0.08 mV, tau = -0.72 W and e^(-W/tau) = 4, so the residual is
+       0.08 x 4 / (1 - 4) = -0.107 mV, which passes, as would its magnitude
+       of 0.11 %.
+     - serious
+     - Use magnitudes, and treat a point as unsettled whenever ``|d2|`` is
+       not smaller than ``|d1|`` on any watched node, unless both changes
+       are below a stated numerical noise floor.
+     - Not built yet. Step 3, equations and measurement, for the settle test
+       of the measurement library, with a unit test of exactly this case.

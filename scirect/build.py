@@ -1,0 +1,50 @@
+# Layout build
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import grid
+from .layout import cells
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def write(canvas, folder):
+    path = Path(folder) / f"{canvas.cell.name}.gds"
+    canvas.layout.write(str(path))
+    return path
+
+
+def build_all(folder, grid_path):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+
+    # Draw the MOS grid
+    for entry in grid.read_mos_grid(grid_path):
+        written.append(write(cells.mos_cell(new_layout(), entry), folder))
+
+    # Draw the well and stage cells
+    written.append(write(cells.isolated_pwell_cell(new_layout()), folder))
+    written.append(write(cells.cc_pair_cell(new_layout()), folder))
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw every layout of the project")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--grid", default="tests/cases/mos_grid.csv")
+    args = parser.parse_args(argv)
+    for path in build_all(args.out, args.grid):
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+# Parameter grid
+import csv
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+
+SHORT_NAMES = {
+    "sg13_lv_nmos": "lvn",
+    "sg13_lv_pmos": "lvp",
+    "sg13_hv_nmos": "hvn",
+    "sg13_hv_pmos": "hvp",
+}
+
+
+def number_tag(value):
+    text = f"{value:.2f}"
+    return text.replace(".", "p")
+
+
+@dataclass(frozen=True)
+class MosEntry:
+    device: str
+    w: float
+    l: float
+    nf: int
+
+    @property
+    def cell(self):
+        return f"{SHORT_NAMES[self.device]}_w{number_tag(self.w)}_l{number_tag(self.l)}_nf{self.nf}"
+
+
+def read_mos_grid(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"grid file {path} missing")
+    entries = []
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        expected = {"device", "w_um", "l_um", "nf"}
+        if not reader.fieldnames or set(reader.fieldnames) != expected:
+            raise ValueError(f"{path}: columns must be {sorted(expected)}, found {reader.fieldnames}")
+        for number, row in enumerate(reader, start=2):
+            try:
+                entry = MosEntry(row["device"].strip(), float(row["w_um"]), float(row["l_um"]), int(row["nf"]))
+            except (TypeError, ValueError) as error:
+                raise ValueError(f"{path}:{number}: unreadable row {row}") from error
+            kit.device(entry.device)
+            entries.append(entry)
+    if not entries:
+        raise ValueError(f"{path}: no entries")
+    return entries

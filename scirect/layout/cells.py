@@ -1,0 +1,236 @@
+# Primitive cells
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .draw import Canvas, GRID, grown, rules, snap_up
+from .mos import LayoutError, draw_mos
+from .rings import tap_ring
+from .route import via, wire
+
+
+def keepout(mos):
+    """Device extent including its implant."""
+    r = rules()
+    box = db.Box(mos.extent)
+    if mos.device.polarity == "p":
+        enclose_gate = r.psd_pgate_thick if mos.device.thick_oxide else r.psd_pgate
+        box += grown(mos.activ, r.psd_nwell_activ, enclose_gate)
+    return box
+
+
+def device_margin(thick):
+    return 700 if thick else 400
+
+
+def thick_oxide(canvas, box):
+    r = rules()
+    outer = grown(box, r.tgo_gate)
+    canvas.box("ThickGateOx", outer.left, outer.bottom, outer.right, outer.top)
+
+
+def label_ring(canvas, ring, name):
+    side = ring.sides["bottom"]
+    canvas.pin("Metal1", name, side)
+
+
+def mos_cell(layout, entry, name=None):
+    """One transistor with its body ring: p+ ring for nMOS, NWell with n+ ring for pMOS."""
+    r = rules()
+    canvas = Canvas(layout, name or entry.cell)
+    mos = draw_mos(canvas, entry.device, entry.w, entry.l, entry.nf)
+    thick = mos.device.thick_oxide
+    inner = grown(keepout(mos), device_margin(thick))
+    if mos.device.polarity == "n":
+        ring = tap_ring(canvas, inner, "p")
+    else:
+        ring = tap_ring(canvas, inner, "n")
+        well = grown(ring.activ_outer, r.nwell_ntie_thick if thick else r.nwell_ntie)
+        canvas.box("NWell", well.left, well.bottom, well.right, well.top)
+    if thick:
+        thick_oxide(canvas, ring.activ_outer)
+    for port, (metal, box) in mos.ports.items():
+        canvas.pin(metal, port, box)
+    label_ring(canvas, ring, "B")
+    return canvas
+
+
+@dataclass
+class Isolation:
+    pwell_ring: object
+    nwell_ring: object
+    window: db.Box
+    buried: db.Box
+    nwell: db.Box
+
+
+def isolation(canvas, content, thick=False, nwell_extra=None):
+    """Isolated p-well around `content`: p+ guard ring, NWell ring with n+ taps, nBuLay below.
+
+    The NWell is drawn as one shape with `nwell_extra` (a pMOS area on the same net)
+    so that the ring and the pMOS well merge.
+    """
+    r = rules()
+    pwell_ring = tap_ring(canvas, grown(content, device_margin(thick)), "p")
+    iso_activ = pwell_ring.activ_outer
+    window = grown(iso_activ, r.nwell_iso_activ + GRID)
+    ntie = r.nwell_ntie_thick if thick else r.nwell_ntie
+    nwell_ring = tap_ring(canvas, grown(window, ntie), "n")
+    buried = grown(iso_activ, max(r.nbl_iso_activ, r.nwell_iso_activ + r.nbl_nwell_ring))
+    nwell = grown(nwell_ring.activ_outer, ntie)
+    nwell += grown(buried, 300)
+    if nwell_extra is not None:
+        nwell += nwell_extra
+    shape = db.Region(nwell) - db.Region(window)
+    canvas.region("NWell", shape)
+    canvas.box("nBuLay", buried.left, buried.bottom, buried.right, buried.top)
+    return Isolation(pwell_ring, nwell_ring, window, buried, nwell)
+
+
+def substrate_ring(canvas, isolation_result, thick=False):
+    r = rules()
+    space = max(r.nwell_ptie_space_thick if thick else r.nwell_ptie_space, 0)
+    inner = grown(isolation_result.nwell, space)
+    inner += grown(isolation_result.buried, r.nbl_pactiv_space)
+    return tap_ring(canvas, inner, "p")
+
+
+def isolated_pwell_cell(layout, name="isolated_pwell", device="sg13_lv_nmos", w=2.0, l=0.13, nf=2):
+    """An nMOS in its own isolated p-well, with separate source, p-well, ring and substrate ports."""
+    canvas = Canvas(layout, name)
+    mos = draw_mos(canvas, device, w, l, nf)
+    if mos.device.polarity != "n":
+        raise LayoutError(f"an isolated p-well holds nMOS only, got {device}")
+    thick = mos.device.thick_oxide
+    iso = isolation(canvas, keepout(mos), thick)
+    sub = substrate_ring(canvas, iso, thick)
+    if thick:
+        thick_oxide(canvas, sub.activ_outer)
+    for port, (metal, box) in mos.ports.items():
+        canvas.pin(metal, port, box)
+    label_ring(canvas, iso.pwell_ring, "PW")
+    label_ring(canvas, iso.nwell_ring, "NR")
+    label_ring(canvas, sub, "GND")
+    return canvas
+
+
+def cross_links(canvas, left, right, up, trunk_for_left, trunk_for_right):
+    """Join each device's gate to the other side's trunk with Metal2 lines at two heights.
+
+    The left gate goes to the right trunk on the nearer line, the right gate to the
+    left trunk on the farther one. `up` is +1 when the lines lie above the gate straps.
+    """
+    r = rules()
+    pitch = 2 * 145 + r.mx_space + 4 * GRID
+    left_strap = left.ports["G"][1]
+    right_strap = right.ports["G"][1]
+    edge = max(left_strap.top, right_strap.top) if up > 0 else min(left_strap.bottom, right_strap.bottom)
+    near = edge + up * (r.m1_space + 145 + 2 * GRID)
+    far = near + up * pitch
+    links = []
+    for strap, height, trunk_x, stub_x in (
+        (left_strap, near, trunk_for_left, left_strap.left + 145),
+        (right_strap, far, trunk_for_right, right_strap.right - 145),
+    ):
+        start = strap.top if up > 0 else strap.bottom
+        wire(canvas, "Metal1", stub_x, start - up * 145, stub_x, height)
+        via(canvas, stub_x, height, "Metal1", "Metal2")
+        wire(canvas, "Metal2", stub_x, height, trunk_x, height)
+        via(canvas, trunk_x, height, "Metal2", "Metal3")
+        links.append(height)
+    return far + up * 145
+
+
+def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 20)):
+    """Cross-coupled rectifier stage pair.
+
+    MN1 and MN2 sit in an isolated p-well tied to IN, MP1 and MP2 in an NWell on OUT
+    that also forms the isolation ring. Nodes A and B run on two Metal3 trunks.
+    """
+    r = rules()
+    canvas = Canvas(layout, name)
+    gap = 1000
+
+    # nMOS pair, each centred under its pMOS
+    n_width = draw_width("sg13_lv_nmos", nmos)
+    p_width = draw_width("sg13_lv_pmos", pmos)
+    pitch = snap_up(max(n_width, p_width) + gap)
+    mn1 = draw_mos(canvas, "sg13_lv_nmos", *nmos, x0=0, y0=0)
+    mn2 = draw_mos(canvas, "sg13_lv_nmos", *nmos, x0=pitch, y0=0)
+    trunk_a = snap_up((mn1.ports["D"][1].left + mn1.ports["D"][1].right) // 2)
+    trunk_b = trunk_a + pitch
+    for mos, trunk in ((mn1, trunk_a), (mn2, trunk_b)):
+        drain = mos.ports["D"][1]
+        via(canvas, trunk, drain.center().y, "Metal2", "Metal3")
+    n_top = cross_links(canvas, mn1, mn2, +1, trunk_b, trunk_a)
+    n_content = keepout(mn1) + keepout(mn2)
+    n_content += db.Box(n_content.left, n_content.bottom, n_content.right, n_top)
+
+    # Isolation, with room above for the pMOS well
+    iso = isolation(canvas, n_content)
+    ring = iso.nwell_ring
+
+    # pMOS pair, centred on the trunks
+    mp1_x = snap_up((n_width - p_width) // 2)
+    mp2_x = mp1_x + pitch
+    y_p = ring.activ_outer.top + r.m1_space + source_depth(pmos)
+    mp1 = draw_mos(canvas, "sg13_lv_pmos", *pmos, x0=mp1_x, y0=y_p)
+    mp2 = draw_mos(canvas, "sg13_lv_pmos", *pmos, x0=mp2_x, y0=y_p)
+    for mos, trunk in ((mp1, trunk_a), (mp2, trunk_b)):
+        drain = mos.ports["D"][1]
+        if not drain.left + 150 <= trunk <= drain.right - 150:
+            raise LayoutError(f"trunk at {trunk} misses the pMOS drain strap {drain}")
+        via(canvas, trunk, drain.center().y, "Metal2", "Metal3")
+    p_top = cross_links(canvas, mp1, mp2, +1, trunk_b, trunk_a)
+
+    # NWell over the pMOS and merged with the ring
+    p_content = keepout(mp1) + keepout(mp2)
+    p_content += db.Box(p_content.left, p_content.bottom, p_content.right, p_top)
+    p_well = grown(p_content, r.nwell_pactiv + 300)
+    p_well = db.Box(p_well.left, ring.activ_inner.top, p_well.right, p_well.top)
+    canvas.region("NWell", db.Region(p_well))
+    iso.nwell += p_well
+
+    # Buried layer under the pMOS well too, because the kit generates it there anyway
+    # and a gap to the drawn one would break the same-net spacing rule
+    inset = 1000
+    canvas.box("nBuLay", p_well.left + inset, iso.buried.top - inset,
+               p_well.right - inset, p_well.top - inset)
+
+    # Sources to their rings
+    for mos in (mn1, mn2):
+        source = mos.ports["S"][1]
+        canvas.box("Metal1", source.left, iso.pwell_ring.metal_inner.bottom - GRID,
+                   source.right, source.top)
+    for mos in (mp1, mp2):
+        source = mos.ports["S"][1]
+        canvas.box("Metal1", source.left, ring.metal_outer.top - 2 * GRID, source.right, source.top)
+
+    # Trunks
+    trunk_bottom = min(mn1.ports["D"][1].bottom, mn2.ports["D"][1].bottom)
+    for trunk in (trunk_a, trunk_b):
+        wire(canvas, "Metal3", trunk, trunk_bottom + 145, trunk, p_top - 145)
+
+    # Substrate ring and ports
+    sub = substrate_ring(canvas, iso)
+    label_ring(canvas, iso.pwell_ring, "IN")
+    label_ring(canvas, ring, "OUT")
+    label_ring(canvas, sub, "GND")
+    for text, trunk in (("A", trunk_a), ("B", trunk_b)):
+        canvas.pin("Metal3", text, db.Box(trunk - 145, trunk_bottom, trunk + 145, trunk_bottom + 580))
+    return canvas
+
+
+def draw_width(device, size):
+    """Width of a drawn device's extent, from a throwaway drawing."""
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    mos = draw_mos(Canvas(scratch, "probe"), device, *size)
+    return mos.extent.width()
+
+
+def source_depth(size):
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    mos = draw_mos(Canvas(scratch, "probe"), "sg13_lv_pmos", *size)
+    return -keepout(mos).bottom

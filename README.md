@@ -1,0 +1,51 @@
+# scirect
+
+scirect is a UHF energy-harvesting front end for IHP SG13G2, delivered as reusable IP. Its core is a dual-path cross-connected rectifier at 900 MHz. A low-power path of five cross-coupled stages serves small inputs, a high-power path serves large ones, and a reference path with a common-gate comparator disconnects the low-power path through three switches once the output passes the reference. The paper followed is Lu et al., "A Wide Input Range Dual-Path CMOS Rectifier for RF Energy Harvesting" (IEEE Transactions on Circuits and Systems II, 2017).
+
+The project draws its own layout primitives with klayout.db. Every rectifier stage is a cross-coupled pair whose nMOS devices sit in their own p-well, isolated from the substrate by nBuLay and an NWell ring. The p-well is tied to the stage input and the ring to the stage output, so every junction of a stage sees one stage voltage at most.
+
+## Set-up
+
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic, Netgen, KLayout, ngspice 45 and `signoff` on the PATH, and Python 3.10 or newer. The Makefile makes a virtual environment in `build/venv` and installs the package with numpy, scipy, klayout and pytest into it. gdstk is optional and unused so far.
+
+Build every netlist and layout and sign them off:
+
+    make
+
+Run the tests:
+
+    make test
+
+`.ci/run` does both, prints `signoff/pending` and fails when `signoff run` fails.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the design machines and is not part of this repository. `make` runs `signoff run` on every configuration in `signoff/` (`primitives.toml` for the layout primitives, `dualpath.toml` for the block). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell, fault and view that is not built or met yet, with its reason.
+
+The specification is locked. `signoff/primitives.limits.toml` and `signoff/dualpath.limits.toml` are copies of the locked files and must not be edited, and `signoff run` compares them with the lock.
+
+Note that signoff's LVS merges parallel devices before it compares sizes and does not compare finger counts. A layout drawn with 5 fingers of 2 um passes LVS against a schematic of 10 fingers of 1 um. The project's own finger check, which compares the extracted fingers with the schematic's `ng`, is not built yet and is listed in `signoff/pending`.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `scirect/kit.py` | kit location, layer table read from the kit's KLayout layer properties, rule values read from the kit's tech file |
+| `scirect/layout/` | multi-finger MOS, tap rings, isolated p-well, cross-coupled stage pair |
+| `scirect/build.py` | writes every layout to `build/gds` |
+| `scirect/schematic.py` | writes the xschem schematics of the MOS parameter grid |
+| `xschem/` | hand-drawn schematics |
+| `tests/cases/` | parameter grid and other test inputs written by the project |
+| `tests/faults/` | deliberate test bugs, applied to copies only |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `doc/` | design review table, simulation budget |
+
+## Cells
+
+| Cell | Ports | Contents |
+|---|---|---|
+| `lvn_*`, `lvp_*`, `hvn_*`, `hvp_*` | D G S B | one multi-finger `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` or `sg13_hv_pmos` with its body ring, sizes from `tests/cases/mos_grid.csv` |
+| `isolated_pwell` | D G S PW NR GND | an `sg13_lv_nmos` (2 um, 2 fingers) in an isolated p-well with its p+ guard ring (PW), NWell ring with nBuLay (NR) and substrate ring (GND) |
+| `cc_pair` | IN OUT A B GND | MN1 and MN2 (10 um, 10 fingers, L = 0.5 um) cross-coupled in an isolated p-well on IN, MP1 and MP2 (20 um, 20 fingers) cross-coupled in an NWell on OUT, substrate ring on GND |
+
+The cell names of the grid read as device, total width, length and finger count, with `p` for the decimal point (`lvn_w10p00_l0p50_nf10` is a 10 um, 0.5 um, 10-finger lv nMOS).

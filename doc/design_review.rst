@@ -60,10 +60,10 @@ Plan review
        90 core-minutes. Merge identical parallel fingers in the extracted
        netlist, run the sweep as a continuation and take the switch-over
        point from the comparator's DC trip.
-     - The stage cell's milliseconds per step goes into the budget document
-       in step 1, stage cell, which is being built. The rest is not
-       built yet (step 4, paths, for the HP path's point, and step 6, the
-       dual-path block, for the measured budget table and CI's run time).
+     - ``benches/stage_speed.py`` measures the extracted stage pair (see
+       the simulation budget). The rest is not built yet (step 4, paths,
+       for the HP path's point, and step 6, the dual-path block, for the
+       measured budget table and CI's run time).
    * - 4
      - Magic writes about 1,600 PSP instances for the block, one per finger.
        A 20-device schematic path took 28 s for 2 us, which scales to about
@@ -73,11 +73,14 @@ Plan review
        set ``.ic`` on every stage output, coupling node and VREF, and measure
        milliseconds per step on the stage cell and the HP path. The auto
        point target is 1.5 minutes on the reduced netlist.
-     - The stage cell's milliseconds per step goes into the budget document
-       in step 1, stage cell, which is being built. The rest is not
-       built yet (step 4, paths, for the finger reduction and its comparison
-       with the full netlist, and step 6, the dual-path block, for the
-       measured budget table).
+     - ``benches/stage_speed.py`` gives 1.4 ms per step for the 60
+       extracted instances of the stage pair, about 0.85 s per instance and
+       simulated microsecond. Scaled to the finger-merged block that is an
+       estimated 6 minutes per simulated microsecond, so finger merging
+       alone does not meet the 1.5-minute target (see the simulation
+       budget). Not built yet: step 4, paths, for the finger reduction and
+       its comparison with the full netlist, and step 6, the dual-path
+       block, for the measured budget table.
    * - 5
      - The settle test watched only VOUT and accepted a 0.2 % step between
        two windows of 111 ns. VREF and the capacitive-load bench settle with
@@ -134,7 +137,7 @@ Plan review
      - serious
      - A project finger check counts the extracted fingers of every device
        and compares them with the schematic's ``ng``, and the
-       ``fingers_halved`` fault must fail it. State in the README that
+       ``fingers_halved`` fault must fail it. The README states that
        signoff's LVS merges parallel devices and does not compare finger
        counts.
      - Not built yet. Step 2, primitives, for the finger check's unit tests

@@ -127,7 +127,6 @@ def cross_links(canvas, left, right, up, trunk_for_left, trunk_for_right):
     edge = max(left_strap.top, right_strap.top) if up > 0 else min(left_strap.bottom, right_strap.bottom)
     near = edge + up * (r.m1_space + 145 + 2 * GRID)
     far = near + up * pitch
-    links = []
     for strap, height, trunk_x, stub_x in (
         (left_strap, near, trunk_for_left, left_strap.left + 145),
         (right_strap, far, trunk_for_right, right_strap.right - 145),
@@ -137,7 +136,6 @@ def cross_links(canvas, left, right, up, trunk_for_left, trunk_for_right):
         via(canvas, stub_x, height, "Metal1", "Metal2")
         wire(canvas, "Metal2", stub_x, height, trunk_x, height)
         via(canvas, trunk_x, height, "Metal2", "Metal3")
-        links.append(height)
     return far + up * 145
 
 
@@ -221,16 +219,16 @@ def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 
     return canvas
 
 
-def draw_width(device, size):
-    """Width of a drawn device's extent, from a throwaway drawing."""
+def probe(device, size):
+    """A throwaway drawing of a device, to size a cell before placing it."""
     scratch = db.Layout()
     scratch.dbu = 0.001
-    mos = draw_mos(Canvas(scratch, "probe"), device, *size)
-    return mos.extent.width()
+    return draw_mos(Canvas(scratch, "probe"), device, *size)
+
+
+def draw_width(device, size):
+    return probe(device, size).extent.width()
 
 
 def source_depth(size):
-    scratch = db.Layout()
-    scratch.dbu = 0.001
-    mos = draw_mos(Canvas(scratch, "probe"), "sg13_lv_pmos", *size)
-    return -keepout(mos).bottom
+    return -keepout(probe("sg13_lv_pmos", size)).bottom

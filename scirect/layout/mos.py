@@ -28,7 +28,6 @@ class Mos:
     activ: db.Box = None
     gates: list = field(default_factory=list)
     extent: db.Box = None
-    columns: list = field(default_factory=list)
 
 
 def check_size(device_name, w, l, nf, kit_name=kit.KIT_NAME):
@@ -175,7 +174,6 @@ def draw_mos(canvas, device_name, w, l, nf, x0=0, y0=0, kit_name=kit.KIT_NAME):
             activ_right + r.psd_nwell_activ, activ_top + enclose_gate)
 
     mos = Mos(device=device, w=w, l=l, nf=nf, activ=activ, gates=gates)
-    mos.columns = [(x0 + c, y0 + low, y0 + high) for c, low, high in column_boxes]
     mos.ports = {"G": ("Metal1", gate_strap), "S": ("Metal1", source_strap), "D": ("Metal2", drain_strap)}
     extent = db.Box(activ)
     for _, box in mos.ports.values():

@@ -1,6 +1,4 @@
 # Routing helpers
-import klayout.db as db
-
 from .draw import rules
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -38,9 +36,3 @@ def wire(canvas, metal, x1, y1, x2, y2, width=None):
     bottom, top = sorted((y1, y2))
     return canvas.box(metal, left - half, bottom - half, right + half, top + half)
 
-
-def span(boxes):
-    total = db.Box()
-    for box in boxes:
-        total += box
-    return total

@@ -1,0 +1,24 @@
+# Sign-off configuration tests
+import tomllib
+from pathlib import Path
+
+from scirect import grid
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_every_drawn_cell_is_signed_off():
+    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    listed = config["library"]["cells"]
+    expected = [entry.cell for entry in grid.read_mos_grid(ROOT / "tests" / "cases" / "mos_grid.csv")]
+    expected += sorted(path.stem for path in (ROOT / "xschem").glob("*.sch"))
+    print(f"{len(listed)} cells listed, {len(expected)} drawn")
+    assert sorted(listed) == sorted(expected)
+    assert len(listed) == len(set(listed))
+
+
+def test_configurations_include_their_locked_limits():
+    for name in ("primitives", "dualpath"):
+        config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+        print(f"{name}: includes {config['include']}")
+        assert config["include"] == f"signoff/{name}.limits.toml"

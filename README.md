@@ -6,7 +6,7 @@ The project draws its own layout primitives with klayout.db. Every rectifier sta
 
 ## Set-up
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic, Netgen, KLayout, ngspice 45 and `signoff` on the PATH, and Python 3.10 or newer. The Makefile makes a virtual environment in `build/venv` and installs the package with numpy, scipy, klayout and pytest into it. gdstk is optional and unused so far.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic, Netgen, KLayout, ngspice 45 and `signoff` on the PATH, and Python 3.11 or newer. The Makefile makes a virtual environment in `build/venv` and installs the package with numpy, scipy, klayout and pytest into it. gdstk is optional and unused so far.
 
 Build every netlist and layout and sign them off:
 
@@ -35,6 +35,7 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 | `scirect/build.py` | writes every layout to `build/gds` |
 | `scirect/schematic.py` | writes the xschem schematics of the MOS parameter grid |
 | `xschem/` | hand-drawn schematics |
+| `benches/` | benches run outside sign-off, such as the stage pair's simulation speed |
 | `tests/cases/` | parameter grid and other test inputs written by the project |
 | `tests/faults/` | deliberate test bugs, applied to copies only |
 | `signoff/` | sign-off configurations, locked limits and the pending list |

@@ -6,7 +6,7 @@ import klayout.db as db
 from .draw import Canvas, GRID, grown, rules, snap_up
 from .mos import LayoutError, draw_mos
 from .rings import tap_ring
-from .route import via, wire
+from .route import pad_half, via, wire
 
 
 def keepout(mos):
@@ -20,6 +20,11 @@ def keepout(mos):
 
 
 def device_margin(thick):
+    """Space from a device's keep-out to the diffusion of a tap ring around it, in nm.
+
+    It clears the implant-to-gate rules (0.30 um thin, 0.40 um thick) with room
+    left for the ring's Metal1, which sits 20 nm inside its diffusion.
+    """
     return 700 if thick else 400
 
 
@@ -114,29 +119,27 @@ def isolated_pwell_cell(layout, name="isolated_pwell", device="sg13_lv_nmos", w=
     return canvas
 
 
-def cross_links(canvas, left, right, up, trunk_for_left, trunk_for_right):
-    """Join each device's gate to the other side's trunk with Metal2 lines at two heights.
+def cross_links(canvas, left, right, trunk_for_left, trunk_for_right):
+    """Join each device's gate to the other side's trunk with Metal2 lines above the gate straps.
 
-    The left gate goes to the right trunk on the nearer line, the right gate to the
-    left trunk on the farther one. `up` is +1 when the lines lie above the gate straps.
+    The left gate reaches its trunk on the lower line and the right gate on the upper
+    one, so the two lines never cross in Metal2. Returns the top of the upper line.
     """
     r = rules()
-    pitch = 2 * 145 + r.mx_space + 4 * GRID
+    half = pad_half("Metal2")
     left_strap = left.ports["G"][1]
     right_strap = right.ports["G"][1]
-    edge = max(left_strap.top, right_strap.top) if up > 0 else min(left_strap.bottom, right_strap.bottom)
-    near = edge + up * (r.m1_space + 145 + 2 * GRID)
-    far = near + up * pitch
+    lower = max(left_strap.top, right_strap.top) + r.m1_space + half + 2 * GRID
+    upper = lower + 2 * half + r.mx_space + 4 * GRID
     for strap, height, trunk_x, stub_x in (
-        (left_strap, near, trunk_for_left, left_strap.left + 145),
-        (right_strap, far, trunk_for_right, right_strap.right - 145),
+        (left_strap, lower, trunk_for_left, left_strap.left + half),
+        (right_strap, upper, trunk_for_right, right_strap.right - half),
     ):
-        start = strap.top if up > 0 else strap.bottom
-        wire(canvas, "Metal1", stub_x, start - up * 145, stub_x, height)
+        wire(canvas, "Metal1", stub_x, strap.top - half, stub_x, height)
         via(canvas, stub_x, height, "Metal1", "Metal2")
         wire(canvas, "Metal2", stub_x, height, trunk_x, height)
         via(canvas, trunk_x, height, "Metal2", "Metal3")
-    return far + up * 145
+    return upper + half
 
 
 def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 20)):
@@ -147,6 +150,7 @@ def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 
     """
     r = rules()
     canvas = Canvas(layout, name)
+    half = pad_half("Metal3")
     gap = 1000
 
     # nMOS pair, each centred under its pMOS
@@ -160,7 +164,7 @@ def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 
     for mos, trunk in ((mn1, trunk_a), (mn2, trunk_b)):
         drain = mos.ports["D"][1]
         via(canvas, trunk, drain.center().y, "Metal2", "Metal3")
-    n_top = cross_links(canvas, mn1, mn2, +1, trunk_b, trunk_a)
+    n_top = cross_links(canvas, mn1, mn2, trunk_b, trunk_a)
     n_content = keepout(mn1) + keepout(mn2)
     n_content += db.Box(n_content.left, n_content.bottom, n_content.right, n_top)
 
@@ -171,15 +175,15 @@ def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 
     # pMOS pair, centred on the trunks
     mp1_x = snap_up((n_width - p_width) // 2)
     mp2_x = mp1_x + pitch
-    y_p = ring.activ_outer.top + r.m1_space + source_depth(pmos)
+    y_p = ring.activ_outer.top + r.m1_space + source_depth("sg13_lv_pmos", pmos)
     mp1 = draw_mos(canvas, "sg13_lv_pmos", *pmos, x0=mp1_x, y0=y_p)
     mp2 = draw_mos(canvas, "sg13_lv_pmos", *pmos, x0=mp2_x, y0=y_p)
     for mos, trunk in ((mp1, trunk_a), (mp2, trunk_b)):
         drain = mos.ports["D"][1]
-        if not drain.left + 150 <= trunk <= drain.right - 150:
+        if not drain.left + half <= trunk <= drain.right - half:
             raise LayoutError(f"trunk at {trunk} misses the pMOS drain strap {drain}")
         via(canvas, trunk, drain.center().y, "Metal2", "Metal3")
-    p_top = cross_links(canvas, mp1, mp2, +1, trunk_b, trunk_a)
+    p_top = cross_links(canvas, mp1, mp2, trunk_b, trunk_a)
 
     # NWell over the pMOS and merged with the ring
     p_content = keepout(mp1) + keepout(mp2)
@@ -207,7 +211,7 @@ def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 
     # Trunks
     trunk_bottom = min(mn1.ports["D"][1].bottom, mn2.ports["D"][1].bottom)
     for trunk in (trunk_a, trunk_b):
-        wire(canvas, "Metal3", trunk, trunk_bottom + 145, trunk, p_top - 145)
+        wire(canvas, "Metal3", trunk, trunk_bottom + half, trunk, p_top - half)
 
     # Substrate ring and ports
     sub = substrate_ring(canvas, iso)
@@ -215,7 +219,7 @@ def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 
     label_ring(canvas, ring, "OUT")
     label_ring(canvas, sub, "GND")
     for text, trunk in (("A", trunk_a), ("B", trunk_b)):
-        canvas.pin("Metal3", text, db.Box(trunk - 145, trunk_bottom, trunk + 145, trunk_bottom + 580))
+        canvas.pin("Metal3", text, db.Box(trunk - half, trunk_bottom, trunk + half, trunk_bottom + 4 * half))
     return canvas
 
 
@@ -230,5 +234,6 @@ def draw_width(device, size):
     return probe(device, size).extent.width()
 
 
-def source_depth(size):
-    return -keepout(probe("sg13_lv_pmos", size)).bottom
+def source_depth(device, size):
+    """How far a device's keep-out reaches below its diffusion."""
+    return -keepout(probe(device, size)).bottom

@@ -38,24 +38,25 @@ Results
    * - ``build/netlist/cc_pair.spice``
      - 4
      - 36,008
-     - 4.01
-     - 4.01
-     - 0.111
+     - 5.01
+     - 5.01
+     - 0.139
      - 0.6676 V
    * - ``build/extracted/cc_pair.spice``
      - 60
      - 36,008
-     - 51.06
-     - 51.06
-     - 1.418
+     - 51.56
+     - 51.56
+     - 1.432
      - 0.6677 V
 
 The two netlists agree on the mean of VOUT to 0.1 mV in this bench. The
-extracted netlist costs 12.7 times as much as the schematic netlist.
+extracted netlist costs 10.3 times as much as the schematic netlist.
 
-The machine's speed was not steady. Six runs of the same decks took 3.0 s to
+The machine's speed was not steady. Seven runs of the same decks took 3.0 s to
 5.5 s for the schematic netlist and 40 s to 60 s for the extracted one, and
-the table shows the last run. Repeat the bench on the CI runner before you
+the table shows the last run. The six runs before it used an earlier
+drawing of the same 60 devices with wider tap-ring margins. Repeat the bench on the CI runner before you
 fix a budget on these wall times.
 
 Reproducing the figures
@@ -76,7 +77,7 @@ default Sparse 1.3 solver.
 Budget of later blocks
 ----------------------
 
-The extracted run costs 0.85 s per PSP instance per simulated microsecond at
+The extracted run costs 0.86 s per PSP instance per simulated microsecond at
 this step size (0.024 ms per instance per step), so the whole block at about
 1,600 unreduced instances would take an estimated 23 minutes per simulated
 microsecond, or 18 minutes at the fastest run. Merging fingers with the same

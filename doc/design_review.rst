@@ -74,7 +74,7 @@ Plan review
        milliseconds per step on the stage cell and the HP path. The auto
        point target is 1.5 minutes on the reduced netlist.
      - ``benches/stage_speed.py`` gives 1.4 ms per step for the 60
-       extracted instances of the stage pair, about 0.85 s per instance and
+       extracted instances of the stage pair, about 0.86 s per instance and
        simulated microsecond. Scaled to the finger-merged block that is an
        estimated 6 minutes per simulated microsecond, so finger merging
        alone does not meet the 1.5-minute target (see the simulation

@@ -131,9 +131,3 @@ def spiceinit(kit=KIT_NAME):
         raise KitError(f"{path} missing")
     return path
 
-
-def xschemrc(kit=KIT_NAME):
-    path = kit_path(kit) / "libs.tech" / "xschem" / "xschemrc"
-    if not path.is_file():
-        raise KitError(f"{path} missing")
-    return path

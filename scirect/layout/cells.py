@@ -22,10 +22,13 @@ def keepout(mos):
 def device_margin(thick):
     """Space from a device's keep-out to the diffusion of a tap ring around it, in nm.
 
-    It clears the implant-to-gate rules (0.30 um thin, 0.40 um thick) with room
-    left for the ring's Metal1, which sits 20 nm inside its diffusion.
+    The p+ ring's implant must clear the nMOS gates, and its Metal1, which sits
+    a little inside the ring's diffusion, must clear the device's straps.
     """
-    return 700 if thick else 400
+    r = rules()
+    implant = (r.psd_ngate_thick if thick else r.psd_ngate) + r.psd_pwell_activ
+    metal = r.m1_space + r.activ_cont - r.m1_cont_end
+    return max(implant, metal)
 
 
 def thick_oxide(canvas, box):

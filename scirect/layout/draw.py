@@ -33,48 +33,34 @@ class Rules:
         self.poly_cont = rule_nm("Cnt_d")
         self.polycont_activ = rule_nm("Cnt_e")
         self.cont_gate = rule_nm("Cnt_f")
-        self.activ_space = rule_nm("Act_b")
         self.poly_endcap = rule_nm("Gat_c")
         self.poly_activ = rule_nm("Gat_d")
-        self.poly_space = rule_nm("Gat_b")
-        self.m1_width = rule_nm("M1_a")
         self.m1_area = round(kit.rule("M1_d") * 1e6)
         self.mx_area = round(kit.rule("Mn_d") * 1e6)
         self.m1_space = rule_nm("M1_b")
         self.m1_cont_end = rule_nm("M1_c1")
         self.via = rule_nm("V1_a")
-        self.via_space = rule_nm("V1_b")
         self.m1_via = rule_nm("V1_c")
         self.m1_via_end = rule_nm("V1_c1")
-        self.mx_via = rule_nm("Mn_c")
         self.mx_via_end = rule_nm("Mn_c1")
         self.mx_width = rule_nm("Mn_a")
         self.mx_space = rule_nm("Mn_b")
         self.psd_nwell_activ = rule_nm("pSD_c")
         self.psd_pwell_activ = rule_nm("pSD_c1")
-        self.psd_activ_space = rule_nm("pSD_d")
         self.psd_pgate = rule_nm("pSD_i")
         self.psd_pgate_thick = rule_nm("pSD_i1")
         self.psd_ngate = rule_nm("pSD_j")
         self.psd_ngate_thick = rule_nm("pSD_j1")
-        self.psd_width = rule_nm("pSD_a")
-        self.psd_cont = rule_nm("Cnt_g2")
         self.nwell_pactiv = rule_nm("NW_c")
-        self.nwell_pactiv_thick = rule_nm("NW_c1")
-        self.nwell_nactiv_space = rule_nm("NW_d")
-        self.nwell_nactiv_space_thick = rule_nm("NW_d1")
         self.nwell_ntie = rule_nm("NW_e")
         self.nwell_ntie_thick = rule_nm("NW_e1")
         self.nwell_ptie_space = rule_nm("NW_f")
         self.nwell_ptie_space_thick = rule_nm("NW_f1")
-        self.nwell_width = rule_nm("NW_a")
-        self.tgo_activ = rule_nm("TGO_a")
         self.tgo_gate = rule_nm("TGO_c")
         self.nbl_iso_activ = rule_nm("nmosi_b")
         self.nwell_iso_activ = rule_nm("nmosi_c")
         self.nbl_nwell_ring = rule_nm("nmosi_d")
         self.nbl_pactiv_space = rule_nm("NBL_f")
-        self.nbl_nactiv_space = rule_nm("NBL_e")
 
 
 RULES = None
@@ -123,11 +109,6 @@ class Canvas:
         self.label(f"{metal}.text", text, box.center().x, box.center().y)
         self.ports.setdefault(text, []).append((metal, box))
 
-    def place(self, child, x, y, mirror_x=False):
-        trans = db.Trans(0, mirror_x, x, y)
-        self.cell.insert(db.CellInstArray(child.cell.cell_index(), trans))
-        return trans
-
     def cuts(self, layer_name, size, space, x1, y1, x2, y2, minimum=1):
         """Fill a region with square cuts, centred, at least `minimum` of them."""
         columns = max((x2 - x1 + space) // (size + space), 0)
@@ -145,9 +126,6 @@ class Canvas:
                 y = bottom + row * (size + space)
                 boxes.append(self.box(layer_name, x, y, x + size, y + size))
         return boxes
-
-    def bbox(self):
-        return self.cell.bbox()
 
 
 def grown(box, dx, dy=None):

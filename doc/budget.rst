@@ -56,8 +56,8 @@ extracted netlist costs 10.3 times as much as the schematic netlist.
 The machine's speed was not steady. Seven runs of the same decks took 3.0 s to
 5.5 s for the schematic netlist and 40 s to 60 s for the extracted one, and
 the table shows the last run. The six runs before it used an earlier
-drawing of the same 60 devices with wider tap-ring margins. Repeat the bench on the CI runner before you
-fix a budget on these wall times.
+drawing of the same 60 devices with wider tap-ring margins. Repeat the bench
+on the CI runner before you fix a budget on these wall times.
 
 Reproducing the figures
 -----------------------

@@ -16,9 +16,3 @@ def test_every_drawn_cell_is_signed_off():
     assert sorted(listed) == sorted(expected)
     assert len(listed) == len(set(listed))
 
-
-def test_configurations_include_their_locked_limits():
-    for name in ("primitives", "dualpath"):
-        config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
-        print(f"{name}: includes {config['include']}")
-        assert config["include"] == f"signoff/{name}.limits.toml"

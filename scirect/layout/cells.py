@@ -157,8 +157,9 @@ def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 
     gap = 1000
 
     # nMOS pair, each centred under its pMOS
-    n_width = draw_width("sg13_lv_nmos", nmos)
-    p_width = draw_width("sg13_lv_pmos", pmos)
+    p_probe = probe("sg13_lv_pmos", pmos)
+    n_width = probe("sg13_lv_nmos", nmos).extent.width()
+    p_width = p_probe.extent.width()
     pitch = snap_up(max(n_width, p_width) + gap)
     mn1 = draw_mos(canvas, "sg13_lv_nmos", *nmos, x0=0, y0=0)
     mn2 = draw_mos(canvas, "sg13_lv_nmos", *nmos, x0=pitch, y0=0)
@@ -178,7 +179,7 @@ def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 
     # pMOS pair, centred on the trunks
     mp1_x = snap_up((n_width - p_width) // 2)
     mp2_x = mp1_x + pitch
-    y_p = ring.activ_outer.top + r.m1_space + source_depth("sg13_lv_pmos", pmos)
+    y_p = ring.activ_outer.top + r.m1_space - keepout(p_probe).bottom
     mp1 = draw_mos(canvas, "sg13_lv_pmos", *pmos, x0=mp1_x, y0=y_p)
     mp2 = draw_mos(canvas, "sg13_lv_pmos", *pmos, x0=mp2_x, y0=y_p)
     for mos, trunk in ((mp1, trunk_a), (mp2, trunk_b)):
@@ -232,11 +233,3 @@ def probe(device, size):
     scratch.dbu = 0.001
     return draw_mos(Canvas(scratch, "probe"), device, *size)
 
-
-def draw_width(device, size):
-    return probe(device, size).extent.width()
-
-
-def source_depth(device, size):
-    """How far a device's keep-out reaches below its diffusion."""
-    return -keepout(probe(device, size)).bottom

@@ -5,8 +5,9 @@ The plan of the dual-path rectifier was reviewed before the block was built.
 It was read against the statement of work, the locked limits and the sign-off
 documentation, for failures in normal operation, at limits and mode changes,
 and against the budgets. One schematic run and one trial layout of an
-isolated p-well backed two of the findings. A second reading of the plan,
-without simulation, found four further cases.
+isolated p-well backed two of the findings. Later readings of the plan, the
+first measured stage cell and a scratch schematic run of the paths added
+findings 12 to 23.
 
 Every finding is kept here with its fix and the test or run that covers it.
 Step numbers refer to the Work order section of *Dual-path rectifier on
@@ -223,12 +224,15 @@ Plan review
      - Not built yet. Step 3, equations and measurement, for the stress
        measurement, and step 6, the dual-path block, for the sweep.
 
-Second review
--------------
+Second review and the path work
+-------------------------------
 
-These cases were found by reading the plan only. None of the parts they
-concern is built yet, so each fix is a rule for the part and a pending row
-until its bench exists.
+A second reading of the plan, without simulation, found the cases numbered
+12 to 15. The stage cell gave the first measured simulation cost (16). A
+review of the selection rows and the path work, with one scratch schematic
+run of the LP and HP paths, added 17 to 23. The selection and start-up
+cases are locked rows of the specification now, so the pending list holds
+them until their benches exist.
 
 .. list-table::
    :header-rows: 1
@@ -239,43 +243,124 @@ until its bench exists.
      - Severity
      - Fix
      - Covered by
-   * - R1
+   * - 12
      - Trips at 2.15 V rising and 2.10 V falling meet the 50 mV row, yet at
-       0.305 V per side both paths head for about 2.18 V and HP alone for
-       about 2.04 V, so the LP path is switched out and back in without end.
-       The band of about 0.301 to 0.312 V per side lies between 0.5 dB sweep
-       points.
+       about 0.305 V per side both paths head for about 2.18 V and HP alone
+       for about 2.04 V, so the LP path is switched out and back in without
+       end. The band lies between two 0.5 dB sweep points, so every point
+       settles and every row passes.
      - serious
-     - A project row requires at every corner that the hysteresis at the
-       actual switch-over exceeds, with margin, the drop of VOUT when the LP
-       path disconnects. MN6 and MN7 are sized for it, and a bench point is
-       placed just above the rising trip.
-     - Not built yet. Step 5, comparator and switches, and step 6, the
-       dual-path block.
-   * - R2
-     - No row requires the block to switch between paths, so a block stuck
-       in either mode passes every row.
+     - The locked row ``selection_margin`` requires at least 25 mV between
+       VOUT in HP mode and the reconnect level at the rising switch-over.
+       MN6 and MN7 are sized for it.
+     - Not built yet. Step 6, the dual-path block, for the sweep bench's
+       ``selection_margin_mv``.
+   * - 13
+     - A block whose VREF rises with the input so that VOUT never passes it
+       stays in LP mode at every input, and either path alone meets the
+       6 dB range, so no row requires a change of path.
      - serious
-     - Project rows from the sweep require at every corner that S1, S2 and
-       S3 conduct at the lowest input, that all three are off at 0.60 V per
-       side, and that a switch-over is found in both directions.
-     - Not built yet. Step 6, the dual-path block.
-   * - R3
-     - The start-up bench prints its result but no limit judges it, and it
-       is not run at ff.
+     - The locked rows ``lp_disconnected_top``, ``switch_rising`` and
+       ``switch_falling``, with ``startup_connected`` for the LP path at
+       the bottom of the range.
+     - Not built yet. Step 6, the dual-path block, for the sweep bench.
+   * - 14
+     - From an all-zero start at ss and -40 C the start-up supply stays low,
+       S1 and S2 never conduct and the bench prints lp_connected = 0, yet no
+       limit reads it and ff was not run.
      - serious
-     - Project rows require ``startup.lp_connected`` and a minimum
-       ``startup.vout_v``, and the bench runs at tt, ss and ff.
-     - Not built yet. Step 5, comparator and switches.
-   * - R4
+     - The locked rows ``startup_connected`` and ``startup_vout`` at 0.2 V
+       per side at every corner. The start-up input moved from 0.12 V to
+       0.2 V per side, where a schematic LP path gives about 20 % PCE.
+     - Not built yet. Step 5, comparator and switches, for the start-up
+       bench.
+   * - 15
      - The settle formula passes a node that is speeding up towards a flip.
-       Window means of 100.00, 100.02 and 100.10 mV give d1 = 0.02 mV,
-       d2 = 0.08 mV, tau = -0.72 W and e^(-W/tau) = 4, so the residual is
-       0.08 x 4 / (1 - 4) = -0.107 mV, which passes, as would its magnitude
-       of 0.11 %.
+       Window means of 100.00, 100.02 and 100.10 mV give d2/d1 = 4 and a
+       residual of -0.107 mV, below the 0.2 % limit.
      - serious
-     - Use magnitudes, and treat a point as unsettled whenever ``|d2|`` is
-       not smaller than ``|d1|`` on any watched node, unless both changes
-       are below a stated numerical noise floor.
-     - Not built yet. Step 3, equations and measurement, for the settle test
-       of the measurement library, with a unit test of exactly this case.
+     - The residual uses magnitudes, and a node whose change does not shrink
+       (``|d2| >= |d1|``, or a change of sign) has not settled unless both
+       changes are below a stated floor.
+     - Not built yet. Step 3, equations and measurement, for a unit test of
+       the settle function with exactly this case.
+   * - 16
+     - The extracted stage pair ran 10 times slower than its schematic.
+       Merging only fingers with equal AS and AD left 16 of its 60
+       instances, which scales to about 6 minutes per simulated microsecond
+       for the block, four times the 1.5-minute target of an auto point.
+     - serious
+     - Merge all fingers of one device into one instance with ``ng``, summed
+       W and summed AS, AD, PS and PD, aware of each finger's orientation.
+     - Not built yet. Step 4, paths, for the reduction's unit tests and its
+       one comparison with the unreduced netlist.
+   * - 17
+     - A settled HP point is above the reconnect level by definition, so a
+       margin read there cannot go negative. With finding 12's trips and a
+       140 mV drop the true margin at the trip is -90 mV, yet a point 0.45 dB
+       above it reads +70 mV.
+     - serious
+     - Compute the margin at the rising trip itself, from forced-HP runs at
+       the two bracketing points and the comparator's DC reconnect level.
+     - Not built yet. Step 6, the dual-path block, for a unit test that must
+       print -90 mV on finding 12's case, and the sweep bench.
+   * - 18
+     - A bench that prints 1 whenever V_O is low passes a switch driver
+       whose supply cannot turn S1 and S2 on, and S3 may not conduct at
+       0.2 V per side at ss.
+     - serious
+     - ``lp_connected`` is defined from conduction: LP rail amplitude and
+       the DC voltage across S3 give 1, 0 or 0.5. The path study checks an
+       hv pMOS switch at 0.2 V per side before the comparator is designed.
+     - Not built yet. Step 4, paths, for the switch check, and steps 5 and 6
+       for the start-up and sweep benches.
+   * - 19
+     - VREF's only DC load is the nanoamp stack, so settling it to 0.2 % from
+       zero would take tens of simulated microseconds, and the paths had no
+       budget line.
+     - serious
+     - VREF and V_O are judged only by whether their extrapolated values can
+       change the selection. The start-up bench runs a fixed 4 us window.
+       The budget gained a paths line and judges the stage faults once, on
+       the paths.
+     - Not built yet. Step 4, paths, for VREF's time constant, and step 6,
+       the dual-path block, for the measured budget table.
+   * - 20
+     - The falling branch ended at the last LP point of the rising branch,
+       so a good block still in HP mode there counted one change, while a
+       block that chattered on the rising branch counted two.
+     - serious
+     - The falling branch continues until the LP path is back, each gap is
+       refined to 0.5 dB, and the locked rows ``switch_rising`` and
+       ``switch_falling`` each require exactly one change.
+     - Not built yet. Step 6, the dual-path block, for the sweep bench.
+   * - 21
+     - At 0.12 V per side VOUT is about 1 mV, so 0.2 % is 2 uV, the level of
+       solver noise, and a relative settle limit cannot pass there.
+     - serious
+     - VOUT has an absolute floor beside the 0.2 %, stated and measured on a
+       settled run. V_O and VREF are judged by their distance from the
+       switching level.
+     - Not built yet. Step 3, equations and measurement, for the settle
+       function's tests just inside and outside each bound.
+   * - 22
+     - With the starting HP path, disconnecting the LP path near 0.4 V per
+       side drops VOUT by about 0.9 V, eighteen times the 50 mV hysteresis
+       row. The smallest drop among five HP candidates was about 0.2 V.
+     - serious
+     - The path study sizes the HP path and the coupling for a small drop at
+       the switch point and states the drop and hysteresis the comparator
+       must meet. HP alone must give 1.0 V at 0.4 V per side at every
+       corner.
+     - Not built yet. Step 4, paths, for the path study's LP-and-HP table.
+   * - 23
+     - LP and HP in parallel have two steady states at 0.4 V per side
+       (2.221 V at 56.9 % and 2.357 V at 42.0 % in a schematic run), and
+       both pass the settle test, so a bench seeded with estimates can
+       report either.
+     - serious
+     - ``.ic`` values come from a state reached physically, and an estimate
+       may seed a run only after one comparison with the all-zero start.
+       The falling branch of the sweep shows which state the block reaches.
+     - Not built yet. Step 4, paths, for the path study's table, and
+       step 6, the dual-path block, for the sweep bench.

@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SCHEMATICS := $(wildcard xschem/*.sch)
 GRID := tests/cases/mos_grid.csv
 
-.PHONY: all venv gds netlists signoff test clean
+.PHONY: all venv gds netlists pcell signoff test clean
 
 all: signoff
 
@@ -27,6 +27,10 @@ venv: $(VENV)/.installed
 # Layouts
 gds: venv
 	$(PYTHON) -m scirect.build --out build/gds --grid $(GRID)
+
+# Kit PCells of the grid, drawn only to compare with
+pcell: venv
+	$(PYTHON) -m scirect.pcell --draw --pcells build/pcell --mos-grid $(GRID)
 
 # Schematic netlists
 netlists: venv
@@ -48,4 +52,4 @@ test: venv
 	$(PYTHON) -m pytest
 
 clean:
-	rm -rf build/gds build/netlist build/xschem build/extracted build/signoff build/runs
+	rm -rf build/gds build/pcell build/netlist build/xschem build/extracted build/signoff build/runs

@@ -87,7 +87,7 @@ def read_cmim_grid(path):
 
 def um_text(value):
     """A length as the PCells take it, such as '10u'."""
-    return f"{round(value, 6):g}u"
+    return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
 
 
 def mos_job(entry):
@@ -128,7 +128,10 @@ def draw_pcells(out, mos_grid=MOS_GRID, cmim_grid=CMIM_GRID, timeout=DRAW_TIMEOU
         binary, "-zz", "-r", str(DRAW_SCRIPT),
         "-rd", f"out={out}", "-rd", f"mos_grid={mos_grid}", "-rd", f"cmim_grid={cmim_grid or 'none'}",
     ]
-    result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=timeout)
+    try:
+        result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise MeasureError(f"PCell drawing did not end within {timeout} s") from error
     if result.returncode != 0:
         raise MeasureError(f"PCell drawing failed with exit {result.returncode}:\n{result.stdout}{result.stderr}")
     missing = [str(path) for path in expected if not path.is_file()]
@@ -217,14 +220,14 @@ def grid_dbu(dbu):
 def activ_tolerance(entry, dbu):
     """Diffusion area two minimum-rule drawings may differ by.
 
-    The diffusion length is set at 2 nf contact-to-gate gaps and 2 ends, each by a
-    minimum rule that a generator rounds to the grid. Allow one grid step at each,
-    across the diffusion's height, which is the contact landing for narrow fingers.
+    Minimum rules place the diffusion's 2 nf contact-to-gate gaps, which span the
+    finger width, and its 2 ends, which span the contact landing where the finger
+    is narrower than that. Allow one grid step at each of these edges.
     """
     step = grid_dbu(dbu)
     finger = round(entry.w / entry.nf / dbu)
     landing = round((kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")) / dbu)
-    return (2 * entry.nf + 2) * step * max(finger, landing)
+    return 2 * entry.nf * step * finger + 2 * step * max(finger, landing)
 
 
 # Compare

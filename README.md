@@ -34,12 +34,13 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 | `scirect/layout/` | multi-finger MOS, tap rings, isolated p-well, cross-coupled stage pair |
 | `scirect/build.py` | writes every layout to `build/gds` |
 | `scirect/schematic.py` | writes the xschem schematics of the MOS parameter grid |
+| `scirect/pcell.py`, `scripts/pcell_draw.py` | comparison of the grid devices with the kit's SG13_dev PCells, which `make pcell` draws into `build/pcell` |
 | `xschem/` | hand-drawn schematics |
 | `benches/` | benches run outside sign-off, such as the stage pair's simulation speed |
 | `tests/cases/` | parameter grid and other test inputs written by the project |
 | `tests/faults/` | deliberate test bugs, applied to copies only |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | design review table, simulation budget |
+| `doc/` | design review table, simulation budget, PCell comparison |
 
 ## Cells
 

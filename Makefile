@@ -11,9 +11,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SCHEMATICS := $(wildcard xschem/*.sch)
 GRID := tests/cases/mos_grid.csv
 
-.PHONY: all venv gds netlists signoff test clean
+.PHONY: all venv gds netlists signoff check test clean
 
-all: signoff
+# Sign-off and own checks, both run even when one fails
+all:
+	@status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory check || status=1; \
+	exit $$status
 
 # Python environment
 $(VENV)/.installed: pyproject.toml
@@ -42,6 +47,14 @@ signoff: gds netlists
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
+	exit $$status
+
+# Own layout checks on every primitive, on fresh extracted netlists
+check: gds netlists
+	@status=0; \
+	rm -rf build/extracted; \
+	signoff extract signoff/primitives.toml || status=1; \
+	$(PYTHON) -m scirect.checks all signoff/primitives.toml || status=1; \
 	exit $$status
 
 test: venv

@@ -1,0 +1,88 @@
+# Own layout checks
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import kit
+
+PASS = "PASS"
+FAIL = "FAIL"
+NOTHING = "N/A"
+
+
+class CheckError(ValueError):
+    """An input the check cannot read: a missing or garbled file, an empty cell."""
+
+
+@dataclass
+class Outcome:
+    check: str
+    cell: str
+    failures: list = field(default_factory=list)
+    checked: list = field(default_factory=list)
+    nothing: str = ""
+
+    @property
+    def status(self):
+        if self.failures:
+            return FAIL
+        if self.nothing and not self.checked:
+            return NOTHING
+        if not self.checked:
+            return FAIL
+        return PASS
+
+    @property
+    def failed(self):
+        return self.status == FAIL
+
+    def line(self):
+        if self.failures:
+            text = "; ".join(self.failures)
+        elif self.checked:
+            text = "; ".join(self.checked)
+        else:
+            text = self.nothing or "nothing was checked"
+        return f"{self.status:4}  {self.check:10} {self.cell}: {text}"
+
+
+def um(value, dbu=0.001):
+    return f"{value * dbu:.3f}"
+
+
+def place(box, dbu=0.001):
+    """A box in um, for messages."""
+    return f"({um(box.left, dbu)}, {um(box.bottom, dbu)}; {um(box.right, dbu)}, {um(box.top, dbu)}) um"
+
+
+def read_layout(path, cell=None):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"layout {path} missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"layout {path} unreadable: {error}") from error
+    if cell is not None:
+        top = layout.cell(cell)
+        if top is None:
+            raise CheckError(f"layout {path} has no cell {cell}")
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise CheckError(f"layout {path} has {len(tops)} top cells, name the cell to check")
+        top = tops[0]
+    if top.bbox().empty():
+        raise CheckError(f"cell {top.name} in {path} is empty")
+    return layout, top
+
+
+def region(layout, top, name):
+    """Merged shapes of one kit layer, through the whole hierarchy."""
+    number, datatype = kit.layer(name)
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged()

@@ -1,0 +1,208 @@
+# Finger count check
+import re
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import CheckError, Outcome
+from .. import kit
+
+MOS_MODELS = set(kit.DEVICE_KEYS)
+CAP_MODELS = {"cap_cmim"}
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?([a-z]*)$", re.I)
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    nets: tuple
+    params: dict
+    line: int
+
+    def __hash__(self):
+        return hash((self.name, self.line))
+
+
+def spice_number(text, where):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise CheckError(f"{where}: value {text!r} is not a number")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SUFFIXES[match.group(2).lower()]
+    return value
+
+
+def logical_lines(path):
+    """Lines with continuations joined, as (line number, text)."""
+    lines = []
+    for number, raw in enumerate(Path(path).read_text().splitlines(), start=1):
+        text = raw.strip()
+        if text.startswith("+"):
+            if not lines:
+                raise CheckError(f"{path}:{number}: continuation with no line before it")
+            first, before = lines[-1]
+            lines[-1] = (first, before + " " + text[1:].strip())
+            continue
+        lines.append((number, text))
+    return lines
+
+
+def read_devices(path, cell, extracted):
+    """Kit devices of one subcircuit. Parasitic C and R lines are allowed in an extracted netlist only."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"netlist {path} missing")
+    devices = []
+    inside = None
+    found = False
+    for number, text in logical_lines(path):
+        where = f"{path}:{number}"
+        if not text or text.startswith("*"):
+            continue
+        words = text.split()
+        head = words[0].lower()
+
+        # Follow the subcircuit of the cell
+        if head == ".subckt":
+            if inside is not None:
+                raise CheckError(f"{where}: .subckt inside .subckt {inside}")
+            if len(words) < 2:
+                raise CheckError(f"{where}: .subckt without a name")
+            inside = words[1]
+            found = found or inside == cell
+            continue
+        if head == ".ends":
+            if inside is None:
+                raise CheckError(f"{where}: .ends without .subckt")
+            inside = None
+            continue
+        if head == ".end":
+            continue
+        if head.startswith("."):
+            raise CheckError(f"{where}: unexpected control line {words[0]}")
+        if inside is None:
+            raise CheckError(f"{where}: element outside any .subckt")
+        if inside != cell:
+            continue
+
+        # Read the element
+        if head[0] in "cr" and extracted:
+            if len(words) != 4:
+                raise CheckError(f"{where}: unreadable parasitic line {text!r}")
+            spice_number(words[3], where)
+            continue
+        if head[0] not in "xm":
+            raise CheckError(f"{where}: {words[0]} is not a kit device instance")
+        devices.append(parse_device(words, where, number))
+    if inside is not None:
+        raise CheckError(f"{path}: .subckt {inside} has no .ends")
+    if not found:
+        raise CheckError(f"{path}: no .subckt {cell}")
+    if not devices:
+        raise CheckError(f"{path}: .subckt {cell} has no devices")
+    return devices
+
+
+def parse_device(words, where, number):
+    split = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    positional = words[1:split]
+    assigned = words[split:]
+    if any("=" not in word for word in assigned):
+        raise CheckError(f"{where}: unreadable parameters {' '.join(assigned)!r}")
+    if not positional:
+        raise CheckError(f"{where}: no model")
+    model = positional[-1]
+    nets = tuple(positional[:-1])
+    if model in MOS_MODELS:
+        terminals = 4
+    elif model in CAP_MODELS:
+        terminals = 2
+    else:
+        raise CheckError(f"{where}: model {model} is not a kit device the finger check knows")
+    if len(nets) != terminals:
+        raise CheckError(f"{where}: {model} needs {terminals} nets, found {len(nets)}")
+    params = {}
+    for word in assigned:
+        key, _, value = word.partition("=")
+        if not key or not value:
+            raise CheckError(f"{where}: unreadable parameter {word!r}")
+        params[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in params:
+            raise CheckError(f"{where}: {model} line without {key}")
+        params[key] = spice_number(params[key], where)
+        if params[key] <= 0:
+            raise CheckError(f"{where}: {key} must be positive")
+    for key in ("ng", "m"):
+        if key in params:
+            value = spice_number(params[key], where)
+            if value < 1 or value != int(value):
+                raise CheckError(f"{where}: {key}={params[key]} is not a whole number of at least 1")
+            params[key] = int(value)
+    return Device(words[0], model, nets, params, number)
+
+
+def picometres(value):
+    return int(round(value * 1e12))
+
+
+def key_of(device):
+    if device.model in MOS_MODELS:
+        drain, gate, source, body = device.nets
+        return (device.model, gate, body, tuple(sorted((drain, source))), picometres(device.params["l"]))
+    return (device.model, tuple(sorted(device.nets)), picometres(device.params["w"]), picometres(device.params["l"]))
+
+
+def describe(key):
+    if key[0] in MOS_MODELS:
+        model, gate, body, pair, length = key
+        return f"{model} gate {gate}, body {body}, source/drain {pair[0]}/{pair[1]}, L {length / 1e6:g} um"
+    model, nets, width, length = key
+    return f"{model} between {nets[0]} and {nets[1]}, W {width / 1e6:g} um, L {length / 1e6:g} um"
+
+
+def layout_counts(devices):
+    """Fingers per key: one line per finger, or ng times m where a line carries them."""
+    counts = Counter()
+    for device in devices:
+        counts[key_of(device)] += device.params.get("ng", 1) * device.params.get("m", 1)
+    return counts
+
+
+def schematic_counts(devices, where):
+    counts = Counter()
+    for device in devices:
+        if device.model in MOS_MODELS and "ng" not in device.params:
+            raise CheckError(f"{where}: {device.name} has no ng")
+        counts[key_of(device)] += device.params.get("ng", 1) * device.params.get("m", 1)
+    return counts
+
+
+def compare(cell, layout, schematic):
+    """Failures for every key whose finger counts differ, and a summary of what matched."""
+    failures = []
+    for key in sorted(set(layout) | set(schematic), key=describe):
+        drawn, wanted = layout.get(key, 0), schematic.get(key, 0)
+        if drawn == wanted:
+            continue
+        if wanted == 0:
+            failures.append(f"{cell}: {describe(key)}: layout has {drawn} fingers, schematic has no such device")
+        elif drawn == 0:
+            failures.append(f"{cell}: {describe(key)}: schematic has {wanted} fingers, layout has no such device")
+        else:
+            failures.append(f"{cell}: {describe(key)}: layout has {drawn} fingers, schematic {wanted}")
+    return failures
+
+
+def check_cell(cell, extracted_path, schematic_path):
+    outcome = Outcome("fingers", cell)
+    layout = layout_counts(read_devices(extracted_path, cell, extracted=True))
+    schematic = schematic_counts(read_devices(schematic_path, cell, extracted=False), schematic_path)
+    outcome.failures = compare(cell, layout, schematic)
+    if not outcome.failures:
+        keys = "device key" if len(schematic) == 1 else "device keys"
+        outcome.checked.append(f"{len(schematic)} {keys}, {sum(schematic.values())} fingers as in the schematic")
+    return outcome

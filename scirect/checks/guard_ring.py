@@ -1,0 +1,122 @@
+# Guard-ring check
+import klayout.db as db
+
+from . import Outcome, place, read_layout, region
+from ..layout.draw import GRID
+
+# Gaps up to twice this are located by closing the ring
+CLOSING = 1000
+
+
+def first_places(shapes, count=3):
+    boxes = [polygon.bbox() for polygon in shapes.each()]
+    boxes.sort(key=lambda box: (box.left, box.bottom))
+    text = ", ".join(place(box) for box in boxes[:count])
+    if len(boxes) > count:
+        text += f" and {len(boxes) - count} more"
+    return text
+
+
+def gap_places(ring):
+    """Where closing the ring fills something: the gaps of an open ring."""
+    closed = ring.sized(CLOSING).sized(-CLOSING)
+    return closed - ring
+
+
+def check_nwell(cell, pwell, nwell, holes, buried):
+    """Failures of the NWell ring and the buried layer around one p-well."""
+    failures = []
+    frame = place(pwell.bbox())
+    if not (pwell - holes).is_empty():
+        exposed = (pwell.sized(GRID) - pwell) - nwell
+        where = first_places(exposed) if not exposed.is_empty() else frame
+        failures.append(f"{cell}: layer NWell ring around the p-well at {frame} is not closed, "
+                        f"the p-well meets the substrate at {where}")
+        return failures
+    for hole in holes.interacting(pwell).each():
+        window = db.Region(hole)
+        uncovered = window.sized(GRID) - buried
+        if not uncovered.is_empty():
+            failures.append(f"{cell}: layer nBuLay does not reach under the NWell ring around {place(hole.bbox())}, "
+                            f"missing at {first_places(uncovered)}")
+    return failures
+
+
+def check_pplus(cell, inside, activ, psd, gates):
+    """Failures of the p+ ring around the devices of one p-well, and what was found."""
+    failures = []
+    frame = place(inside.bbox())
+    pplus = (activ & psd & inside).merged()
+    nplus = (activ - psd) & inside
+    devices = (gates & inside) + nplus
+    gate_count = (gates & inside).count()
+    if pplus.is_empty():
+        bare = (activ & inside).holes()
+        detail = ""
+        if not bare.is_empty():
+            detail = f", the closed Activ ring at {place(bare.bbox())} has no pSD"
+        failures.append(f"{cell}: no p+ ring (Activ with pSD) in the p-well at {frame}{detail}")
+        return failures, gate_count
+    enclosed = pplus.holes()
+    if enclosed.is_empty():
+        gaps = gap_places(pplus)
+        where = first_places(gaps) if not gaps.is_empty() else place(pplus.bbox())
+        failures.append(f"{cell}: layer Activ with pSD ring in the p-well at {frame} is not closed, gap at {where}")
+        return failures, gate_count
+    outside = devices - enclosed
+    if not outside.is_empty():
+        failures.append(f"{cell}: devices in the p-well at {frame} lie outside the closed p+ ring, "
+                        f"at {first_places(outside)}")
+    return failures, gate_count
+
+
+def check_cell(path, cell=None):
+    """Every isolated p-well (p-well over nBuLay) has a closed NWell ring and a closed p+ ring around its devices."""
+    layout, top = read_layout(path, cell)
+    name = top.name
+    outcome = Outcome("guard_ring", name)
+    buried = region(layout, top, "nBuLay")
+    if buried.is_empty():
+        outcome.nothing = "no nBuLay, so no isolated p-well to check"
+        return outcome
+    nwell = region(layout, top, "NWell")
+    activ = region(layout, top, "Activ")
+    psd = region(layout, top, "pSD")
+    gates = activ & region(layout, top, "GatPoly")
+    holes = nwell.holes()
+    pwells = (buried - nwell).merged()
+    if pwells.is_empty():
+        outcome.nothing = "nBuLay lies under NWell only, so no isolated p-well to check"
+        return outcome
+    if nwell.is_empty():
+        outcome.failures.append(f"{name}: nBuLay at {place(buried.bbox())} but layer NWell is empty, "
+                                f"so no NWell ring isolates the p-well")
+        return outcome
+
+    # Leave out bare nBuLay beside the NWell: no window of the ring and no diffusion on it
+    candidates, bare = [], []
+    for polygon in pwells.each():
+        pwell = db.Region(polygon)
+        if holes.interacting(pwell).is_empty() and activ.interacting(pwell).is_empty():
+            bare.append(polygon.bbox())
+        else:
+            candidates.append(pwell)
+    if not candidates:
+        outcome.nothing = (f"nBuLay outside NWell holds no diffusion and lies in no NWell window, "
+                           f"at {', '.join(place(box) for box in bare)}, so no isolated p-well to check")
+        return outcome
+
+    # Check each p-well, inside its NWell window where the ring is closed
+    for pwell in candidates:
+        failures = check_nwell(name, pwell, nwell, holes, buried)
+        windows = holes.interacting(pwell)
+        inside = windows if not windows.is_empty() and not failures else pwell
+        ring_failures, gate_count = check_pplus(name, inside, activ, psd, gates)
+        failures += ring_failures
+        outcome.failures += failures
+        if not failures:
+            outcome.checked.append(f"p-well at {place(pwell.bbox())}: NWell ring and p+ ring closed "
+                                   f"around {gate_count} gates")
+    if bare:
+        outcome.checked.append(f"bare nBuLay outside NWell, not a p-well, at {', '.join(place(box) for box in bare)}")
+    return outcome

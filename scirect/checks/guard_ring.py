@@ -4,8 +4,8 @@ import klayout.db as db
 from . import Outcome, place, read_layout, region
 from ..layout.draw import GRID
 
-# Gaps up to twice this are located by closing the ring
-CLOSING = 1000
+# Close an open ring with growing radii, so that the narrowest opening shows first
+CLOSING = [GRID * 2 ** step for step in range(12)]
 
 
 def first_places(shapes, count=3):
@@ -18,9 +18,12 @@ def first_places(shapes, count=3):
 
 
 def gap_places(ring):
-    """Where closing the ring fills something: the gaps of an open ring."""
-    closed = ring.sized(CLOSING).sized(-CLOSING)
-    return closed - ring
+    """Where closing the ring first fills something: the narrowest gap of an open ring."""
+    for radius in CLOSING:
+        filled = ring.sized(radius).sized(-radius) - ring
+        if not filled.is_empty():
+            return filled
+    return db.Region()
 
 
 def check_nwell(cell, pwell, nwell, holes, buried):
@@ -42,12 +45,17 @@ def check_nwell(cell, pwell, nwell, holes, buried):
     return failures
 
 
-def check_pplus(cell, inside, activ, psd, gates):
-    """Failures of the p+ ring around the devices of one p-well, and what was found."""
+def check_pplus(cell, inside, activ, psd, gates, nwell):
+    """Failures of the p+ ring around the devices of one p-well, and its gate count.
+
+    n+ diffusion that touches NWell is a well tap, not a device, even where a gap in the
+    NWell ring leaves part of it over the p-well.
+    """
     failures = []
     frame = place(inside.bbox())
     pplus = (activ & psd & inside).merged()
-    nplus = (activ - psd) & inside
+    nplus = activ - psd
+    nplus = (nplus - nplus.interacting(nwell)) & inside
     devices = (gates & inside) + nplus
     gate_count = (gates & inside).count()
     if pplus.is_empty():
@@ -93,16 +101,16 @@ def check_cell(path, cell=None):
                                 f"so no NWell ring isolates the p-well")
         return outcome
 
-    # Leave out bare nBuLay beside the NWell: no window of the ring and no diffusion on it
+    # Leave out bare nBuLay beside the NWell, in no window of the ring and with no gate on it
     candidates, bare = [], []
     for polygon in pwells.each():
         pwell = db.Region(polygon)
-        if holes.interacting(pwell).is_empty() and activ.interacting(pwell).is_empty():
+        if holes.interacting(pwell).is_empty() and gates.interacting(pwell).is_empty():
             bare.append(polygon.bbox())
         else:
             candidates.append(pwell)
     if not candidates:
-        outcome.nothing = (f"nBuLay outside NWell holds no diffusion and lies in no NWell window, "
+        outcome.nothing = (f"nBuLay outside NWell holds no gate and lies in no NWell window, "
                            f"at {', '.join(place(box) for box in bare)}, so no isolated p-well to check")
         return outcome
 
@@ -111,7 +119,7 @@ def check_cell(path, cell=None):
         failures = check_nwell(name, pwell, nwell, holes, buried)
         windows = holes.interacting(pwell)
         inside = windows if not windows.is_empty() and not failures else pwell
-        ring_failures, gate_count = check_pplus(name, inside, activ, psd, gates)
+        ring_failures, gate_count = check_pplus(name, inside, activ, psd, gates, nwell)
         failures += ring_failures
         outcome.failures += failures
         if not failures:

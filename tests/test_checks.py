@@ -1,0 +1,623 @@
+# Own layout check tests
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from scirect import kit
+from scirect.build import build_all, new_layout
+from scirect.checks import FAIL, NOTHING, PASS, CheckError, dummies, fingers, guard_ring
+from scirect.checks.__main__ import main
+from scirect.layout import cells
+from scirect.layout.draw import GRID, Canvas
+from scirect.layout.mos import draw_mos
+from scirect.layout.route import via
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "fingers"
+
+
+def cut(layout, cell, layer_name, box):
+    """Remove a box from one layer of a drawn cell."""
+    shapes = cell.shapes(layout.layer(*kit.layer(layer_name)))
+    kept = db.Region(shapes) - db.Region(box)
+    shapes.clear()
+    shapes.insert(kept)
+
+
+def clear(layout, cell, layer_name):
+    cell.shapes(layout.layer(*kit.layer(layer_name))).clear()
+
+
+def isolated(name="isolated", x0=0):
+    """An nMOS in an isolated p-well, with the rings' boxes kept for the cases."""
+    layout = new_layout()
+    canvas = Canvas(layout, name)
+    mos = draw_mos(canvas, "sg13_lv_nmos", 2.0, 0.13, 2, x0=x0)
+    iso = cells.isolation(canvas, cells.keepout(mos))
+    cells.substrate_ring(canvas, iso)
+    return layout, canvas.cell, iso
+
+
+def middle(box):
+    return (box.bottom + box.top) // 2 // GRID * GRID
+
+
+def nwell_cut(iso, through=True):
+    """A cut of one grid step across the left side of the NWell ring, through it or leaving one grid step."""
+    y = middle(iso.window)
+    inner = iso.window.left if through else iso.window.left - GRID
+    return db.Box(iso.nwell.left - 1000, y, inner, y + GRID)
+
+
+def pplus_cut(iso, through=True):
+    ring = iso.pwell_ring
+    y = middle(ring.activ_inner)
+    inner = ring.activ_inner.left if through else ring.activ_inner.left - GRID
+    return db.Box(ring.activ_outer.left - GRID, y, inner, y + GRID)
+
+
+def write(layout, tmp_path, name):
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def run_ring(path):
+    outcome = guard_ring.check_cell(path)
+    print(outcome.line())
+    return outcome
+
+
+# Guard ring on the built cells
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    build_all(folder, ROOT / "tests" / "cases" / "mos_grid.csv")
+    return folder
+
+
+@pytest.mark.parametrize("cell, gates", [("isolated_pwell", 2), ("cc_pair", 20)])
+def test_built_isolated_wells_pass(built, cell, gates):
+    outcome = run_ring(built / f"{cell}.gds")
+    assert outcome.status == PASS
+    assert f"around {gates} gates" in outcome.line()
+
+
+def test_built_cells_without_buried_layer_say_so(built):
+    for path in sorted(built.glob("*v[np]_*.gds")):
+        outcome = run_ring(path)
+        assert outcome.status == NOTHING
+        assert "no nBuLay" in outcome.line()
+
+
+# Guard ring just past and just inside each limit
+def test_nwell_gap_of_one_grid_step_fails(tmp_path):
+    layout, cell, iso = isolated()
+    box = nwell_cut(iso)
+    cut(layout, cell, "NWell", box)
+    outcome = run_ring(write(layout, tmp_path, "nwell_gap"))
+    assert outcome.failed
+    assert "isolated: layer NWell ring" in outcome.line()
+    assert "not closed" in outcome.line()
+    assert f"{box.bottom / 1000:.3f}" in outcome.line()
+
+
+def test_nwell_notch_leaving_one_grid_step_passes(tmp_path):
+    layout, cell, iso = isolated()
+    cut(layout, cell, "NWell", nwell_cut(iso, through=False))
+    assert run_ring(write(layout, tmp_path, "nwell_notch")).status == PASS
+
+
+def test_pplus_gap_of_one_grid_step_fails(tmp_path):
+    layout, cell, iso = isolated()
+    box = pplus_cut(iso)
+    cut(layout, cell, "Activ", box)
+    outcome = run_ring(write(layout, tmp_path, "pplus_gap"))
+    assert outcome.failed
+    assert "layer Activ with pSD ring" in outcome.line()
+    assert f"gap at ({box.left / 1000 + GRID / 1000:.3f}, {box.bottom / 1000:.3f}" in outcome.line()
+
+
+def test_pplus_notch_leaving_one_grid_step_passes(tmp_path):
+    layout, cell, iso = isolated()
+    cut(layout, cell, "Activ", pplus_cut(iso, through=False))
+    assert run_ring(write(layout, tmp_path, "pplus_notch")).status == PASS
+
+
+def test_pplus_ring_without_psd_fails(tmp_path):
+    layout, cell, iso = isolated()
+    cut(layout, cell, "pSD", iso.window)
+    outcome = run_ring(write(layout, tmp_path, "no_psd"))
+    assert outcome.failed
+    assert "no p+ ring" in outcome.line()
+    assert "has no pSD" in outcome.line()
+
+
+def test_psd_gap_of_one_grid_step_fails(tmp_path):
+    layout, cell, iso = isolated()
+    cut(layout, cell, "pSD", pplus_cut(iso))
+    outcome = run_ring(write(layout, tmp_path, "psd_gap"))
+    assert outcome.failed
+    assert "not closed" in outcome.line()
+
+
+def test_missing_pplus_ring_fails(tmp_path):
+    layout, cell, iso = isolated()
+    ring = iso.pwell_ring
+    for box in (db.Box(ring.activ_outer.left, ring.activ_outer.bottom, ring.activ_outer.right, ring.activ_inner.bottom),
+                db.Box(ring.activ_outer.left, ring.activ_inner.top, ring.activ_outer.right, ring.activ_outer.top),
+                db.Box(ring.activ_outer.left, ring.activ_outer.bottom, ring.activ_inner.left, ring.activ_outer.top),
+                db.Box(ring.activ_inner.right, ring.activ_outer.bottom, ring.activ_outer.right, ring.activ_outer.top)):
+        cut(layout, cell, "Activ", box)
+    outcome = run_ring(write(layout, tmp_path, "no_pplus"))
+    assert outcome.failed
+    assert "no p+ ring (Activ with pSD)" in outcome.line()
+
+
+def test_missing_nwell_fails(tmp_path):
+    layout, cell, iso = isolated()
+    clear(layout, cell, "NWell")
+    outcome = run_ring(write(layout, tmp_path, "no_nwell"))
+    assert outcome.failed
+    assert "layer NWell is empty" in outcome.line()
+
+
+def test_device_outside_pplus_ring_fails(tmp_path):
+    layout, cell, iso = isolated()
+    ring = iso.pwell_ring
+    x = ring.activ_outer.right + 50
+    y = middle(ring.activ_inner)
+    Canvas.box(type("C", (), {"cell": cell, "layer_index": lambda self, name: layout.layer(*kit.layer(name))})(),
+               "Activ", x, y, x + 100, y + 300)
+    outcome = run_ring(write(layout, tmp_path, "outside"))
+    assert outcome.failed
+    assert "outside the closed p+ ring" in outcome.line()
+
+
+def test_buried_layer_short_of_the_ring_fails(tmp_path):
+    layout, cell, iso = isolated()
+    clear(layout, cell, "nBuLay")
+    cell.shapes(layout.layer(*kit.layer("nBuLay"))).insert(iso.window)
+    outcome = run_ring(write(layout, tmp_path, "short_buried"))
+    assert outcome.failed
+    assert "nBuLay does not reach under the NWell ring" in outcome.line()
+
+
+def test_buried_layer_under_nwell_only_has_nothing_to_check(tmp_path):
+    layout, cell, iso = isolated()
+    clear(layout, cell, "nBuLay")
+    cell.shapes(layout.layer(*kit.layer("nBuLay"))).insert(iso.nwell_ring.activ_outer.enlarged(-10, -10)
+                                                          & db.Box(iso.nwell_ring.activ_outer.left,
+                                                                   iso.nwell_ring.activ_outer.bottom,
+                                                                   iso.window.left,
+                                                                   iso.nwell_ring.activ_outer.top))
+    outcome = run_ring(write(layout, tmp_path, "buried_in_nwell"))
+    assert outcome.status == NOTHING
+    assert "under NWell only" in outcome.line()
+
+
+@pytest.mark.parametrize("broken", [0, 1])
+def test_one_open_ring_of_two_fails_in_both_orders(tmp_path, broken):
+    layout = new_layout()
+    canvas = Canvas(layout, "two_wells")
+    wells = []
+    for index in range(2):
+        mos = draw_mos(canvas, "sg13_lv_nmos", 2.0, 0.13, 2, x0=index * 20000)
+        wells.append(cells.isolation(canvas, cells.keepout(mos)))
+    cut(layout, canvas.cell, "NWell", nwell_cut(wells[broken]))
+    outcome = run_ring(write(layout, tmp_path, f"two_wells_{broken}"))
+    assert outcome.failed
+    assert outcome.line().count("not closed") == 1
+    assert f"p-well at ({wells[broken].buried.left / 1000:.3f}" in outcome.line()
+    assert f"({wells[1 - broken].buried.left / 1000:.3f}" not in outcome.line()
+
+
+def test_missing_garbled_or_empty_layout_fails(tmp_path):
+    with pytest.raises(CheckError, match="missing"):
+        guard_ring.check_cell(tmp_path / "absent.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a layout\n")
+    with pytest.raises(CheckError, match="unreadable"):
+        guard_ring.check_cell(garbled)
+    layout = new_layout()
+    layout.create_cell("empty")
+    with pytest.raises(CheckError, match="empty"):
+        guard_ring.check_cell(write(layout, tmp_path, "empty"))
+
+
+@pytest.mark.xfail(reason="the guard-ring check finds isolated p-wells by nBuLay, so a well drawn without any "
+                          "isolation reports nothing to check; LVS sees its p-well merged with the substrate", strict=True)
+def test_well_without_any_isolation_fails(tmp_path):
+    layout, cell, iso = isolated()
+    clear(layout, cell, "nBuLay")
+    clear(layout, cell, "NWell")
+    assert run_ring(write(layout, tmp_path, "no_isolation")).failed
+
+
+# Finger counts
+def netlist_lines(name):
+    return (CASES / name).read_text().splitlines()
+
+
+def write_netlist(tmp_path, name, lines):
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_fingers(extracted, schematic, cell="pair"):
+    outcome = fingers.check_cell(cell, extracted, schematic)
+    print(outcome.line())
+    return outcome
+
+
+def test_pair_fingers_match():
+    outcome = run_fingers(CASES / "pair_extracted.spice", CASES / "pair_schematic.spice")
+    assert outcome.status == PASS
+    assert "3 device keys, 10 fingers" in outcome.line()
+
+
+@pytest.mark.parametrize("drop, extra, message", [
+    ("X7 ", None, "layout has 3 fingers, schematic 4"),
+    (None, "X10 D1 G1 S B sg13_lv_nmos w=1u l=0.5u", "layout has 5 fingers, schematic 4"),
+    ("X9 ", None, "layout has 1 fingers, schematic 2"),
+    (None, "X10 B B B B sg13_lv_nmos w=1u l=0.5u", "layout has 3 fingers, schematic 2"),
+])
+def test_one_finger_missing_or_extra_fails(tmp_path, drop, extra, message):
+    lines = [line for line in netlist_lines("pair_extracted.spice") if not (drop and line.startswith(drop))]
+    if extra:
+        lines.insert(2, extra)
+    outcome = run_fingers(write_netlist(tmp_path, "extracted.spice", lines), CASES / "pair_schematic.spice")
+    assert outcome.failed
+    assert "pair: sg13_lv_nmos gate" in outcome.line()
+    assert message in outcome.line()
+
+
+@pytest.mark.parametrize("ng, message", [(5, "layout has 4 fingers, schematic 5"), (3, "layout has 4 fingers, schematic 3")])
+def test_schematic_ng_off_by_one_fails_in_both_orders(tmp_path, ng, message):
+    lines = [line.replace("ng=4", f"ng={ng}") if line.startswith("XM2") else line
+             for line in netlist_lines("pair_schematic.spice")]
+    outcome = run_fingers(CASES / "pair_extracted.spice", write_netlist(tmp_path, "schematic.spice", lines))
+    assert outcome.failed
+    assert "gate G2" in outcome.line()
+    assert message in outcome.line()
+
+
+def test_device_on_one_side_only_fails_both_ways(tmp_path):
+    extracted = netlist_lines("pair_extracted.spice") + []
+    extracted.insert(2, "X10 D1 G1 S B sg13_lv_pmos w=1u l=0.5u")
+    outcome = run_fingers(write_netlist(tmp_path, "extracted.spice", extracted), CASES / "pair_schematic.spice")
+    assert "sg13_lv_pmos gate G1" in outcome.line()
+    assert "layout has 1 fingers, schematic has no such device" in outcome.line()
+
+    schematic = netlist_lines("pair_schematic.spice")
+    schematic.insert(3, "XM3 D1 G1 S B sg13_lv_nmos w=1u l=1u ng=1 m=1")
+    outcome = run_fingers(CASES / "pair_extracted.spice", write_netlist(tmp_path, "schematic.spice", schematic))
+    assert "L 1 um: schematic has 1 fingers, layout has no such device" in outcome.line()
+
+
+def test_length_differing_by_one_grid_step_fails(tmp_path):
+    lines = [line.replace("l=0.5u", "l=0.505u") if line.startswith("X1 ") else line
+             for line in netlist_lines("pair_extracted.spice")]
+    outcome = run_fingers(write_netlist(tmp_path, "extracted.spice", lines), CASES / "pair_schematic.spice")
+    assert outcome.failed
+    assert "L 0.505 um: layout has 1 fingers, schematic has no such device" in outcome.line()
+    assert "L 0.5 um: layout has 3 fingers, schematic 4" in outcome.line()
+
+
+def test_multiplier_and_fingers_count_together(tmp_path):
+    lines = [line.replace("ng=4 m=1", "ng=2 m=2") if line.startswith("XM1") else line
+             for line in netlist_lines("pair_schematic.spice")]
+    assert run_fingers(CASES / "pair_extracted.spice", write_netlist(tmp_path, "schematic.spice", lines)).status == PASS
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X10 D1 G1 S sg13_lv_nmos w=1u l=0.5u", "needs 4 nets"),
+    ("X10 D1 G1 S B sg13_lv_nmos w=1u", "without l"),
+    ("X10 D1 G1 S B sg13_lv_nmos w=1u l=half", "not a number"),
+    ("X10 D1 G1 S B sg13_lv_nmos w=1u l=0.5u ng=1.5", "not a whole number"),
+    ("X10 D1 G1 S B sg13_lv_nmos w=1u l=0.5u B", "unreadable parameters"),
+    ("X10 D1 G1 S B nfet w=1u l=0.5u", "model nfet is not a kit device"),
+    ("Cw9 B D1", "unreadable parasitic line"),
+    ("V1 B 0 1", "not a kit device instance"),
+    (".param w=1u", "unexpected control line"),
+    ("X10 D1 G1 S B sg13_lv_nmos w=1u l=0.5u m=0", "not a whole number"),
+    ("X10 D1 G1 S B sg13_lv_nmos w=-1u l=0.5u", "must be positive"),
+])
+def test_unreadable_extracted_line_fails(tmp_path, line, message):
+    lines = netlist_lines("pair_extracted.spice")
+    lines.insert(2, line)
+    path = write_netlist(tmp_path, "extracted.spice", lines)
+    print(f"line {line!r}")
+    with pytest.raises(CheckError, match=message):
+        fingers.check_cell("pair", path, CASES / "pair_schematic.spice")
+
+
+def test_garbled_schematic_fails(tmp_path):
+    lines = [line.replace(" ng=4", "") if line.startswith("XM1") else line for line in netlist_lines("pair_schematic.spice")]
+    with pytest.raises(CheckError, match="XM1 has no ng"):
+        run_fingers(CASES / "pair_extracted.spice", write_netlist(tmp_path, "no_ng.spice", lines))
+    lines = netlist_lines("pair_schematic.spice") + []
+    lines.insert(3, "C1 D1 S 1p")
+    with pytest.raises(CheckError, match="C1 is not a kit device"):
+        run_fingers(CASES / "pair_extracted.spice", write_netlist(tmp_path, "ideal.spice", lines))
+
+
+def test_missing_or_empty_netlist_fails(tmp_path):
+    with pytest.raises(CheckError, match="missing"):
+        run_fingers(tmp_path / "absent.spice", CASES / "pair_schematic.spice")
+    with pytest.raises(CheckError, match="missing"):
+        run_fingers(CASES / "pair_extracted.spice", tmp_path / "absent.spice")
+    empty = write_netlist(tmp_path, "empty.spice", [".subckt pair D1 D2 G1 G2 S B", "Cw0 B D1 1e-16", ".ends"])
+    with pytest.raises(CheckError, match="no devices"):
+        run_fingers(empty, CASES / "pair_schematic.spice")
+    with pytest.raises(CheckError, match="no .subckt other"):
+        run_fingers(CASES / "pair_extracted.spice", CASES / "pair_schematic.spice", cell="other")
+    leading = write_netlist(tmp_path, "leading.spice", ["+ w=1u"] + netlist_lines("pair_extracted.spice"))
+    with pytest.raises(CheckError, match="continuation with no line before it"):
+        run_fingers(leading, CASES / "pair_schematic.spice")
+    unended = write_netlist(tmp_path, "unended.spice", netlist_lines("pair_extracted.spice")[:-1])
+    with pytest.raises(CheckError, match="no .ends"):
+        run_fingers(unended, CASES / "pair_schematic.spice")
+
+
+@pytest.mark.xfail(reason="the finger check compares counts only, so fingers of unequal width with the right count "
+                          "and the right total W pass it, and LVS too", strict=True)
+def test_unequal_finger_widths_fail(tmp_path):
+    lines = netlist_lines("pair_extracted.spice")
+    lines = [line.replace("w=1u", "w=0.5u") if line.startswith("X1 ") else line for line in lines]
+    lines = [line.replace("w=1u", "w=1.5u") if line.startswith("X2 ") else line for line in lines]
+    assert run_fingers(write_netlist(tmp_path, "extracted.spice", lines), CASES / "pair_schematic.spice").failed
+
+
+@pytest.mark.xfail(reason="parallel devices with the same nets and L share one key, so fingers moved from one to "
+                          "the other are not seen", strict=True)
+def test_fingers_moved_between_parallel_devices_fail(tmp_path):
+    lines = netlist_lines("pair_schematic.spice")
+    lines = [line.replace("XM2 D2 G2", "XM2 D1 G1").replace("ng=4", "ng=3") if line.startswith("XM2") else line
+             for line in lines]
+    lines = [line.replace("ng=4", "ng=5") if line.startswith("XM1") else line for line in lines]
+    extracted = [line.replace("D2 G2 S", "D1 G1 S").replace("S G2 D2", "S G1 D1")
+                 for line in netlist_lines("pair_extracted.spice")]
+    assert run_fingers(write_netlist(tmp_path, "extracted.spice", extracted),
+                       write_netlist(tmp_path, "schematic.spice", lines)).failed
+
+
+# Finger counts of the real stage pair
+@pytest.fixture(scope="module")
+def extracted_cc_pair():
+    """Build the layouts and netlists and extract cc_pair, as make check does."""
+    for command in (["make", "--no-print-directory", "gds", "netlists"],
+                    ["signoff", "extract", "signoff/primitives.toml", "cc_pair"]):
+        if shutil.which(command[0]) is None:
+            pytest.fail(f"{command[0]} is not on PATH, so cc_pair cannot be extracted")
+        print("running", " ".join(command))
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if result.returncode:
+            pytest.fail(f"{' '.join(command)} failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return ROOT / "build" / "extracted" / "cc_pair.spice", ROOT / "build" / "netlist" / "cc_pair.spice"
+
+
+def test_extracted_cc_pair_matches(extracted_cc_pair):
+    extracted, schematic = extracted_cc_pair
+    outcome = run_fingers(extracted, schematic, cell="cc_pair")
+    assert outcome.status == PASS
+    assert "4 device keys, 60 fingers" in outcome.line()
+
+
+def test_extracted_cc_pair_with_one_finger_less_fails(tmp_path, extracted_cc_pair):
+    extracted, schematic = extracted_cc_pair
+    lines = extracted.read_text().splitlines()
+    first = next(index for index, line in enumerate(lines) if "sg13_lv_nmos" in line)
+    del lines[first]
+    outcome = run_fingers(write_netlist(tmp_path, "cc_pair.spice", lines), schematic, cell="cc_pair")
+    assert outcome.failed
+    assert "layout has 4 fingers, schematic 5" in outcome.line() or "layout has 9 fingers, schematic 10" in outcome.line()
+
+
+# Dummy gates
+GATE = 500
+PITCH = 1200
+
+
+def draw_row(canvas, nets, y0=0, top_metal="Metal2"):
+    """A diffusion row with one gate per entry of `nets`, each gate joined to its net's line in `top_metal`."""
+    width = 1000
+    canvas.box("Activ", 0, y0, PITCH * len(nets) + 200, y0 + width)
+    names = sorted(set(nets))
+    for index, net in enumerate(nets):
+        left = 350 + index * PITCH
+        centre = left + GATE // 2
+        canvas.box("GatPoly", left, y0 - 200, left + GATE, y0 + width + 600)
+        canvas.box("Cont", centre - 80, y0 + width + 300, centre + 80, y0 + width + 460)
+        level = y0 + width + 1500 + 1000 * names.index(net)
+        canvas.box("Metal1", centre - 150, y0 + width + 230, centre + 150, level + 150)
+        via(canvas, centre, level, "Metal1", top_metal)
+    for number, net in enumerate(names):
+        level = y0 + width + 1500 + 1000 * number
+        line = canvas.box(top_metal, 0, level - 150, PITCH * len(nets) + 200, level + 150)
+        canvas.pin(top_metal, net, line)
+
+
+def row_layout(tmp_path, rows, name="centroid_case", top_metal="Metal2"):
+    layout = new_layout()
+    canvas = Canvas(layout, name)
+    for index, nets in enumerate(rows):
+        draw_row(canvas, nets, y0=index * 8000, top_metal=top_metal)
+    return write(layout, tmp_path, name)
+
+
+def run_dummies(path):
+    outcome = dummies.check_cell(path)
+    print(outcome.line())
+    return outcome
+
+
+def test_row_with_both_dummies_passes(tmp_path):
+    outcome = run_dummies(row_layout(tmp_path, [["B", "G1", "G2", "G2", "G1", "B"]]))
+    assert outcome.status == PASS
+    assert "6 gates, both end gates on B" in outcome.line()
+
+
+def test_dummies_joined_through_the_metal_stack_pass(tmp_path):
+    path = row_layout(tmp_path, [["B", "G1", "G2", "B"]], top_metal="Metal5")
+    assert run_dummies(path).status == PASS
+
+
+@pytest.mark.parametrize("nets, side", [
+    (["G1", "G2", "G2", "G1", "B"], "first gate"),
+    (["B", "G1", "G2", "G2", "G1"], "last gate"),
+])
+def test_row_without_one_dummy_fails(tmp_path, nets, side):
+    outcome = run_dummies(row_layout(tmp_path, [nets]))
+    assert outcome.failed
+    assert f"centroid_case: {side} of the diffusion row" in outcome.line()
+    assert "layer GatPoly at" in outcome.line()
+
+
+def test_dummy_on_another_net_fails(tmp_path):
+    outcome = run_dummies(row_layout(tmp_path, [["S", "G1", "G2", "G2", "G1", "B"]]))
+    assert outcome.failed
+    assert "is on S, not on B" in outcome.line()
+
+
+@pytest.mark.parametrize("bad", [0, 1])
+def test_one_bad_row_of_two_fails_in_both_orders(tmp_path, bad):
+    rows = [["B", "G1", "G2", "B"], ["B", "G1", "G2", "B"]]
+    rows[bad] = ["B", "G1", "G2", "G1"]
+    outcome = run_dummies(row_layout(tmp_path, rows))
+    assert outcome.failed
+    assert outcome.line().count("not on B") == 1
+    assert f"row at (0.000, {bad * 8:.3f}" in outcome.line()
+
+
+def test_floating_dummy_fails(tmp_path):
+    layout = new_layout()
+    canvas = Canvas(layout, "floating")
+    draw_row(canvas, ["B", "G1", "B"])
+    canvas.box("Activ", 0, 6000, 2000, 7000)
+    canvas.box("GatPoly", 300, 5800, 800, 7200)
+    canvas.box("GatPoly", 1200, 5800, 1700, 7200)
+    outcome = run_dummies(write(layout, tmp_path, "floating"))
+    assert outcome.failed
+    assert "is on an unlabelled net, not on B" in outcome.line()
+
+
+def test_layout_without_port_or_gate_fails(tmp_path):
+    layout = new_layout()
+    canvas = Canvas(layout, "no_port")
+    draw_row(canvas, ["G1", "G2"])
+    with pytest.raises(CheckError, match="no metal label B"):
+        run_dummies(write(layout, tmp_path, "no_port"))
+    layout = new_layout()
+    canvas = Canvas(layout, "no_gate")
+    canvas.box("Activ", 0, 0, 1000, 1000)
+    with pytest.raises(CheckError, match="no diffusion row holds a gate"):
+        run_dummies(write(layout, tmp_path, "no_gate"))
+    with pytest.raises(CheckError, match="missing"):
+        run_dummies(tmp_path / "absent.gds")
+
+
+def test_pair_listing(tmp_path):
+    grid_path = tmp_path / "pair_grid.csv"
+    grid_path.write_text("device,w_um,l_um,nf\nsg13_lv_nmos,4.0,0.5,4\n")
+    assert dummies.pair_cells(grid_path) == ["centroid_lvn_w4p00_l0p50_nf4"]
+    grid_path.write_text("device,w_um,l_um\nsg13_lv_nmos,4.0,0.5\n")
+    with pytest.raises(CheckError, match="unreadable"):
+        dummies.pair_cells(grid_path)
+    with pytest.raises(CheckError, match="no pair is listed"):
+        dummies.pair_cells(tmp_path / "absent.csv")
+
+
+def test_centroid_cell_without_pair_grid_fails(tmp_path):
+    path = row_layout(tmp_path, [["B", "G1", "B"]])
+    with pytest.raises(CheckError, match="no pair grid lists the pairs"):
+        dummies.check_listed(path, "centroid_case", None)
+    with pytest.raises(CheckError, match="does not list"):
+        dummies.check_listed(path, "centroid_case", ["centroid_other"])
+    outcome = dummies.check_listed(path, "cc_pair", None)
+    print(outcome.line())
+    assert outcome.status == NOTHING
+    assert "no pair is listed" in outcome.line()
+
+
+# Command line
+def write_config(tmp_path, cells_listed):
+    config = tmp_path / "case.toml"
+    config.write_text(
+        "[library]\n"
+        f"cells = [{', '.join(repr(cell) for cell in cells_listed)}]\n"
+        f"layout = \"{tmp_path}/{{cell}}.gds\"\n"
+        f"schematic = \"{CASES}/{{cell}}_schematic.spice\"\n"
+    )
+    return config
+
+
+def test_cli_reports_every_cell_and_check(tmp_path, capsys):
+    row_layout(tmp_path, [["B", "G1", "G2", "G2", "G1", "B"]], name="pair")
+    config = write_config(tmp_path, ["pair"])
+    status = main(["all", str(config), "--pairs", str(tmp_path / "absent.csv"),
+                   "--extracted", str(CASES / "{cell}_extracted.spice")])
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 0
+    assert "N/A   guard_ring pair: no nBuLay" in out
+    assert "PASS  fingers    pair:" in out
+    assert "N/A   dummies    pair: no pair grid, so no pair is listed" in out
+
+
+def test_cli_fails_a_centroid_cell_without_pair_grid(tmp_path, capsys):
+    row_layout(tmp_path, [["B", "G1", "B"]], name="centroid_case")
+    config = write_config(tmp_path, ["centroid_case"])
+    status = main(["all", str(config), "--pairs", str(tmp_path / "absent.csv")])
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 1
+    assert "FAIL  dummies    centroid_case: centroid_case is a common-centroid cell but no pair grid" in out
+    assert "FAIL  fingers    centroid_case:" in out
+
+
+def test_cli_checks_listed_pairs(tmp_path, capsys):
+    grid_path = tmp_path / "pair_grid.csv"
+    grid_path.write_text("device,w_um,l_um,nf\nsg13_lv_nmos,4.0,0.5,4\n")
+    row_layout(tmp_path, [["B", "G1", "G2", "B"]], name="centroid_lvn_w4p00_l0p50_nf4")
+    status = main(["dummies", "--pairs", str(grid_path), "--layout", str(tmp_path / "{cell}.gds")])
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 0
+    assert "PASS  dummies    centroid_lvn_w4p00_l0p50_nf4" in out
+    status = main(["dummies", "--pairs", str(tmp_path / "absent.csv")])
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 0
+    assert "so no pair is listed" in out
+
+
+def test_cli_fails_missing_inputs(tmp_path, capsys):
+    assert main(["guard-ring", str(tmp_path / "absent.gds")]) == 1
+    assert main(["fingers", "pair", "--extracted", str(tmp_path / "{cell}.spice"),
+                 "--schematic", str(CASES / "{cell}_schematic.spice")]) == 1
+    assert main(["all", str(tmp_path / "absent.toml")]) == 1
+    out = capsys.readouterr().out
+    print(out)
+    assert out.count("FAIL") == 3
+
+
+# Faults of the own checks
+def test_check_faults_are_listed_and_apply():
+    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    faults = {fault["name"]: fault for fault in config.get("fault", [])}
+    for name in ("no_guard_ring", "no_guard_ring_pplus", "fingers_halved"):
+        fault = faults[name]
+        patch = ROOT / fault["patch"]
+        print(f"{name}: {patch.name}, says {fault['says']!r}")
+        assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+        assert fault["command"] == "make check"
+        assert fault["build"] == "make gds"
+        result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT,
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr

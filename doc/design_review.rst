@@ -140,8 +140,10 @@ Plan review
        ``fingers_halved`` fault must fail it. The README states that
        signoff's LVS merges parallel devices and does not compare finger
        counts.
-     - Not built yet. Step 2, primitives, for the finger check's unit tests
-       and the ``fingers_halved`` fault.
+     - The finger check in ``scirect.checks`` runs in ``make check`` with
+       unit tests of one finger missing and one extra. The
+       ``fingers_halved`` fault (the stage pair's MN1 drawn with 5 fingers
+       of 2 um) passes the kit's DRC and LVS and fails the finger check.
    * - 10
      - Signoff runs a command once per corner with a default limit of
        30 minutes and counts a time-out as a failure. Eight sweep points at
@@ -163,8 +165,11 @@ Plan review
      - A project guard-ring check tests that the NWell ring and the p+ ring
        are closed around every isolated p-well, and the ``no_guard_ring``
        fault includes a ring with a gap.
-     - Not built yet. Step 2, primitives, for the guard-ring check's unit
-       tests with a gap of one grid step and the ``no_guard_ring`` fault.
+     - The guard-ring check in ``scirect.checks`` runs in ``make check``
+       with unit tests of a gap of one grid step in either ring. The
+       ``no_guard_ring`` fault opens the NWell ring by 1 um and
+       ``no_guard_ring_pplus`` the p+ ring. Both pass the kit's DRC and LVS
+       and fail the guard-ring check.
    * - M1
      - The area budget had no line for the 28 coupling capacitors.
      - minor

@@ -8,9 +8,11 @@ The project draws its own layout primitives with klayout.db. Every rectifier sta
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic, Netgen, KLayout, ngspice 45 and `signoff` on the PATH, and Python 3.11 or newer. The Makefile makes a virtual environment in `build/venv` and installs the package with numpy, scipy, klayout and pytest into it. gdstk is optional and unused so far.
 
-Build every netlist and layout and sign them off:
+Build every netlist and layout, sign them off and run the project's own layout checks:
 
     make
+
+`make check` runs the own checks alone. It extracts the primitives with `signoff extract` and prints one line per cell and check.
 
 Run the tests:
 
@@ -24,7 +26,15 @@ The project needs the `signoff` command, which is installed on the design machin
 
 The specification is locked. `signoff/primitives.limits.toml` and `signoff/dualpath.limits.toml` are copies of the locked files and must not be edited, and `signoff run` compares them with the lock.
 
-Note that signoff's LVS merges parallel devices before it compares sizes and does not compare finger counts. A layout drawn with 5 fingers of 2 um passes LVS against a schematic of 10 fingers of 1 um. The project's own finger check, which compares the extracted fingers with the schematic's `ng`, is not built yet and is listed in `signoff/pending`.
+Note that signoff's LVS merges parallel devices before it compares sizes and does not compare finger counts. A layout drawn with 5 fingers of 2 um passes LVS against a schematic of 10 fingers of 1 um. An NWell ring with a gap around an isolated p-well also passes the kit's DRC and LVS. The project's own checks in `scirect.checks` cover both, and `make check` runs them on every cell of `signoff/primitives.toml`.
+
+| Check | Passes when |
+|---|---|
+| `guard_ring` | every p-well over nBuLay lies in a closed NWell ring with nBuLay under it, and a closed p+ ring (Activ with pSD) encloses all its devices |
+| `fingers` | the extracted fingers of every device (same model, gate, body, source and drain in either order, L) number the schematic's `ng` times `m` |
+| `dummies` | the first and last gate of every diffusion row of a common-centroid cell in `tests/cases/pair_grid.csv` are on the port B |
+
+A cell with nothing to check says so on its line (`N/A`). A missing or unreadable input fails. The faults `no_guard_ring`, `no_guard_ring_pplus` and `fingers_halved` in `signoff/primitives.toml` plant a layout bug that only these checks catch.
 
 ## Layout
 
@@ -32,6 +42,7 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 |---|---|
 | `scirect/kit.py` | kit location, layer table read from the kit's KLayout layer properties, rule values read from the kit's tech file |
 | `scirect/layout/` | multi-finger MOS, tap rings, isolated p-well, cross-coupled stage pair |
+| `scirect/checks/` | the project's own layout checks: guard rings, finger counts, dummy gates (`python -m scirect.checks`) |
 | `scirect/build.py` | writes every layout to `build/gds` |
 | `scirect/schematic.py` | writes the xschem schematics of the MOS parameter grid |
 | `xschem/` | hand-drawn schematics |

@@ -216,6 +216,17 @@ def test_one_open_ring_of_two_fails_in_both_orders(tmp_path, broken):
     assert f"({wells[1 - broken].buried.left / 1000:.3f}" not in outcome.line()
 
 
+def test_open_ring_around_empty_well_fails(tmp_path):
+    layout = new_layout()
+    canvas = Canvas(layout, "empty_well")
+    content = db.Box(0, 0, 2000, 2000)
+    iso = cells.isolation(canvas, content)
+    cut(layout, canvas.cell, "NWell", nwell_cut(iso))
+    outcome = run_ring(write(layout, tmp_path, "empty_well"))
+    assert outcome.failed
+    assert "not closed" in outcome.line()
+
+
 def test_missing_garbled_or_empty_layout_fails(tmp_path):
     with pytest.raises(CheckError, match="missing"):
         guard_ring.check_cell(tmp_path / "absent.gds")
@@ -363,6 +374,19 @@ def test_missing_or_empty_netlist_fails(tmp_path):
     unended = write_netlist(tmp_path, "unended.spice", netlist_lines("pair_extracted.spice")[:-1])
     with pytest.raises(CheckError, match="no .ends"):
         run_fingers(unended, CASES / "pair_schematic.spice")
+
+
+def test_mim_units_are_counted_by_size(tmp_path):
+    schematic = write_netlist(tmp_path, "caps_schematic.spice", [
+        ".subckt caps TOP BOT", "XC1 TOP BOT cap_cmim w=5u l=5u m=1", "XC2 TOP BOT cap_cmim w=5u l=5u m=1", ".ends"])
+    extracted = write_netlist(tmp_path, "caps_extracted.spice", [
+        ".subckt caps TOP BOT", "X0 TOP BOT cap_cmim w=5u l=5u", "X1 BOT TOP cap_cmim w=5u l=5u", ".ends"])
+    assert run_fingers(extracted, schematic, cell="caps").status == PASS
+    smaller = write_netlist(tmp_path, "caps_smaller.spice", [
+        ".subckt caps TOP BOT", "X0 TOP BOT cap_cmim w=5u l=5u", "X1 TOP BOT cap_cmim w=5u l=4.995u", ".ends"])
+    outcome = run_fingers(smaller, schematic, cell="caps")
+    assert outcome.failed
+    assert "cap_cmim between BOT and TOP, W 5 um, L 5 um: layout has 1 fingers, schematic 2" in outcome.line()
 
 
 @pytest.mark.xfail(reason="the finger check compares counts only, so fingers of unequal width with the right count "

@@ -13,16 +13,13 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?([a-z]*)$", re.I)
 
 
-@dataclass(frozen=True)
+@dataclass
 class Device:
     name: str
     model: str
     nets: tuple
     params: dict
     line: int
-
-    def __hash__(self):
-        return hash((self.name, self.line))
 
 
 def spice_number(text, where):

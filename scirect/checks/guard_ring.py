@@ -101,16 +101,17 @@ def check_cell(path, cell=None):
                                 f"so no NWell ring isolates the p-well")
         return outcome
 
-    # Leave out bare nBuLay beside the NWell, in no window of the ring and with no gate on it
+    # Leave out bare nBuLay beside the NWell, in no window of the ring and with no diffusion but well taps
     candidates, bare = [], []
+    loose = activ - activ.interacting(nwell)
     for polygon in pwells.each():
         pwell = db.Region(polygon)
-        if holes.interacting(pwell).is_empty() and gates.interacting(pwell).is_empty():
+        if holes.interacting(pwell).is_empty() and loose.interacting(pwell).is_empty():
             bare.append(polygon.bbox())
         else:
             candidates.append(pwell)
     if not candidates:
-        outcome.nothing = (f"nBuLay outside NWell holds no gate and lies in no NWell window, "
+        outcome.nothing = (f"nBuLay outside NWell holds no diffusion but well taps and lies in no NWell window, "
                            f"at {', '.join(place(box) for box in bare)}, so no isolated p-well to check")
         return outcome
 

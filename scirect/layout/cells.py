@@ -122,11 +122,13 @@ def isolated_pwell_cell(layout, name="isolated_pwell", device="sg13_lv_nmos", w=
     return canvas
 
 
-def cross_links(canvas, left, right, trunk_for_left, trunk_for_right):
+def cross_links(canvas, left, right, trunk_for_left, trunk_for_right, centre, over):
     """Join each device's gate to the other side's trunk with Metal2 lines above the gate straps.
 
-    The left gate reaches its trunk on the lower line and the right gate on the upper
-    one, so the two lines never cross in Metal2. Returns the top of the upper line.
+    The two lines are mirror images about `centre`: each leaves its gate on the lower
+    line and reaches its trunk on the upper one, so they cross once, on the centre line.
+    There the `over` side ("left" or "right") keeps to Metal2 and the other dips to
+    Metal1. Returns the top of the upper line.
     """
     r = rules()
     half = pad_half("Metal2")
@@ -134,14 +136,32 @@ def cross_links(canvas, left, right, trunk_for_left, trunk_for_right):
     right_strap = right.ports["G"][1]
     lower = max(left_strap.top, right_strap.top) + r.m1_space + half + 2 * GRID
     upper = lower + 2 * half + r.mx_space + 4 * GRID
-    for strap, height, trunk_x, stub_x in (
-        (left_strap, lower, trunk_for_left, left_strap.left + half),
-        (right_strap, upper, trunk_for_right, right_strap.right - half),
+    offset = 2 * half + r.mx_space + 2 * GRID
+    if over not in ("left", "right"):
+        raise LayoutError(f"over must be 'left' or 'right', got {over!r}")
+    for side, strap, trunk_x, stub_x in (
+        ("left", left_strap, trunk_for_left, left_strap.left + half),
+        ("right", right_strap, trunk_for_right, right_strap.right - half),
     ):
-        wire(canvas, "Metal1", stub_x, strap.top - half, stub_x, height)
-        via(canvas, stub_x, height, "Metal1", "Metal2")
-        wire(canvas, "Metal2", stub_x, height, trunk_x, height)
-        via(canvas, trunk_x, height, "Metal2", "Metal3")
+        # Rise from the gate strap to the lower line
+        wire(canvas, "Metal1", stub_x, strap.top - half, stub_x, lower)
+        via(canvas, stub_x, lower, "Metal1", "Metal2")
+
+        # Cross on the centre line, in Metal2 over or in Metal1 under
+        if side == over:
+            wire(canvas, "Metal2", stub_x, lower, centre, lower)
+            wire(canvas, "Metal2", centre, lower, centre, upper)
+            wire(canvas, "Metal2", centre, upper, trunk_x, upper)
+        else:
+            sign = -1 if side == "left" else 1
+            near, far = centre + sign * offset, centre - sign * offset
+            wire(canvas, "Metal2", stub_x, lower, near, lower)
+            via(canvas, near, lower, "Metal1", "Metal2")
+            wire(canvas, "Metal1", near, lower, far, lower)
+            wire(canvas, "Metal1", far, lower, far, upper)
+            via(canvas, far, upper, "Metal1", "Metal2")
+            wire(canvas, "Metal2", far, upper, trunk_x, upper)
+        via(canvas, trunk_x, upper, "Metal2", "Metal3")
     return upper + half
 
 
@@ -168,7 +188,8 @@ def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 
     for mos, trunk in ((mn1, trunk_a), (mn2, trunk_b)):
         drain = mos.ports["D"][1]
         via(canvas, trunk, drain.center().y, "Metal2", "Metal3")
-    n_top = cross_links(canvas, mn1, mn2, trunk_b, trunk_a)
+    centre = (trunk_a + trunk_b) // 2
+    n_top = cross_links(canvas, mn1, mn2, trunk_b, trunk_a, centre, over="right")
     n_content = keepout(mn1) + keepout(mn2)
     n_content += db.Box(n_content.left, n_content.bottom, n_content.right, n_top)
 
@@ -187,7 +208,7 @@ def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 
         if not drain.left + half <= trunk <= drain.right - half:
             raise LayoutError(f"trunk at {trunk} misses the pMOS drain strap {drain}")
         via(canvas, trunk, drain.center().y, "Metal2", "Metal3")
-    p_top = cross_links(canvas, mp1, mp2, trunk_b, trunk_a)
+    p_top = cross_links(canvas, mp1, mp2, trunk_b, trunk_a, centre, over="left")
 
     # NWell over the pMOS and merged with the ring
     p_content = keepout(mp1) + keepout(mp2)

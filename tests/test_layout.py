@@ -170,3 +170,71 @@ def test_isolated_pwell_has_buried_layer_and_rings(tmp_path):
 def test_isolated_pwell_refuses_pmos():
     with pytest.raises(LayoutError, match="nMOS only"):
         cells.isolated_pwell_cell(new_layout(), device="sg13_lv_pmos")
+
+
+def mirrored(region, centre_twice):
+    return region.transformed(db.Trans(db.Trans.M90, centre_twice, 0))
+
+
+def labels(layout, top, name):
+    number, datatype = kit.layer(name)
+    index = layout.find_layer(number, datatype)
+    found = {}
+    for shape in top.shapes(index).each():
+        if shape.is_text():
+            found[shape.text.string] = (shape.text.x, shape.text.y)
+    return found
+
+
+@pytest.mark.parametrize("nmos, pmos", [((10.0, 0.5, 10), (20.0, 0.5, 20)), ((3.0, 0.5, 3), (7.0, 0.13, 7))])
+def test_cc_pair_is_mirror_symmetric(tmp_path, nmos, pmos):
+    canvas = cells.cc_pair_cell(new_layout(), nmos=nmos, pmos=pmos)
+    path = tmp_path / "cc_pair.gds"
+    canvas.layout.write(str(path))
+    layout, top = inspect.read_cell(path)
+    box = top.bbox()
+    centre_twice = box.left + box.right
+    centre = centre_twice // 2
+
+    # Take A and B as mirror images of each other
+    pins = labels(layout, top, "Metal3.text")
+    print(f"centre {centre / 1000} um, A at {pins['A']}, B at {pins['B']}")
+    assert pins["A"][1] == pins["B"][1]
+    assert pins["A"][0] + pins["B"][0] == centre_twice
+
+    # Allow a difference only where the cross links cross
+    window = db.Region(db.Box(centre - 1000, box.bottom, centre + 1000, box.top))
+    differing = set()
+    for info in layout.layer_infos():
+        region = db.Region(top.begin_shapes_rec(layout.layer(info))).merged()
+        difference = region ^ mirrored(region, centre_twice)
+        outside = difference - window
+        print(f"{info}: {difference.area() / 1e6:.3f} um2 differs, {outside.area() / 1e6:.3f} um2 of it "
+              "outside the crossing window")
+        assert outside.is_empty()
+        if not difference.is_empty():
+            differing.add((info.layer, info.datatype))
+    assert differing == {kit.layer("Metal1"), kit.layer("Via1"), kit.layer("Metal2")}
+
+    # Cross A over B in one link and B over A in the other
+    metal2 = inspect.layer_region(layout, top, "Metal2")
+    crossings = metal2 ^ mirrored(metal2, centre_twice)
+    middle = crossings.bbox().center().y
+    links = []
+    for bottom, top_edge in ((crossings.bbox().bottom, middle), (middle, crossings.bbox().top)):
+        band = (crossings & db.Region(db.Box(box.left, bottom, box.right, top_edge))).bbox()
+        links.append(metal2 & db.Region(db.Box(centre - 1000, band.bottom, centre + 1000, band.top)))
+    lower, upper = links
+    shift = upper.bbox().bottom - lower.bbox().bottom
+    print(f"crossings at {lower.bbox()} and {upper.bbox()}")
+    assert not lower.is_empty() and not upper.is_empty()
+    assert (mirrored(lower, centre_twice).moved(0, shift) ^ upper).is_empty()
+    assert not (lower.moved(0, shift) ^ upper).is_empty()
+
+
+def test_cross_links_refuse_unknown_side():
+    canvas = Canvas(new_layout(), "links")
+    left = draw_mos(canvas, "sg13_lv_nmos", 1.0, 0.13, 1)
+    right = draw_mos(canvas, "sg13_lv_nmos", 1.0, 0.13, 1, x0=5000)
+    with pytest.raises(LayoutError, match="over must be"):
+        cells.cross_links(canvas, left, right, 6000, 1000, 3500, over="middle")

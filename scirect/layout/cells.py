@@ -165,11 +165,28 @@ def cross_links(canvas, left, right, trunk_for_left, trunk_for_right, centre, ov
     return upper + half
 
 
+def mirrored_mos(canvas, device, w, l, nf, centre, x0=0, y0=0):
+    """The device that draw_mos would place at (x0, y0), mirrored about the line x = centre."""
+    scratch = Canvas(canvas.layout, f"{canvas.cell.name}_mirror")
+    mos = draw_mos(scratch, device, w, l, nf, x0=x0, y0=y0)
+    flip = db.Trans(db.Trans.M90, 2 * centre, 0)
+    for index in canvas.layout.layer_indexes():
+        canvas.cell.shapes(index).insert(scratch.cell.shapes(index), flip)
+    canvas.layout.delete_cell(scratch.cell.cell_index())
+    mos.ports = {port: (metal, box.transformed(flip)) for port, (metal, box) in mos.ports.items()}
+    mos.activ = mos.activ.transformed(flip)
+    mos.gates = [gate.transformed(flip) for gate in mos.gates]
+    mos.extent = mos.extent.transformed(flip)
+    return mos
+
+
 def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 20)):
     """Cross-coupled rectifier stage pair.
 
     MN1 and MN2 sit in an isolated p-well tied to IN, MP1 and MP2 in an NWell on OUT
-    that also forms the isolation ring. Nodes A and B run on two Metal3 trunks.
+    that also forms the isolation ring. Nodes A and B run on two Metal3 trunks. The cell
+    is a mirror image of itself about its centre line, with A and B exchanged, except
+    where the cross links cross.
     """
     r = rules()
     canvas = Canvas(layout, name)
@@ -180,15 +197,19 @@ def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 
     p_probe = probe("sg13_lv_pmos", pmos)
     n_width = probe("sg13_lv_nmos", nmos).extent.width()
     p_width = p_probe.extent.width()
-    pitch = snap_up(max(n_width, p_width) + gap)
+    # Keep the pitch an even number of grid steps, so that the centre line is on the grid
+    pitch = 2 * snap_up(-(-(max(n_width, p_width) + gap) // 2))
+    # Draw each right-hand device as the mirror image of its left-hand twin
     mn1 = draw_mos(canvas, "sg13_lv_nmos", *nmos, x0=0, y0=0)
-    mn2 = draw_mos(canvas, "sg13_lv_nmos", *nmos, x0=pitch, y0=0)
     trunk_a = snap_up((mn1.ports["D"][1].left + mn1.ports["D"][1].right) // 2)
     trunk_b = trunk_a + pitch
+    centre = (trunk_a + trunk_b) // 2
+    mn2 = mirrored_mos(canvas, "sg13_lv_nmos", *nmos, centre, x0=0, y0=0)
     for mos, trunk in ((mn1, trunk_a), (mn2, trunk_b)):
         drain = mos.ports["D"][1]
         via(canvas, trunk, drain.center().y, "Metal2", "Metal3")
-    centre = (trunk_a + trunk_b) // 2
+    # Cross A over B in the nMOS links and B over A in the pMOS links, so that the
+    # Metal1 dip at the crossing weighs on both nets alike
     n_top = cross_links(canvas, mn1, mn2, trunk_b, trunk_a, centre, over="right")
     n_content = keepout(mn1) + keepout(mn2)
     n_content += db.Box(n_content.left, n_content.bottom, n_content.right, n_top)
@@ -199,10 +220,9 @@ def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 
 
     # pMOS pair, centred on the trunks
     mp1_x = snap_up((n_width - p_width) // 2)
-    mp2_x = mp1_x + pitch
     y_p = ring.activ_outer.top + r.m1_space - keepout(p_probe).bottom
     mp1 = draw_mos(canvas, "sg13_lv_pmos", *pmos, x0=mp1_x, y0=y_p)
-    mp2 = draw_mos(canvas, "sg13_lv_pmos", *pmos, x0=mp2_x, y0=y_p)
+    mp2 = mirrored_mos(canvas, "sg13_lv_pmos", *pmos, centre, x0=mp1_x, y0=y_p)
     for mos, trunk in ((mp1, trunk_a), (mp2, trunk_b)):
         drain = mos.ports["D"][1]
         if not drain.left + half <= trunk <= drain.right - half:

@@ -32,10 +32,11 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 |---|---|
 | `scirect/kit.py` | kit location, layer table read from the kit's KLayout layer properties, rule values read from the kit's tech file |
 | `scirect/layout/` | multi-finger MOS, tap rings, isolated p-well, cross-coupled stage pair |
+| `scirect/balance.py` | capacitance balance of the matched nets of pair cells, read from an extracted netlist |
 | `scirect/build.py` | writes every layout to `build/gds` |
 | `scirect/schematic.py` | writes the xschem schematics of the MOS parameter grid |
 | `xschem/` | hand-drawn schematics |
-| `benches/` | benches run outside sign-off, such as the stage pair's simulation speed |
+| `benches/` | the balance bench that sign-off runs, and benches run outside sign-off, such as the stage pair's simulation speed |
 | `tests/cases/` | parameter grid and other test inputs written by the project |
 | `tests/faults/` | deliberate test bugs, applied to copies only |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
@@ -47,6 +48,24 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 |---|---|---|
 | `lvn_*`, `lvp_*`, `hvn_*`, `hvp_*` | D G S B | one multi-finger `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` or `sg13_hv_pmos` with its body ring, sizes from `tests/cases/mos_grid.csv` |
 | `isolated_pwell` | D G S PW NR GND | an `sg13_lv_nmos` (2 um, 2 fingers) in an isolated p-well with its p+ guard ring (PW), NWell ring with nBuLay (NR) and substrate ring (GND) |
-| `cc_pair` | IN OUT A B GND | MN1 and MN2 (10 um, 10 fingers, L = 0.5 um) cross-coupled in an isolated p-well on IN, MP1 and MP2 (20 um, 20 fingers) cross-coupled in an NWell on OUT, substrate ring on GND |
+| `cc_pair` | IN OUT A B GND | MN1 and MN2 (10 um, 10 fingers, L = 0.5 um) cross-coupled in an isolated p-well on IN, MP1 and MP2 (20 um, 20 fingers) cross-coupled in an NWell on OUT, substrate ring on GND, drawn mirror symmetric so that A and B see the same wiring |
 
 The cell names of the grid read as device, total width, length and finger count, with `p` for the decimal point (`lvn_w10p00_l0p50_nf10` is a 10 um, 0.5 um, 10-finger lv nMOS).
+
+## Pair balance
+
+The two matched nets of a pair must see the same capacitance, or a differential signal turns partly into a common-mode one. The balance bench (`benches/balance.py`, row `pair_balance`) reads the extracted netlist of every pair cell and prints, for each matched pair of nets, `cap_pct` = 100 x |C1 - C2| / min(C1, C2). C1 and C2 are the sums of every extracted capacitor between that net and any other net. A capacitor between the two matched nets counts in both sums. Dividing by the smaller sum gives the larger figure of the two usual choices.
+
+| Cell kind | Matched nets |
+|---|---|
+| `cc_pair` | A and B |
+| `centroid_*` | DA and DB, GA and GB |
+
+The figure holds wiring capacitance only. Junction capacitance is bias dependent and is computed by the device model from AS, AD, PS and PD. The bench prints the diffusion area and perimeter that each net carries next to its capacitance, so you can compare them, but it does not judge them. The extracted netlist is the same at every corner, and a corner would scale both nets alike, so the bench is marked as one that no corner bears on. The bench fails on a missing or empty netlist, a listed cell or matched net that is not in it, a net with no capacitance and any capacitor line that it cannot read.
+
+`signoff run signoff/primitives.toml` gave these figures for `cc_pair`. The first line is the cell as drawn before its cross links were mirrored, with the left gate's link on the lower Metal2 line and the right gate's link on the upper one.
+
+| Layout | A | B | cap_pct |
+|---|---|---|---|
+| Cross links on two lines | 28.041 fF | 27.079 fF | 3.554 % |
+| Cross links mirrored about the centre line | 28.072 fF | 28.090 fF | 0.063 % |

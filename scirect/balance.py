@@ -130,25 +130,34 @@ def kind_of(cell):
 def net_loads(subcircuit, names, defined, where):
     """Wiring capacitance and diffusion of the named nets, and the capacitance between each two of them."""
     keys = {name.lower(): NetLoad(name) for name in names}
-    seen = {port.lower() for port in subcircuit.ports}
+
+    # Fold the pieces NET__n of a net extracted with resistance into NET
+    def owner(net):
+        net = net.lower()
+        head, split, _ = net.partition("__")
+        return head if split and head in keys else net
+
+    seen = {owner(port) for port in subcircuit.ports}
     mutual = {}
     for number, words in subcircuit.lines:
         here = f"{where}:{number}"
         element = words[0][0].lower()
         positional = [word for word in words if "=" not in word]
-        seen.update(word.lower() for word in positional[1:-1])
+        seen.update(owner(word) for word in positional[1:-1])
 
         # Sum capacitor lines on both ends
         if element == "c":
             if len(words) != 4:
                 raise BalanceError(f"{here}: capacitor line {' '.join(words)!r} is not 'name net net value'")
-            ends = [words[1].lower(), words[2].lower()]
+            ends = [owner(words[1]), owner(words[2])]
             seen.update(ends)
             value = parse_value(words[3], here)
             if value < 0:
                 raise BalanceError(f"{here}: negative capacitance {words[3]}")
             if ends[0] == ends[1]:
                 continue
+
+            # Count a capacitor between two matched nets in both totals
             for end in ends:
                 if end in keys:
                     keys[end].wiring += value
@@ -169,7 +178,7 @@ def net_loads(subcircuit, names, defined, where):
                 continue
             if len(positional) != 6:
                 raise BalanceError(f"{here}: device line with diffusion needs drain, gate, source and body")
-            drain, source = positional[1].lower(), positional[3].lower()
+            drain, source = owner(positional[1]), owner(positional[3])
             for net, area_key, perimeter_key in ((drain, "ad", "pd"), (source, "as", "ps")):
                 if net not in keys:
                     continue

@@ -111,6 +111,16 @@ def test_capacitor_on_one_net_alone_is_ignored(tmp_path):
     assert result.cap_pct == pytest.approx(0.0)
 
 
+def test_pieces_of_a_net_count_as_the_net(tmp_path):
+    body = "C0 A GND 4f\nC1 A__1 GND 6f\nC2 A A__1 2f\nR0 A A__1 10\nC3 B GND 10.2f\nC4 A__2 B 1f\n"
+    path = write(tmp_path, MINIMAL.format(body=body))
+    result = balance.balance(path, ["cc_pair"])[0]
+    print(result.describe())
+    assert result.first.wiring == pytest.approx(11e-15)
+    assert result.second.wiring == pytest.approx(11.2e-15)
+    assert result.mutual == pytest.approx(1e-15)
+
+
 def test_names_are_read_without_case(tmp_path):
     path = write(tmp_path, ".SUBCKT CC_PAIR in out a b gnd\nC0 a gnd 10F\nC1 b gnd 10.1F\n.ENDS\n")
     result = balance.balance(path, ["cc_pair"])[0]

@@ -143,8 +143,8 @@ Plan review
        counts.
      - The finger check in ``scirect.checks`` runs in ``make check`` with
        unit tests of one finger missing and one extra. The
-       ``fingers_halved`` fault (the stage pair's MN1 drawn with 5 fingers
-       of 2 um) passes the kit's DRC and LVS and fails the finger check.
+       ``fingers_halved`` fault (the grid cell ``lvn_w10p00_l0p50_nf10``
+       drawn with 5 fingers of 2 um) passes the kit's DRC and LVS and fails the finger check.
    * - 10
      - Signoff runs a command once per corner with a default limit of
        30 minutes and counts a time-out as a failure. Eight sweep points at

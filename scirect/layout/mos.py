@@ -30,6 +30,71 @@ class Mos:
     extent: db.Box = None
 
 
+@dataclass
+class Row:
+    """One diffusion row of equal fingers, in nm relative to its origin (x0, y0).
+
+    `columns` holds each diffusion column as (centre, Metal1 bottom, Metal1 top).
+    """
+
+    x0: int
+    y0: int
+    finger: int
+    length: int
+    cont_gate: int
+    landing: int
+    centres: list
+    columns: list
+    activ_bottom: int
+    activ_top: int
+    activ_right: int
+
+    def put(self, canvas, layer, x1, y1, x2, y2):
+        return canvas.box(layer, self.x0 + x1, self.y0 + y1, self.x0 + x2, self.y0 + y2)
+
+    @property
+    def activ(self):
+        return db.Box(self.x0, self.y0 + self.activ_bottom, self.x0 + self.activ_right, self.y0 + self.activ_top)
+
+    def gate_left(self, index):
+        return self.centres[index] + rules().cont // 2 + self.cont_gate
+
+    @property
+    def gate_bottom(self):
+        return self.activ_bottom - rules().poly_endcap
+
+    @property
+    def column_top(self):
+        return max(high for _, _, high in self.columns)
+
+    @property
+    def column_bottom(self):
+        return min(low for _, low, _ in self.columns)
+
+    @property
+    def gate_cut_bottom(self):
+        r = rules()
+        return max(self.activ_top + r.polycont_activ, self.column_top + r.m1_space + r.m1_cont_end)
+
+    @property
+    def bar_bottom(self):
+        return self.gate_cut_bottom - rules().poly_cont
+
+    @property
+    def bar_top(self):
+        r = rules()
+        return self.gate_cut_bottom + r.cont + r.poly_cont
+
+    @property
+    def source_top(self):
+        return min(self.column_bottom, self.gate_bottom) - rules().m1_space
+
+    @property
+    def source_bottom(self):
+        r = rules()
+        return self.source_top - (r.cont + 2 * r.m1_cont_end)
+
+
 def check_size(device_name, w, l, nf, kit_name=kit.KIT_NAME):
     device = kit.device(device_name, kit_name)
     if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
@@ -58,22 +123,16 @@ def widen(left, right, height, area):
     return left, right
 
 
-def draw_mos(canvas, device_name, w, l, nf, x0=0, y0=0, kit_name=kit.KIT_NAME):
-    """Draw the transistor with the lower left of its diffusion at (x0, y0), in nm."""
-    device = check_size(device_name, w, l, nf, kit_name)
+def diffusion_row(canvas, finger, length, count, x0=0, y0=0):
+    """Draw the diffusion and contacts of `count` columns; Metal1 is left to the caller."""
     r = rules()
-    finger = nm(w / nf)
-    length = nm(l)
-
-    def put(layer, x1, y1, x2, y2):
-        return canvas.box(layer, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
 
     # Diffusion columns
     landing = r.cont + 2 * r.activ_cont
     narrow = finger < landing
     cont_gate = max(r.cont_gate, r.activ_cont + r.poly_activ) if narrow else r.cont_gate
     pitch = length + 2 * cont_gate + r.cont
-    centres = [r.activ_cont + r.cont // 2 + k * pitch for k in range(nf + 1)]
+    centres = [r.activ_cont + r.cont // 2 + k * pitch for k in range(count)]
     activ_right = centres[-1] + r.cont // 2 + r.activ_cont
     middle = snap_down(finger // 2)
     if narrow:
@@ -81,16 +140,17 @@ def draw_mos(canvas, device_name, w, l, nf, x0=0, y0=0, kit_name=kit.KIT_NAME):
         activ_top = max(finger, middle + landing // 2)
     else:
         activ_bottom, activ_top = 0, finger
+    row = Row(x0, y0, finger, length, cont_gate, landing, centres, [], activ_bottom, activ_top, activ_right)
 
-    put("Activ", 0, 0, activ_right, finger)
+    row.put(canvas, "Activ", 0, 0, activ_right, finger)
     if narrow:
         for centre in centres:
-            put("Activ", centre - landing // 2, middle - landing // 2, centre + landing // 2, middle + landing // 2)
+            row.put(canvas, "Activ", centre - landing // 2, middle - landing // 2,
+                    centre + landing // 2, middle + landing // 2)
 
-    # Contacts and Metal1 columns
+    # Contacts and Metal1 column extents
     column_width = r.via + 2 * r.m1_via
     column_height_min = max(r.via + 2 * r.m1_via_end, snap_up(r.m1_area // column_width))
-    column_boxes = []
     for centre in centres:
         if narrow:
             cut_bottom, cut_top = middle - r.cont // 2, middle + r.cont // 2
@@ -106,78 +166,114 @@ def draw_mos(canvas, device_name, w, l, nf, x0=0, y0=0, kit_name=kit.KIT_NAME):
             grow = column_height_min - (high - low)
             low -= snap_down(grow // 2) + GRID
             high += snap_down(grow // 2) + GRID
-        column_boxes.append((centre, low, high))
+        row.columns.append((centre, low, high))
+    return row
 
-    # Gates
+
+def column_width():
+    r = rules()
+    return r.via + 2 * r.m1_via
+
+
+def draw_gates(canvas, row, indices):
+    """Poly fingers from below the diffusion up to the gate bar, in absolute nm."""
     gates = []
-    gate_bottom = activ_bottom - r.poly_endcap
-    column_top = max(high for _, _, high in column_boxes)
-    column_bottom = min(low for _, low, _ in column_boxes)
-    gate_cut_bottom = max(activ_top + r.polycont_activ, column_top + r.m1_space + r.m1_cont_end)
-    bar_bottom = gate_cut_bottom - r.poly_cont
-    bar_top = gate_cut_bottom + r.cont + r.poly_cont
-    for k in range(nf):
-        left = centres[k] + r.cont // 2 + cont_gate
-        put("GatPoly", left, gate_bottom, left + length, bar_top)
-        gates.append(db.Box(x0 + left, y0 + 0, x0 + left + length, y0 + finger))
+    for index in indices:
+        left = row.gate_left(index)
+        row.put(canvas, "GatPoly", left, row.gate_bottom, left + row.length, row.bar_top)
+        gates.append(db.Box(row.x0 + left, row.y0, row.x0 + left + row.length, row.y0 + row.finger))
+    return gates
 
-    # Gate bar and its Metal1 strap
-    first_left = gates[0].left - x0
-    last_right = gates[-1].right - x0
-    bar_left = min(first_left, (first_left + length // 2) - landing // 2)
-    bar_right = max(last_right, (last_right - length // 2) + landing // 2)
+
+def gate_bar(canvas, row, first, last):
+    """Poly bar over gates `first` to `last` with its contacts and Metal1 strap.
+
+    Returns the strap and the bar, in absolute nm.
+    """
+    r = rules()
+    first_left = row.gate_left(first)
+    last_right = row.gate_left(last) + row.length
+    bar_left = min(first_left, (first_left + row.length // 2) - row.landing // 2)
+    bar_right = max(last_right, (last_right - row.length // 2) + row.landing // 2)
     bar_left, bar_right = snap_down(bar_left), -snap_down(-bar_right)
-    put("GatPoly", bar_left, bar_bottom, bar_right, bar_top)
+    bar = row.put(canvas, "GatPoly", bar_left, row.bar_bottom, bar_right, row.bar_top)
     gate_cuts = canvas.cuts(
         "Cont", r.cont, r.cont_space,
-        x0 + bar_left + r.poly_cont, y0 + gate_cut_bottom,
-        x0 + bar_right - r.poly_cont, y0 + gate_cut_bottom + r.cont,
+        row.x0 + bar_left + r.poly_cont, row.y0 + row.gate_cut_bottom,
+        row.x0 + bar_right - r.poly_cont, row.y0 + row.gate_cut_bottom + r.cont,
     )
-    strap_left = min(box.left for box in gate_cuts) - x0 - r.m1_cont_end
-    strap_right = max(box.right for box in gate_cuts) - x0 + r.m1_cont_end
+    strap_left = min(box.left for box in gate_cuts) - row.x0 - r.m1_cont_end
+    strap_right = max(box.right for box in gate_cuts) - row.x0 + r.m1_cont_end
     strap_left, strap_right = widen(strap_left, strap_right, r.cont + 2 * r.m1_cont_end, r.m1_area)
-    gate_strap = put("Metal1", strap_left, gate_cut_bottom - r.m1_cont_end,
-                     strap_right, gate_cut_bottom + r.cont + r.m1_cont_end)
+    strap = row.put(canvas, "Metal1", strap_left, row.gate_cut_bottom - r.m1_cont_end,
+                    strap_right, row.gate_cut_bottom + r.cont + r.m1_cont_end)
+    return strap, bar
+
+
+def source_columns(canvas, row, indices):
+    """Metal1 columns down to a strap below the row, and the strap across them."""
+    width = column_width()
+    chosen = [row.columns[index] for index in indices]
+    for centre, _, high in chosen:
+        row.put(canvas, "Metal1", centre - width // 2, row.source_bottom, centre + width // 2, high)
+    return row.put(
+        canvas, "Metal1",
+        chosen[0][0] - width // 2, row.source_bottom,
+        chosen[-1][0] + width // 2, row.source_top,
+    )
+
+
+def drain_columns(canvas, row, indices):
+    width = column_width()
+    boxes = []
+    for index in indices:
+        centre, low, high = row.columns[index]
+        boxes.append(row.put(canvas, "Metal1", centre - width // 2, low, centre + width // 2, high))
+    return boxes
+
+
+def implant(canvas, device, row):
+    """Implants that belong to the device itself."""
+    r = rules()
+    if device.polarity == "p":
+        enclose_gate = r.psd_pgate_thick if device.thick_oxide else r.psd_pgate
+        row.put(canvas, "pSD", -r.psd_nwell_activ, row.activ_bottom - enclose_gate,
+                row.activ_right + r.psd_nwell_activ, row.activ_top + enclose_gate)
+
+
+def draw_mos(canvas, device_name, w, l, nf, x0=0, y0=0, kit_name=kit.KIT_NAME):
+    """Draw the transistor with the lower left of its diffusion at (x0, y0), in nm."""
+    device = check_size(device_name, w, l, nf, kit_name)
+    r = rules()
+    row = diffusion_row(canvas, nm(w / nf), nm(l), nf + 1, x0, y0)
+
+    # Gates, bar and strap
+    gates = draw_gates(canvas, row, range(nf))
+    gate_strap, bar = gate_bar(canvas, row, 0, nf - 1)
 
     # Source strap and columns
-    strap_height = r.cont + 2 * r.m1_cont_end
-    source_top = min(column_bottom, gate_bottom) - r.m1_space
-    source_bottom = source_top - strap_height
-    sources = [c for index, c in enumerate(column_boxes) if index % 2 == 0]
-    drains = [c for index, c in enumerate(column_boxes) if index % 2 == 1]
-    for centre, low, high in sources:
-        put("Metal1", centre - column_width // 2, source_bottom, centre + column_width // 2, high)
-    source_strap = put(
-        "Metal1",
-        sources[0][0] - column_width // 2, source_bottom,
-        sources[-1][0] + column_width // 2, source_top,
-    )
+    source_strap = source_columns(canvas, row, range(0, nf + 1, 2))
 
     # Drain columns, vias and Metal2 strap
-    via_middle = None
-    for centre, low, high in drains:
-        put("Metal1", centre - column_width // 2, low, centre + column_width // 2, high)
-        middle_column = snap_down((low + high) // 2)
-        via_middle = middle_column if via_middle is None else via_middle
-        put("Via1", centre - r.via // 2, via_middle - r.via // 2, centre + r.via // 2, via_middle + r.via // 2)
+    drain_indices = range(1, nf + 1, 2)
+    drain_columns(canvas, row, drain_indices)
+    drains = [row.columns[index] for index in drain_indices]
+    via_middle = snap_down((drains[0][1] + drains[0][2]) // 2)
+    for centre, _, _ in drains:
+        row.put(canvas, "Via1", centre - r.via // 2, via_middle - r.via // 2, centre + r.via // 2, via_middle + r.via // 2)
     strap_half = r.via // 2 + max(r.mx_via_end, (r.mx_width - r.via) // 2 + GRID)
     strap_left = drains[0][0] - r.via // 2 - r.mx_via_end
     strap_right = drains[-1][0] + r.via // 2 + r.mx_via_end
     strap_left, strap_right = widen(strap_left, strap_right, 2 * strap_half, r.mx_area)
-    drain_strap = put("Metal2", strap_left, via_middle - strap_half, strap_right, via_middle + strap_half)
+    drain_strap = row.put(canvas, "Metal2", strap_left, via_middle - strap_half, strap_right, via_middle + strap_half)
 
-    # Implants and wells that belong to the device itself
-    activ = db.Box(x0, y0 + activ_bottom, x0 + activ_right, y0 + activ_top)
-    if device.polarity == "p":
-        enclose_gate = r.psd_pgate_thick if device.thick_oxide else r.psd_pgate
-        put("pSD", -r.psd_nwell_activ, activ_bottom - enclose_gate,
-            activ_right + r.psd_nwell_activ, activ_top + enclose_gate)
+    implant(canvas, device, row)
 
-    mos = Mos(device=device, w=w, l=l, nf=nf, activ=activ, gates=gates)
+    mos = Mos(device=device, w=w, l=l, nf=nf, activ=row.activ, gates=gates)
     mos.ports = {"G": ("Metal1", gate_strap), "S": ("Metal1", source_strap), "D": ("Metal2", drain_strap)}
-    extent = db.Box(activ)
+    extent = db.Box(row.activ)
     for _, box in mos.ports.values():
         extent += box
-    extent += db.Box(x0 + bar_left, y0 + gate_bottom, x0 + bar_right, y0 + bar_top)
+    extent += db.Box(bar.left, row.y0 + row.gate_bottom, bar.right, bar.top)
     mos.extent = extent
     return mos

@@ -10,6 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SCHEMATICS := $(wildcard xschem/*.sch)
 GRID := tests/cases/mos_grid.csv
+PAIRS := tests/cases/pair_grid.csv
 
 .PHONY: all venv gds netlists signoff test clean
 
@@ -26,12 +27,12 @@ venv: $(VENV)/.installed
 
 # Layouts
 gds: venv
-	$(PYTHON) -m scirect.build --out build/gds --grid $(GRID)
+	$(PYTHON) -m scirect.build --out build/gds --grid $(GRID) --pairs $(PAIRS)
 
 # Schematic netlists
 netlists: venv
 	rm -rf build/xschem build/netlist
-	$(PYTHON) -m scirect.schematic --grid $(GRID) --out build/xschem
+	$(PYTHON) -m scirect.schematic --grid $(GRID) --pairs $(PAIRS) --out build/xschem
 	for sch in $(SCHEMATICS) build/xschem/*.sch; do \
 	  scripts/netlist.sh $$sch build/netlist || exit 1; \
 	done

@@ -30,7 +30,16 @@ class MosEntry:
         return f"{SHORT_NAMES[self.device]}_w{number_tag(self.w)}_l{number_tag(self.l)}_nf{self.nf}"
 
 
-def read_mos_grid(path):
+@dataclass(frozen=True)
+class PairEntry(MosEntry):
+    """A common-centroid pair: W, L and nf of each of its two devices."""
+
+    @property
+    def cell(self):
+        return f"centroid_{super().cell}"
+
+
+def read_grid(path, kind=MosEntry):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"grid file {path} missing")
@@ -41,12 +50,22 @@ def read_mos_grid(path):
         if not reader.fieldnames or set(reader.fieldnames) != expected:
             raise ValueError(f"{path}: columns must be {sorted(expected)}, found {reader.fieldnames}")
         for number, row in enumerate(reader, start=2):
+            if None in row:
+                raise ValueError(f"{path}:{number}: unreadable row {row}, more fields than columns")
             try:
-                entry = MosEntry(row["device"].strip(), float(row["w_um"]), float(row["l_um"]), int(row["nf"]))
-            except (TypeError, ValueError) as error:
+                entry = kind(row["device"].strip(), float(row["w_um"]), float(row["l_um"]), int(row["nf"]))
+            except (AttributeError, TypeError, ValueError) as error:
                 raise ValueError(f"{path}:{number}: unreadable row {row}") from error
             kit.device(entry.device)
             entries.append(entry)
     if not entries:
         raise ValueError(f"{path}: no entries")
     return entries
+
+
+def read_mos_grid(path):
+    return read_grid(path, MosEntry)
+
+
+def read_pair_grid(path):
+    return read_grid(path, PairEntry)

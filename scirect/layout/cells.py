@@ -42,11 +42,9 @@ def label_ring(canvas, ring, name):
     canvas.pin("Metal1", name, side)
 
 
-def mos_cell(layout, entry, name=None):
-    """One transistor with its body ring: p+ ring for nMOS, NWell with n+ ring for pMOS."""
+def body_ring(canvas, mos):
+    """Body ring around a device: p+ ring for nMOS, NWell with n+ ring for pMOS."""
     r = rules()
-    canvas = Canvas(layout, name or entry.cell)
-    mos = draw_mos(canvas, entry.device, entry.w, entry.l, entry.nf)
     thick = mos.device.thick_oxide
     inner = grown(keepout(mos), device_margin(thick))
     if mos.device.polarity == "n":
@@ -57,6 +55,14 @@ def mos_cell(layout, entry, name=None):
         canvas.box("NWell", well.left, well.bottom, well.right, well.top)
     if thick:
         thick_oxide(canvas, ring.activ_outer)
+    return ring
+
+
+def mos_cell(layout, entry, name=None):
+    """One transistor with its body ring."""
+    canvas = Canvas(layout, name or entry.cell)
+    mos = draw_mos(canvas, entry.device, entry.w, entry.l, entry.nf)
+    ring = body_ring(canvas, mos)
     for port, (metal, box) in mos.ports.items():
         canvas.pin(metal, port, box)
     label_ring(canvas, ring, "B")

@@ -64,12 +64,17 @@ def crossing():
 
 
 def twisted_tracks(canvas, near, far, left, first, second, right):
-    """Two tracks from `left` to `right` that swap at `first` and at `second`.
+    """Two tracks from `left` to `right` that swap near `first` and near `second`.
 
     Returns the near segments (A, B, A) and the far segments (B, A, B). Each net runs
-    half its length on each track and crosses once on Metal3 and once on Metal2.
+    as much Metal2 on each track as the other and crosses once on Metal3 and once on
+    Metal2.
     """
     reach = crossing()
+
+    # Move the second twist out by a wire end, because the middle segment of a track
+    # has two ends where the outer pair has four
+    second += pad_half("Metal2")
     near_segments = [
         wire(canvas, "Metal2", left, near, first - reach, near),
         wire(canvas, "Metal2", first, near, second - reach, near),
@@ -90,6 +95,34 @@ def cut(canvas, layer, x, y):
     canvas.box(layer, x - half, y - half, x + half, y + half)
 
 
+def dummy_gate(canvas, row, index):
+    """A gate finger that ends above the diffusion as an end cap and runs down past the
+    source strap to a poly contact of its own.
+
+    Returns the gate and the contact's Metal1 pad, in absolute nm.
+    """
+    r = rules()
+    left = row.gate_left(index)
+    right = left + row.length
+    head_left = snap_down(min(left, left + row.length // 2 - row.landing // 2))
+    head_right = -snap_down(-max(right, right - row.length // 2 + row.landing // 2))
+    cut_top = row.source_bottom - r.m1_space - r.m1_cont_end
+    cut_bottom = cut_top - r.cont
+    row.put(canvas, "GatPoly", left, cut_bottom, right, row.activ_top + r.poly_endcap)
+    row.put(canvas, "GatPoly", head_left, cut_bottom - r.poly_cont, head_right, cut_top + r.poly_cont)
+
+    # Keep to one contact, because a pad as long as a wide gate would run parallel to
+    # the source strap for more than 1 um and then need the wider Metal1 space
+    centre = row.x0 + snap_down((head_left + head_right) // 2)
+    cuts = canvas.cuts("Cont", r.cont, r.cont_space, centre - r.cont // 2, row.y0 + cut_bottom,
+                       centre + r.cont // 2, row.y0 + cut_top)
+    pad = db.Box(cuts[0].left - r.m1_cont_end, cuts[0].bottom - r.m1_cont_end,
+                 cuts[0].right + r.m1_cont_end, cuts[0].top + r.m1_cont_end)
+    canvas.box("Metal1", pad.left, pad.bottom, pad.right, pad.top)
+    gate = db.Box(row.x0 + left, row.y0, row.x0 + right, row.y0 + row.finger)
+    return gate, pad
+
+
 def centroid_cell(layout, device, w, l, nf, name):
     """Two matched devices A and B of W, L and nf each in one row, ordered A B B A by quarters.
 
@@ -105,17 +138,28 @@ def centroid_cell(layout, device, w, l, nf, name):
     # Add a dummy gate at each end
     groups = with_dummies(groups)
 
-    # Diffusion, gates and one gate bar per group
+    # Diffusion, gates and one gate bar per quarter
     roles = columns_of(groups)
     row = diffusion_row(canvas, nm(w / nf), nm(l), len(roles))
-    gates = draw_gates(canvas, row, range(len(roles) - 1))
+    device_spans = [(owner, first, last) for owner, first, last in spans(groups) if owner != DUMMY]
+    gates = []
     straps = []
     extent = db.Box(row.activ)
-    for owner, first, last in spans(groups):
+    for owner, first, last in device_spans:
+        gates += draw_gates(canvas, row, range(first, last + 1))
         strap, bar = gate_bar(canvas, row, first, last)
-        straps.append((owner, first, last, strap))
+        straps.append(strap)
         extent += strap
         extent += db.Box(bar.left, row.y0 + row.gate_bottom, bar.right, bar.top)
+
+    # Dummy gates, each with a contact below the source strap
+    pads = []
+    for owner, first, _ in spans(groups):
+        if owner == DUMMY:
+            gate, pad = dummy_gate(canvas, row, first)
+            gates.append(gate)
+            pads.append(pad)
+            extent += pad
 
     # Sources and drains
     source = source_columns(canvas, row, [index for index, role in enumerate(roles) if role == "S"])
@@ -125,11 +169,10 @@ def centroid_cell(layout, device, w, l, nf, name):
 
     # Find the track ends and the twists on the S columns that bound the quarters
     quarter_edges = [index for index, role in enumerate(roles) if role == "S"]
-    device_spans = [(owner, first, last) for owner, first, last in spans(groups) if owner != DUMMY]
     edges = [device_spans[0][1]] + [last + 1 for _, _, last in device_spans]
     if not set(edges) <= set(quarter_edges):
         raise LayoutError(f"{name}: a quarter does not end on a source column")
-    left, first, middle, second, right = (row.x0 + row.centres[index] for index in edges)
+    left, first, _, second, right = (row.x0 + row.centres[index] for index in edges)
     if row.centres[1] - row.centres[0] < crossing():
         raise LayoutError(f"{name}: finger pitch too small for the track twists")
 
@@ -145,9 +188,8 @@ def centroid_cell(layout, device, w, l, nf, name):
     gate_near = row.y0 + row.gate_cut_bottom + r.cont // 2
     gate_far = gate_near + crossing()
     gate_segments, gate_far_segments = twisted_tracks(canvas, gate_near, gate_far, left, first, second, right)
-    for owner, _, _, strap in straps:
-        if owner != DUMMY:
-            cut(canvas, "Via1", strap.center().x, gate_near)
+    for strap in straps:
+        cut(canvas, "Via1", strap.center().x, gate_near)
 
     for box in drain_segments + drain_far_segments + gate_segments + gate_far_segments:
         extent += box
@@ -157,13 +199,9 @@ def centroid_cell(layout, device, w, l, nf, name):
     mos = Mos(device=kit_device, w=w, l=l, nf=nf, activ=row.activ, gates=gates, extent=extent)
     ring = body_ring(canvas, mos)
 
-    # Tie each dummy gate outwards to the ring
-    for owner, first, _, strap in straps:
-        if owner == DUMMY:
-            if first == 0:
-                canvas.box("Metal1", ring.metal_inner.left - r.m1_cont_end, strap.bottom, strap.right, strap.top)
-            else:
-                canvas.box("Metal1", strap.left, strap.bottom, ring.metal_inner.right + r.m1_cont_end, strap.top)
+    # Tie each dummy gate down to the ring
+    for pad in pads:
+        canvas.box("Metal1", pad.left, ring.metal_inner.bottom - r.m1_cont_end, pad.right, pad.top)
 
     # Ports
     canvas.pin("Metal2", "DA", drain_segments[0])

@@ -129,14 +129,14 @@ def centroid_cell(layout, device, w, l, nf, name):
     A dummy gate at each end is tied to the body, with both its diffusions on S.
     """
     r = rules()
-    canvas = Canvas(layout, name)
-    kit_device = check_size(device, w, l, nf)
-
     # Order the fingers A B B A
     groups = quarters(nf)
 
     # Add a dummy gate at each end
     groups = with_dummies(groups)
+
+    canvas = Canvas(layout, name)
+    kit_device = check_size(device, w, l, nf)
 
     # Diffusion, gates and one gate bar per quarter
     roles = columns_of(groups)

@@ -10,6 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SCHEMATICS := $(wildcard xschem/*.sch)
 GRID := tests/cases/mos_grid.csv
+PAIRS := tests/cases/pair_grid.csv
 
 .PHONY: all venv gds netlists pcell signoff check test clean
 
@@ -31,7 +32,7 @@ venv: $(VENV)/.installed
 
 # Layouts
 gds: venv
-	$(PYTHON) -m scirect.build --out build/gds --grid $(GRID)
+	$(PYTHON) -m scirect.build --out build/gds --grid $(GRID) --pairs $(PAIRS)
 
 # Kit PCells of the grid, drawn only to compare with
 pcell: venv
@@ -40,7 +41,7 @@ pcell: venv
 # Schematic netlists
 netlists: venv
 	rm -rf build/xschem build/netlist
-	$(PYTHON) -m scirect.schematic --grid $(GRID) --out build/xschem
+	$(PYTHON) -m scirect.schematic --grid $(GRID) --pairs $(PAIRS) --out build/xschem
 	for sch in $(SCHEMATICS) build/xschem/*.sch; do \
 	  scripts/netlist.sh $$sch build/netlist || exit 1; \
 	done

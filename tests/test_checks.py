@@ -635,7 +635,7 @@ def test_cli_fails_missing_inputs(tmp_path, capsys):
 def test_check_faults_are_listed_and_apply():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     faults = {fault["name"]: fault for fault in config.get("fault", [])}
-    for name in ("no_guard_ring", "no_guard_ring_pplus", "fingers_halved"):
+    for name in ("no_guard_ring", "no_guard_ring_pplus", "fingers_halved", "no_dummy"):
         fault = faults[name]
         patch = ROOT / fault["patch"]
         print(f"{name}: {patch.name}, says {fault['says']!r}")

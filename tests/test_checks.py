@@ -321,7 +321,7 @@ def test_length_differing_by_one_grid_step_fails(tmp_path):
 
 
 def test_multiplier_and_fingers_count_together(tmp_path):
-    lines = [line.replace("ng=4 m=1", "ng=2 m=2") if line.startswith("XM1") else line
+    lines = [line.replace("w=4u l=0.5u ng=4 m=1", "w=2u l=0.5u ng=2 m=2") if line.startswith("XM1") else line
              for line in netlist_lines("pair_schematic.spice")]
     assert run_fingers(CASES / "pair_extracted.spice", write_netlist(tmp_path, "schematic.spice", lines)).status == PASS
 
@@ -389,22 +389,35 @@ def test_mim_units_are_counted_by_size(tmp_path):
     assert "cap_cmim between BOT and TOP, W 5 um, L 5 um: layout has 1 fingers, schematic 2" in outcome.line()
 
 
-@pytest.mark.xfail(reason="the finger check compares counts only, so fingers of unequal width with the right count "
-                          "and the right total W pass it, and LVS too", strict=True)
-def test_unequal_finger_widths_fail(tmp_path):
+# Right count and total W, unequal fingers
+@pytest.mark.parametrize("narrow, wide", [("X1 ", "X2 "), ("X2 ", "X1 ")])
+def test_unequal_finger_widths_fail(tmp_path, narrow, wide):
     lines = netlist_lines("pair_extracted.spice")
-    lines = [line.replace("w=1u", "w=0.5u") if line.startswith("X1 ") else line for line in lines]
-    lines = [line.replace("w=1u", "w=1.5u") if line.startswith("X2 ") else line for line in lines]
-    assert run_fingers(write_netlist(tmp_path, "extracted.spice", lines), CASES / "pair_schematic.spice").failed
+    lines = [line.replace("w=1u", "w=0.5u") if line.startswith(narrow) else line for line in lines]
+    lines = [line.replace("w=1u", "w=1.5u") if line.startswith(wide) else line for line in lines]
+    outcome = run_fingers(write_netlist(tmp_path, "extracted.spice", lines), CASES / "pair_schematic.spice")
+    print(outcome.line())
+    assert outcome.failed
+    assert "1 fingers of 0.5 um in the layout, schematic fingers of 1 um" in outcome.line()
+    assert "1 fingers of 1.5 um in the layout, schematic fingers of 1 um" in outcome.line()
+
+
+def test_finger_width_one_grid_step_off_fails(tmp_path):
+    lines = netlist_lines("pair_extracted.spice")
+    lines = [line.replace("w=1u", "w=1.005u") if line.startswith("X1 ") else line for line in lines]
+    outcome = run_fingers(write_netlist(tmp_path, "extracted.spice", lines), CASES / "pair_schematic.spice")
+    print(outcome.line())
+    assert "fingers of 1.005 um in the layout" in outcome.line()
 
 
 @pytest.mark.xfail(reason="parallel devices with the same nets and L share one key, so fingers moved from one to "
                           "the other are not seen", strict=True)
 def test_fingers_moved_between_parallel_devices_fail(tmp_path):
     lines = netlist_lines("pair_schematic.spice")
-    lines = [line.replace("XM2 D2 G2", "XM2 D1 G1").replace("ng=4", "ng=3") if line.startswith("XM2") else line
+    lines = [line.replace("XM2 D2 G2", "XM2 D1 G1").replace("w=4u", "w=3u").replace("ng=4", "ng=3")
+             if line.startswith("XM2") else line for line in lines]
+    lines = [line.replace("w=4u", "w=5u").replace("ng=4", "ng=5") if line.startswith("XM1") else line
              for line in lines]
-    lines = [line.replace("ng=4", "ng=5") if line.startswith("XM1") else line for line in lines]
     extracted = [line.replace("D2 G2 S", "D1 G1 S").replace("S G2 D2", "S G1 D1")
                  for line in netlist_lines("pair_extracted.spice")]
     assert run_fingers(write_netlist(tmp_path, "extracted.spice", extracted),

@@ -178,6 +178,31 @@ def schematic_counts(devices, where):
     return counts
 
 
+def finger_widths(devices):
+    """Finger widths in pm per MOS key, each width with its finger count."""
+    widths = {}
+    for device in devices:
+        if device.model not in MOS_MODELS:
+            continue
+        fingers = device.params.get("ng", 1)
+        width = picometres(device.params["w"] / fingers)
+        widths.setdefault(key_of(device), Counter())[width] += fingers * device.params.get("m", 1)
+    return widths
+
+
+def compare_widths(cell, layout, schematic):
+    """Failures for every layout finger whose width no schematic device of its key has."""
+    failures = []
+    for key in sorted(set(layout) & set(schematic), key=describe):
+        wanted = set(schematic[key])
+        for width, count in sorted(layout[key].items()):
+            if width not in wanted:
+                shown = ", ".join(f"{value / 1e6:g}" for value in sorted(wanted))
+                failures.append(f"{cell}: {describe(key)}: {count} fingers of {width / 1e6:g} um in the layout, "
+                                f"schematic fingers of {shown} um")
+    return failures
+
+
 def compare(cell, layout, schematic):
     """Failures for every key whose finger counts differ, and a summary of what matched."""
     failures = []
@@ -196,9 +221,12 @@ def compare(cell, layout, schematic):
 
 def check_cell(cell, extracted_path, schematic_path):
     outcome = Outcome("fingers", cell)
-    layout = layout_counts(read_devices(extracted_path, cell, extracted=True))
-    schematic = schematic_counts(read_devices(schematic_path, cell, extracted=False), schematic_path)
+    drawn = read_devices(extracted_path, cell, extracted=True)
+    wanted = read_devices(schematic_path, cell, extracted=False)
+    layout = layout_counts(drawn)
+    schematic = schematic_counts(wanted, schematic_path)
     outcome.failures = compare(cell, layout, schematic)
+    outcome.failures += compare_widths(cell, finger_widths(drawn), finger_widths(wanted))
     if not outcome.failures:
         keys = "device key" if len(schematic) == 1 else "device keys"
         outcome.checked.append(f"{len(schematic)} {keys}, {sum(schematic.values())} fingers as in the schematic")

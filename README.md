@@ -31,10 +31,10 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 | Check | Passes when |
 |---|---|
 | `guard_ring` | every p-well over nBuLay lies in a closed NWell ring with nBuLay under it, and a closed p+ ring (Activ with pSD) encloses all its devices |
-| `fingers` | the extracted fingers of every device (same model, gate, body, source and drain in either order, L) number the schematic's `ng` times `m` |
+| `fingers` | the extracted fingers of every device (same model, gate, body, source and drain in either order, L) number the schematic's `ng` times `m`, and each finger has the schematic's width W / `ng` |
 | `dummies` | the first and last gate of every diffusion row of a common-centroid cell in `tests/cases/pair_grid.csv` are on the port B |
 
-A cell with nothing to check says so on its line (`N/A`). A missing or unreadable input fails. The faults `no_guard_ring`, `no_guard_ring_pplus` and `fingers_halved` in `signoff/primitives.toml` plant a layout bug that only these checks catch.
+A cell with nothing to check says so on its line (`N/A`). A missing or unreadable input fails. The faults `no_guard_ring`, `no_guard_ring_pplus`, `fingers_halved` and `no_dummy` in `signoff/primitives.toml` plant a layout bug that only these checks catch.
 
 ## Layout
 

@@ -57,6 +57,14 @@ def read_grid(path, kind=MosEntry):
             except (AttributeError, TypeError, ValueError) as error:
                 raise ValueError(f"{path}:{number}: unreadable row {row}") from error
             kit.device(entry.device)
+
+            # Refuse sizes that the cell name cannot tell apart
+            for label, value in (("w_um", entry.w), ("l_um", entry.l)):
+                if abs(float(number_tag(value).replace("p", ".")) - value) > 1e-9:
+                    raise ValueError(f"{path}:{number}: {label} {value} has more than two decimals, "
+                                     f"so the cell name {entry.cell} would not tell it apart")
+            if entry.cell in (other.cell for other in entries):
+                raise ValueError(f"{path}:{number}: cell {entry.cell} is listed twice")
             entries.append(entry)
     if not entries:
         raise ValueError(f"{path}: no entries")

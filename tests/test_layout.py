@@ -62,6 +62,19 @@ def test_missing_kit_root_fails(monkeypatch):
         kit.kit_path()
 
 
+@pytest.mark.parametrize("rows, message", [
+    ("sg13_lv_nmos,0.155,0.13,1\n", "more than two decimals"),
+    ("sg13_lv_nmos,1,0.135,1\n", "more than two decimals"),
+    ("sg13_lv_nmos,1,0.13,1\nsg13_lv_nmos,1.0,0.13,1\n", "listed twice"),
+])
+def test_grid_entries_must_have_names_of_their_own(tmp_path, rows, message):
+    path = tmp_path / "grid.csv"
+    path.write_text("device,w_um,l_um,nf\n" + rows)
+    print(f"checking {rows.strip()!r} is refused")
+    with pytest.raises(ValueError, match=message):
+        grid.read_mos_grid(path)
+
+
 def test_grid_with_bad_row_fails(tmp_path):
     path = tmp_path / "grid.csv"
     path.write_text("device,w_um,l_um,nf\nsg13_lv_nmos,one,0.13,1\n")

@@ -343,18 +343,15 @@ def test_command_line_fails_on_missing_layouts_and_on_a_difference(tmp_path, cap
 
 def test_broken_narrow_pcell_is_refused(tmp_path):
     # The kit draws no contact for a finger under 0.3 um that is no multiple of 10 nm
-    # Draw each width alone, since the cell names keep two decimals only
-    paths = []
-    for width in ("0.155", "0.15"):
-        grid_path = tmp_path / f"narrow_{width}.csv"
-        grid_path.write_text(f"device,w_um,l_um,nf\nsg13_lv_nmos,{width},0.13,1\n")
-        paths += pcell.draw_pcells(tmp_path / width, grid_path, None)
-    broken, whole = paths
+    # Two fingers of 0.155 um against two of 0.15 um
+    grid_path = tmp_path / "narrow.csv"
+    grid_path.write_text("device,w_um,l_um,nf\nsg13_lv_nmos,0.31,0.13,2\nsg13_lv_nmos,0.3,0.13,2\n")
+    broken, whole = pcell.draw_pcells(tmp_path / "narrow", grid_path, None)
     with pytest.raises(pcell.MeasureError, match="no Cont layer"):
         pcell.measure_mos(broken)
     measure = pcell.measure_mos(whole)
     print(f"{broken.name} refused, {whole.name} has contact columns {measure.column_contacts}")
-    assert measure.column_contacts == [1, 1]
+    assert measure.column_contacts == [1, 1, 1]
 
 
 # Hand calculation of one device

@@ -50,3 +50,48 @@ def read_mos_grid(path):
     if not entries:
         raise ValueError(f"{path}: no entries")
     return entries
+
+
+def total_tag(value):
+    return f"{value:g}".replace(".", "p")
+
+
+@dataclass(frozen=True)
+class CmimEntry:
+    rows: int
+    columns: int
+    total_ff: float
+
+    @property
+    def count(self):
+        return self.rows * self.columns
+
+    @property
+    def cell(self):
+        return f"cmim_{self.rows}x{self.columns}_{total_tag(self.total_ff)}f"
+
+
+def read_cmim_grid(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"grid file {path} missing")
+    entries = []
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        expected = ["rows", "columns", "total_ff"]
+        if not reader.fieldnames or list(reader.fieldnames) != expected:
+            raise ValueError(f"{path}: columns must be {expected}, found {reader.fieldnames}")
+        for number, row in enumerate(reader, start=2):
+            try:
+                entry = CmimEntry(int(row["rows"]), int(row["columns"]), float(row["total_ff"]))
+            except (TypeError, ValueError) as error:
+                raise ValueError(f"{path}:{number}: unreadable row {row}") from error
+            if entry.rows < 1 or entry.columns < 1 or not entry.total_ff > 0:
+                raise ValueError(f"{path}:{number}: rows and columns must be at least 1 and total_ff positive, found {row}")
+            entries.append(entry)
+    if not entries:
+        raise ValueError(f"{path}: no entries")
+    names = [entry.cell for entry in entries]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: repeated cells {sorted(name for name in names if names.count(name) > 1)}")
+    return entries

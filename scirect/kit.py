@@ -131,3 +131,18 @@ def spiceinit(kit=KIT_NAME):
         raise KitError(f"{path} missing")
     return path
 
+
+SI_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def quantity(name, kit=KIT_NAME):
+    """A tech-file value in SI units, such as cmim_caspec '1.5m' (F/m2) or cmim_minLW '1.14u' (m)."""
+    value = rules(kit).get(name)
+    if value is None:
+        raise KitError(f"rule {name} is not in the kit's tech file")
+    if not isinstance(value, str):
+        return float(value)
+    match = re.fullmatch(r"\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*([fpnum]?)\s*", value)
+    if not match:
+        raise KitError(f"rule {name} has an unreadable value {value!r}")
+    return float(match.group(1)) * SI_PREFIXES.get(match.group(2), 1.0)

@@ -10,8 +10,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SCHEMATICS := $(wildcard xschem/*.sch)
 GRID := tests/cases/mos_grid.csv
+CMIM_GRID := tests/cases/cmim_grid.csv
 
-.PHONY: all venv gds netlists signoff test clean
+.PHONY: all venv gds netlists benches signoff test clean
 
 all: signoff
 
@@ -26,18 +27,22 @@ venv: $(VENV)/.installed
 
 # Layouts
 gds: venv
-	$(PYTHON) -m scirect.build --out build/gds --grid $(GRID)
+	$(PYTHON) -m scirect.build --out build/gds --grid $(GRID) --cmim-grid $(CMIM_GRID)
 
 # Schematic netlists
 netlists: venv
 	rm -rf build/xschem build/netlist
-	$(PYTHON) -m scirect.schematic --grid $(GRID) --out build/xschem
+	$(PYTHON) -m scirect.schematic --grid $(GRID) --cmim-grid $(CMIM_GRID) --out build/xschem
 	for sch in $(SCHEMATICS) build/xschem/*.sch; do \
 	  scripts/netlist.sh $$sch build/netlist || exit 1; \
 	done
 
+# Bench decks written from the grids
+benches: venv
+	$(PYTHON) -m scirect.mim_deck --grid $(CMIM_GRID) --out build/benches/mim.sp
+
 # Sign-off of every configuration, all run even when one fails
-signoff: gds netlists
+signoff: gds netlists benches
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
@@ -48,4 +53,4 @@ test: venv
 	$(PYTHON) -m pytest
 
 clean:
-	rm -rf build/gds build/netlist build/xschem build/extracted build/signoff build/runs
+	rm -rf build/gds build/netlist build/xschem build/benches build/extracted build/signoff build/runs

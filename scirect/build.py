@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import grid
-from .layout import cells
+from .layout import cells, cmim
 
 
 def new_layout():
@@ -21,7 +21,7 @@ def write(canvas, folder):
     return path
 
 
-def build_all(folder, grid_path):
+def build_all(folder, grid_path, cmim_grid_path):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
@@ -29,6 +29,10 @@ def build_all(folder, grid_path):
     # Draw the MOS grid
     for entry in grid.read_mos_grid(grid_path):
         written.append(write(cells.mos_cell(new_layout(), entry), folder))
+
+    # Draw the cap_cmim grid
+    for entry in grid.read_cmim_grid(cmim_grid_path):
+        written.append(write(cmim.cmim_cell(new_layout(), entry), folder))
 
     # Draw the well and stage cells
     written.append(write(cells.isolated_pwell_cell(new_layout()), folder))
@@ -40,8 +44,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw every layout of the project")
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--grid", default="tests/cases/mos_grid.csv")
+    parser.add_argument("--cmim-grid", default="tests/cases/cmim_grid.csv")
     args = parser.parse_args(argv)
-    for path in build_all(args.out, args.grid):
+    for path in build_all(args.out, args.grid, args.cmim_grid):
         print(f"wrote {path}")
     return 0
 

@@ -11,6 +11,7 @@ def test_every_drawn_cell_is_signed_off():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     listed = config["library"]["cells"]
     expected = [entry.cell for entry in grid.read_mos_grid(ROOT / "tests" / "cases" / "mos_grid.csv")]
+    expected += [entry.cell for entry in grid.read_cmim_grid(ROOT / "tests" / "cases" / "cmim_grid.csv")]
     expected += sorted(path.stem for path in (ROOT / "xschem").glob("*.sch"))
     print(f"{len(listed)} cells listed, {len(expected)} drawn")
     assert sorted(listed) == sorted(expected)

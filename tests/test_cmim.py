@@ -78,6 +78,21 @@ def test_rule_values_come_from_the_kit():
     assert rules.max_c == pytest.approx(8000)
 
 
+@pytest.mark.parametrize("text, value", [("1.5m", 1.5e-3), ("40p", 40e-12), ("1.14u", 1.14e-6), ("8p", 8e-12), (5625.0, 5625.0)])
+def test_quantity_reads_si_prefixes(monkeypatch, text, value):
+    monkeypatch.setattr(kit, "rules", lambda kit_name=kit.KIT_NAME: {"x": text})
+    assert kit.quantity("x") == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["1.5 mF", "40x", "", "m"])
+def test_quantity_refuses_a_garbled_value(monkeypatch, text):
+    monkeypatch.setattr(kit, "rules", lambda kit_name=kit.KIT_NAME: {"x": text})
+    with pytest.raises(kit.KitError, match="unreadable"):
+        kit.quantity("x")
+    with pytest.raises(kit.KitError, match="not in the kit's tech file"):
+        kit.quantity("absent")
+
+
 # Refuse sizes just past each kit limit
 @pytest.mark.parametrize(
     "side, message",

@@ -106,16 +106,16 @@ def cmim_schematic(entry, source="scirect.schematic"):
     """Return the xschem text of a cap_cmim array cell: rows x columns equal units on PLUS and MINUS."""
     side = cmim.unit_side_um(entry.total_ff, entry.count)
     top_row, bottom_row = -100, 100
-    xs = [CMIM_PITCH * index for index in range(entry.count)]
-    port = xs[-1] + CMIM_PITCH
+    positions = [CMIM_PITCH * index for index in range(entry.count)]
+    port = positions[-1] + CMIM_PITCH
 
     # Drop every unit's plates to its bus, then join the bus from unit to unit.
     # Joins are made at wire ends only, so that no net depends on a wire crossing a lead.
     wires = []
-    for x in xs:
+    for x in positions:
         wires.append((x, top_row, x, CMIM_TOP[1], "PLUS"))
         wires.append((x, CMIM_BOTTOM[1], x, bottom_row, "MINUS"))
-    for left, right in zip(xs, xs[1:] + [port]):
+    for left, right in zip(positions, positions[1:] + [port]):
         wires.append((left, top_row, right, top_row, "PLUS"))
         wires.append((left, bottom_row, right, bottom_row, "MINUS"))
 
@@ -133,7 +133,7 @@ def cmim_schematic(entry, source="scirect.schematic"):
     lines += [f"N {x1} {y1} {x2} {y2} {{lab={net}}}" for x1, y1, x2, y2, net in wires]
     lines.append(f"C {{iopin.sym}} {port} {top_row} 0 0 {{name=p1 lab=PLUS}}")
     lines.append(f"C {{iopin.sym}} {port} {bottom_row} 0 0 {{name=p2 lab=MINUS}}")
-    for number, x in enumerate(xs, start=1):
+    for number, x in enumerate(positions, start=1):
         lines += [
             f"C {{sg13g2_pr/cap_cmim.sym}} {x} 0 0 0 {{name=C{number}",
             "model=cap_cmim",

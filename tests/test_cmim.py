@@ -47,7 +47,7 @@ def labels(layout, top, metal):
 
 
 # Unit size from the total
-@pytest.mark.parametrize("total_ff, count", [(600, 1), (600, 4), (600, 6), (2.15, 1), (1000, 9), (50, 2)])
+@pytest.mark.parametrize("total_ff, count", [(600, 1), (600, 4), (600, 6), (54.96, 1), (1000, 9), (250, 2)])
 def test_unit_side_matches_formula(total_ff, count):
     side = cmim.unit_side_um(total_ff, count)
     value = count * (AREA_FF * side**2 + EDGE_FF * 4 * side)
@@ -102,6 +102,7 @@ def test_quantity_refuses_a_garbled_value(monkeypatch, text):
         (72.98, "outside the kit's range"),
         (75.005, "maximum MIM area"),
         (10.0025, "grid"),
+        (5.995, "array's minimum 6.0 um"),
     ],
 )
 def test_unit_past_a_limit_is_refused(side, message):
@@ -110,10 +111,23 @@ def test_unit_past_a_limit_is_refused(side, message):
         cmim.check_unit(side)
 
 
-@pytest.mark.parametrize("side", [1.145, 72.975, 20.0])
+@pytest.mark.parametrize("side", [6.0, 72.975, 20.0])
 def test_unit_at_a_limit_passes(side):
     print(f"side {side} um is legal, {cmim.unit_capacitance_ff(side):.2f} fF")
     assert cmim.check_unit(side) == side
+
+
+def test_kit_minimum_unit_is_refused():
+    # The kit's smallest unit read c_ratio 1.27 to 1.33 on the earlier drawing
+    entry = grid.CmimEntry(1, 1, 2.15)
+    print(f"{entry.cell}: the kit allows 1.145 um, the array refuses it")
+    message = "extracted parasitic of a smaller unit exceeds the mim_value accuracy"
+    with pytest.raises(LayoutError, match=message):
+        cmim.check_unit(1.145)
+    with pytest.raises(LayoutError, match=message):
+        cmim.cmim_cell(new_layout(), entry)
+    with pytest.raises(LayoutError, match=message):
+        mim_deck.deck([entry])
 
 
 def test_limits_that_do_not_bind_today(monkeypatch):
@@ -133,6 +147,9 @@ def test_limits_that_do_not_bind_today(monkeypatch):
     "total_ff, count, message",
     [
         (2.14, 1, "minimum MIM area"),
+        (2.15, 1, "array's minimum"),
+        (50, 2, "array's minimum"),
+        (54.9, 1, "array's minimum"),
         (8002, 1, "outside the kit's range"),
         (2 * 8002, 2, "outside the kit's range"),
         (600, 0, "unit count"),
@@ -185,6 +202,22 @@ def test_array_reads_back(tmp_path, entry):
     assert metal5.count() == 1
     assert metal6.count() == 1
 
+    # Keep TopMetal1 inside every MIM edge but for the bridges, whose area adds up by hand
+    inset = cmim.TOP_INSET / 1000
+    bridge = rules.top_width / 1000
+    gap = rules.space / 1000
+    reach = rules.metal5_enclosure / 1000 + bridge
+    patches = entry.count * (side - 2 * inset) ** 2
+    joins = (entry.count - 1) * bridge * (gap + 2 * inset)
+    port = bridge * (inset + reach)
+    metal6_area = metal6.area() * layout.dbu**2
+    print(f"TopMetal1 {metal6_area:.4f} um2: patches {patches:.4f}, bridges {joins:.4f}, port {port:.4f}")
+    assert metal6_area == pytest.approx(patches + joins + port, abs=1e-6)
+    assert (vias.sized(rules.top_via_enclosure) - metal6).is_empty()
+    assert (vias - mim.sized(-cmim.TOP_INSET - rules.top_via_enclosure)).is_empty()
+    outside = (metal6 - mim).area() * layout.dbu**2
+    assert outside == pytest.approx((entry.count - 1) * bridge * gap + bridge * reach, abs=1e-6)
+
     # Label both ports on their plates' metal
     plus = labels(layout, top, "TopMetal1")
     minus = labels(layout, top, "Metal5")
@@ -195,6 +228,12 @@ def test_array_reads_back(tmp_path, entry):
     assert not (metal5 & db.Region(minus_point)).is_empty()
     assert (inspect.layer_region(layout, top, "TopMetal1.pin") - metal6).is_empty()
     assert (inspect.layer_region(layout, top, "Metal5.pin") - metal5).is_empty()
+
+    # Give PLUS a pad of TopMetal1's minimum width beyond the bottom plate
+    plus_pin = inspect.layer_region(layout, top, "TopMetal1.pin").bbox()
+    plate = metal5.bbox()
+    assert plus_pin.width() == plus_pin.height() == rules.top_width
+    assert plus_pin.bottom == plate.top
 
     # Keep the port strips clear of the other plate
     assert (inspect.layer_region(layout, top, "Metal5.pin") & metal6).is_empty()
@@ -216,7 +255,8 @@ def test_grid_names():
     assert "cmim_1x1_600f" in names and "cmim_2x2_600f" in names
     assert any(entry.rows != entry.columns for entry in ENTRIES)
     smallest = min(cmim.unit_side_um(entry.total_ff, entry.count) for entry in ENTRIES)
-    assert smallest == pytest.approx(1.145)
+    assert smallest == pytest.approx(cmim.MIN_SIDE_UM)
+    assert "cmim_1x1_54p96f" in names
     assert grid.CmimEntry(1, 2, 2.15).cell == "cmim_1x2_2p15f"
 
 

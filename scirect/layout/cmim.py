@@ -5,8 +5,17 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import kit
-from .draw import Canvas, nm, rule_nm, snap_up
+from .draw import Canvas, nm, rule_nm, snap_down
 from .mos import LayoutError
+
+# Pull TopMetal1 2 um inside every MIM edge. Magic counts fringe from a TopMetal1 edge to the
+# Metal5 beyond the MIM up to 8 um away, even where the MIM lies between the two.
+TOP_INSET = 2000
+
+# Refuse smaller units: their extracted parasitic exceeds the mim_value accuracy (c_ratio up to 1.03).
+# A single unit stays at or below 1.02 from 5.2 um. At 6 um the worst corner reads 1.016, which leaves
+# 1.4 % to the limit for wiring that the block adds over and beside the plates.
+MIN_SIDE_UM = 6.0
 
 
 @dataclass(frozen=True)
@@ -71,6 +80,9 @@ def check_unit(side_um):
         raise LayoutError(f"unit area {area:.4f} um2 is below the kit's minimum MIM area {r.min_area} um2")
     if area > r.max_area + 1e-9:
         raise LayoutError(f"unit area {area:.1f} um2 is above the kit's maximum MIM area {r.max_area} um2")
+    if side_um < MIN_SIDE_UM - 1e-9:
+        raise LayoutError(f"unit side {side_um} um is below the array's minimum {MIN_SIDE_UM} um: "
+                          "the extracted parasitic of a smaller unit exceeds the mim_value accuracy")
     if side_um > r.max_side + 1e-9:
         raise LayoutError(f"unit side {side_um} um is above the kit's maximum {r.max_side} um")
     value = unit_capacitance_ff(side_um)
@@ -103,15 +115,17 @@ class MimArray:
     side: float
     units: list
     plate: db.Box
-    top: db.Box
+    top: db.Region
 
 
 def draw_cmim_array(canvas, rows, columns, total_ff):
     """Draw `rows` x `columns` equal square cap_cmim units with their plates joined.
 
-    Every unit is its own MIM rectangle with a Vmim field to one TopMetal1 sheet (PLUS).
-    One Metal5 sheet under all units is the bottom plate (MINUS). Both plates have a
-    full-width strip beyond the array for the port: PLUS at the top, MINUS at the bottom.
+    Every unit is its own MIM rectangle with a TopMetal1 patch TOP_INSET inside its edges and a
+    Vmim field under the patch. Bridges of TopMetal1's minimum width join the patches along each
+    column and across the top row, and one more runs from the top row to the PLUS port beyond the
+    bottom plate. One Metal5 sheet under all units is the bottom plate (MINUS), with its port strip
+    along the bottom edge.
     """
     for name, value in (("rows", rows), ("columns", columns)):
         if not isinstance(value, int) or isinstance(value, bool) or value < 1:
@@ -120,32 +134,33 @@ def draw_cmim_array(canvas, rows, columns, total_ff):
     side_um = unit_side_um(total_ff, rows * columns)
     side = nm(side_um)
     pitch = side + r.space
+    bridge = r.top_width
+    offset = snap_down((side - bridge) // 2)
 
-    # Draw the units with their via fields
+    # Draw the units, their patches and via fields
     units = []
-    vias = []
+    top = db.Region()
     for row in range(rows):
         for column in range(columns):
             x, y = column * pitch, row * pitch
             units.append(canvas.box("MIM", x, y, x + side, y + side))
-            inner = (x + r.via_enclosure, y + r.via_enclosure, x + side - r.via_enclosure, y + side - r.via_enclosure)
-            vias += canvas.cuts("Vmim", r.via, r.via_space, *inner)
+            patch = db.Box(x + TOP_INSET, y + TOP_INSET, x + side - TOP_INSET, y + side - TOP_INSET)
+            top.insert(patch)
+            inner = patch.enlarged(-r.top_via_enclosure, -r.top_via_enclosure)
+            canvas.cuts("Vmim", r.via, r.via_space, inner.left, inner.bottom, inner.right, inner.top)
+
+    # Join each column upwards and the top row sideways
+    for row in range(rows):
+        for column in range(columns):
+            x, y = column * pitch, row * pitch
+            if row + 1 < rows:
+                top.insert(db.Box(x + offset, y + side - TOP_INSET, x + offset + bridge, y + pitch + TOP_INSET))
+            if row + 1 == rows and column + 1 < columns:
+                top.insert(db.Box(x + side - TOP_INSET, y + offset, x + pitch + TOP_INSET, y + offset + bridge))
     array = db.Box(0, 0, columns * pitch - r.space, rows * pitch - r.space)
 
-    # Enclose every Vmim as a TopVia1 (TV1.d), since the kit gives Vmim no enclosure rule of its own
-    top = db.Box(array)
-    for cut in vias:
-        top += db.Box(cut.left - r.top_via_enclosure, cut.bottom - r.top_via_enclosure,
-                      cut.right + r.top_via_enclosure, cut.top + r.top_via_enclosure)
-    if top.width() < r.top_width:
-        grow = snap_up(-(-(r.top_width - top.width()) // 2))
-        top = db.Box(top.left - grow, top.bottom, top.right + grow, top.top)
-    if top.height() < r.top_width:
-        grow = snap_up(-(-(r.top_width - top.height()) // 2))
-        top = db.Box(top.left, top.bottom - grow, top.right, top.top + grow)
-
     # Draw the bottom plate with its port strip below.
-    # Each port strip is as tall as TopMetal1's minimum width, which holds a TopVia1 with its enclosure.
+    # Each port is as tall as TopMetal1's minimum width, which holds a TopVia1 with its enclosure.
     reach = r.top_width
     plate = db.Box(array.left - r.metal5_enclosure, array.bottom - r.metal5_enclosure,
                    array.right + r.metal5_enclosure, array.top + r.metal5_enclosure)
@@ -153,9 +168,13 @@ def draw_cmim_array(canvas, rows, columns, total_ff):
     canvas.box("Metal5", plate.left, minus.bottom, plate.right, plate.top)
     canvas.pin("Metal5", "MINUS", minus)
 
-    # Draw the top plate with its port strip above the bottom plate
-    plus = db.Box(top.left, plate.top, top.right, plate.top + reach)
-    canvas.box("TopMetal1", top.left, top.bottom, top.right, plus.top)
+    # Run a bridge from the middle of the top row to the PLUS port above the bottom plate
+    x = (columns - 1) // 2 * pitch + offset
+    plus = db.Box(x, plate.top, x + bridge, plate.top + reach)
+    top.insert(db.Box(x, array.top - TOP_INSET, x + bridge, plate.top))
+    top.insert(plus)
+    top.merge()
+    canvas.region("TopMetal1", top)
     canvas.pin("TopMetal1", "PLUS", plus)
     return MimArray(canvas, rows, columns, side_um, units, plate, top)
 

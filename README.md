@@ -57,22 +57,62 @@ The cap_cmim cells read as rows, columns and total capacitance (`cmim_2x3_600f` 
 
 ## cap_cmim array
 
-The array draws equal square MIM units on one Metal5 sheet, which is the bottom plate, under one TopMetal1 sheet, which joins every unit's Vmim field into the top plate. The unit side is the grid point nearest to the side whose capacitance, 1.5 fF/um2 times the area plus 40 aF/um times the perimeter from the kit's tech file, is the total divided by the unit count. A unit that the kit refuses (narrower than 1.14 um, under 1.3 um2, over 5625 um2 or over 8 pF) raises a `LayoutError`. Magic extracts each unit as one `cap_cmim` of the schematic's w and l.
+The array draws equal square MIM units on one Metal5 sheet, which is the bottom plate. Each unit carries a TopMetal1 patch that ends 2 um inside every MIM edge, with a Vmim field under it. TopMetal1 bridges of the minimum width, 1.64 um, join the patches up each column and across the top row, and one more runs from the middle of the top row to the PLUS pad beyond the bottom plate. The unit side is the grid point nearest to the side whose capacitance, 1.5 fF/um2 times the area plus 40 aF/um times the perimeter from the kit's tech file, is the total divided by the unit count. Magic extracts each unit as one `cap_cmim` of the schematic's w and l.
 
 | Port | Metal | Place |
 |---|---|---|
-| PLUS | TopMetal1 | strip along the top edge, beyond the bottom plate, for a TopVia1 |
+| PLUS | TopMetal1 | 1.64 um pad above the top edge, beyond the bottom plate, for a TopVia1 |
 | MINUS | Metal5 | strip along the bottom edge, outside the top plate, for Via4 or TopVia1 |
 
 Put MINUS on the stage input and PLUS on the stage output. The bottom plate carries the larger capacitance to the substrate, about 6 fF on a 600 fF array, and on the first stage it then sits on GND.
 
-The mim bench drives PLUS with 1 V AC at 1 MHz on a DC level of the corner's vdd and holds MINUS and the substrate at AC ground. It prints `c_ratio`, the capacitance the source sees on the extracted array over that of the same units as kit devices, once per grid cell in grid order. The top plate's capacitance to the substrate counts and the bottom plate's does not, as on a first-stage capacitor. `signoff run signoff/primitives.toml` gave these figures:
+The smallest unit is 6 um, or 54.96 fF. A unit that the kit refuses (narrower than 1.14 um, under 1.3 um2, over 5625 um2 or over 8 pF) or one under 6 um raises a `LayoutError`, the latter because its extracted parasitic exceeds the mim_value accuracy. This primitive therefore offers no capacitor under 54.96 fF, and an array of n units no total under n times 54.96 fF. You need another primitive for such a value.
+
+The mim bench drives PLUS with 1 V AC at 1 MHz on a DC level of the corner's vdd and holds MINUS and the substrate at AC ground. It prints `c_ratio`, the capacitance the source sees on the extracted array over that of the same units as kit devices, once per grid cell in grid order. The top plate's capacitance to the substrate counts and the bottom plate's does not, as on a first-stage capacitor. `make` (which runs `signoff run signoff/primitives.toml`) gave these figures:
 
 | Cell | Unit side | Cell area | tt | ss | ff |
 |---|---|---|---|---|---|
-| `cmim_1x1_2p15f` | 1.145 um | 13.2 um2 | 1.2965 | 1.2717 | 1.3263 |
-| `cmim_1x1_600f` | 19.945 um | 516.5 um2 | 1.0097 | 1.0088 | 1.0108 |
-| `cmim_2x2_600f` | 9.945 um | 541.6 um2 | 1.0117 | 1.0106 | 1.0130 |
-| `cmim_2x3_600f` | 8.11 um | 569.4 um2 | 1.0132 | 1.0120 | 1.0147 |
+| `cmim_1x1_54p96f` | 6 um | 75.5 um2 | 1.0144 | 1.0131 | 1.0160 |
+| `cmim_1x1_600f` | 19.945 um | 516.5 um2 | 1.0051 | 1.0047 | 1.0057 |
+| `cmim_2x2_600f` | 9.945 um | 541.6 um2 | 1.0071 | 1.0065 | 1.0079 |
+| `cmim_2x3_600f` | 8.11 um | 569.4 um2 | 1.0076 | 1.0069 | 1.0084 |
 
-The 600 fF arrays are within 1.5 % of their units. The unit at the kit's smallest size misses the 3 % limit. Its TopMetal1 must be at least 1.64 um wide over a 1.145 um MIM, so it overlaps the bottom plate's 0.6 um enclosure and reaches past it. Extracted, it adds 0.24 fF between the plates and 0.40 fF from the top plate to the substrate to a 2.15 fF unit. A bare 1.64 um TopMetal1 square over the unit, with no port strip, still added 0.14 fF and 0.24 fF (`signoff extract` on a trial layout). The smallest unit measured within the limit is the 8.11 um unit of `cmim_2x3_600f`.
+### Smallest unit
+
+The kit allows a 1.145 um unit, but TopMetal1 must be 1.64 um wide over it and so overlaps the bottom plate. On the earlier drawing, where one TopMetal1 sheet covered every unit, reached 0.06 um past the outer MIM edges and ended in a full-width port strip, `cmim_1x1_2p15f` read c_ratio 1.2965 at tt, 1.2717 at ss and 1.3263 at ff (`signoff run signoff/primitives.toml` on that drawing). It is kept as a test that is now refused.
+
+Magic counts the fringe from a TopMetal1 edge to the Metal5 beyond the MIM even where the edge lies over the MIM, falling off over several um. An 8 um unit with a 1.64 um PLUS pad read these figures as the TopMetal1 edge moved inside the MIM edge:
+
+| Inset | tt | ss | ff |
+|---|---|---|---|
+| 0 | 1.0230 | 1.0209 | 1.0255 |
+| 0.52 um | 1.0187 | 1.0170 | 1.0208 |
+| 1 um | 1.0156 | 1.0142 | 1.0173 |
+| 2 um | 1.0115 | 1.0105 | 1.0127 |
+| 3 um | 1.0087 | 1.0079 | 1.0097 |
+
+The array uses 2 um. A larger inset leaves fewer Vmim on a small unit: the 6 um unit already has a single one, where the kit's cmim PCell would place 16. At this inset, bridges and one TopMetal1 sheet over the 0.6 um gaps read the same within 0.0003 on every array measured. The bridges keep every unit's patch and via field alike.
+
+A sweep of single units, with the three 600 fF arrays, set the minimum. Below 5.64 um the TopMetal1 patch of the new drawing keeps its 1.64 um width, so the inset there is (side - 1.64 um) / 2.
+
+| Side | Earlier tt | Earlier ss | Earlier ff | New tt | New ss | New ff |
+|---|---|---|---|---|---|---|
+| 1.145 um | 1.2965 | 1.2717 | 1.3263 | | | |
+| 2 um | 1.1239 | 1.1132 | 1.1369 | 1.1051 | 1.0960 | 1.1161 |
+| 3 um | 1.0742 | 1.0677 | 1.0821 | 1.0488 | 1.0445 | 1.0540 |
+| 4 um | 1.0536 | 1.0488 | 1.0593 | 1.0284 | 1.0258 | 1.0314 |
+| 5 um | 1.0418 | 1.0381 | 1.0464 | 1.0188 | 1.0171 | 1.0208 |
+| 5.1 um | | | | 1.0181 | 1.0165 | 1.0201 |
+| 5.2 um | | | | 1.0175 | 1.0159 | 1.0194 |
+| 5.5 um | | | | 1.0158 | 1.0144 | 1.0175 |
+| 6 um | 1.0343 | 1.0312 | 1.0380 | 1.0144 | 1.0131 | 1.0160 |
+| 8 um | 1.0252 | 1.0229 | 1.0279 | 1.0115 | 1.0105 | 1.0127 |
+| 10 um | 1.0199 | 1.0181 | 1.0221 | 1.0095 | 1.0087 | 1.0106 |
+| 600 fF, 1 x 1 | 1.0097 | 1.0088 | 1.0108 | 1.0051 | 1.0047 | 1.0057 |
+| 600 fF, 2 x 2 | 1.0117 | 1.0106 | 1.0130 | 1.0071 | 1.0065 | 1.0079 |
+| 600 fF, 2 x 3 | 1.0132 | 1.0120 | 1.0147 | 1.0076 | 1.0069 | 1.0084 |
+
+A single unit reads 1.02 or less at every corner from 5.2 um, and the minimum is rounded up to 6 um. Its worst corner, ff at 1.0160, leaves 1.4 % to the 1.03 limit. That margin is for the wiring that a block adds over and beside the plates, which this bench does not see. Arrays of 6 um units read less than the single unit (2 x 2: 1.0107, 1.0097, 1.0118; 2 x 3: 1.0099, 1.0090, 1.0110; 3 x 3: 1.0091, 1.0083, 1.0101 at tt, ss and ff).
+
+The inset and sweep tables and the arrays of 6 um units come from `signoff run signoff/sweep.toml --only spec -v` in a scratch copy of the project, after `scirect.build`, `scirect.schematic` and `scirect.mim_deck` had written the cells of a sweep grid and `signoff/sweep.toml` had listed them with the mim bench. The new columns ran the committed drawing with the minimum side lowered to the kit's. The inset table ran a trial drawing with one TopMetal1 sheet and the PLUS pad.
+

@@ -11,8 +11,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SCHEMATICS := $(wildcard xschem/*.sch)
 GRID := tests/cases/mos_grid.csv
 PAIRS := tests/cases/pair_grid.csv
+CMIM_GRID := tests/cases/cmim_grid.csv
 
-.PHONY: all venv gds netlists pcell signoff check test clean
+.PHONY: all venv gds netlists pcell benches signoff check test clean
 
 # Sign-off and own checks, both run even when one fails
 all:
@@ -32,7 +33,7 @@ venv: $(VENV)/.installed
 
 # Layouts
 gds: venv
-	$(PYTHON) -m scirect.build --out build/gds --grid $(GRID) --pairs $(PAIRS)
+	$(PYTHON) -m scirect.build --out build/gds --grid $(GRID) --pairs $(PAIRS) --cmim-grid $(CMIM_GRID)
 
 # Kit PCells of the grid, drawn only to compare with
 pcell: venv
@@ -41,13 +42,17 @@ pcell: venv
 # Schematic netlists
 netlists: venv
 	rm -rf build/xschem build/netlist
-	$(PYTHON) -m scirect.schematic --grid $(GRID) --pairs $(PAIRS) --out build/xschem
+	$(PYTHON) -m scirect.schematic --grid $(GRID) --pairs $(PAIRS) --cmim-grid $(CMIM_GRID) --out build/xschem
 	for sch in $(SCHEMATICS) build/xschem/*.sch; do \
 	  scripts/netlist.sh $$sch build/netlist || exit 1; \
 	done
 
+# Bench decks written from the grids
+benches: venv
+	$(PYTHON) -m scirect.mim_deck --grid $(CMIM_GRID) --out build/benches/mim.sp
+
 # Sign-off of every configuration, all run even when one fails
-signoff: gds netlists
+signoff: gds netlists benches
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
@@ -66,4 +71,4 @@ test: venv
 	$(PYTHON) -m pytest
 
 clean:
-	rm -rf build/gds build/pcell build/netlist build/xschem build/extracted build/signoff build/runs
+	rm -rf build/gds build/pcell build/netlist build/xschem build/benches build/extracted build/signoff build/runs

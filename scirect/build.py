@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import grid
-from .layout import cells, centroid
+from .layout import cells, centroid, cmim
 
 
 def new_layout():
@@ -21,7 +21,7 @@ def write(canvas, folder):
     return path
 
 
-def build_all(folder, grid_path, pair_grid_path="tests/cases/pair_grid.csv"):
+def build_all(folder, grid_path, pair_grid_path, cmim_grid_path):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
@@ -34,6 +34,10 @@ def build_all(folder, grid_path, pair_grid_path="tests/cases/pair_grid.csv"):
     for entry in grid.read_pair_grid(pair_grid_path):
         written.append(write(centroid.pair_cell(new_layout(), entry), folder))
 
+    # Draw the cap_cmim grid
+    for entry in grid.read_cmim_grid(cmim_grid_path):
+        written.append(write(cmim.cmim_cell(new_layout(), entry), folder))
+
     # Draw the well and stage cells
     written.append(write(cells.isolated_pwell_cell(new_layout()), folder))
     written.append(write(cells.cc_pair_cell(new_layout()), folder))
@@ -45,8 +49,9 @@ def main(argv=None):
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--grid", default="tests/cases/mos_grid.csv")
     parser.add_argument("--pairs", default="tests/cases/pair_grid.csv")
+    parser.add_argument("--cmim-grid", default="tests/cases/cmim_grid.csv")
     args = parser.parse_args(argv)
-    for path in build_all(args.out, args.grid, args.pairs):
+    for path in build_all(args.out, args.grid, args.pairs, args.cmim_grid):
         print(f"wrote {path}")
     return 0
 

@@ -21,7 +21,8 @@ def write(canvas, folder):
     return path
 
 
-def build_all(folder, grid_path, pair_grid_path, cmim_grid_path):
+def build_all(folder, grid_path, pair_grid_path="tests/cases/pair_grid.csv",
+              cmim_grid_path="tests/cases/cmim_grid.csv"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []

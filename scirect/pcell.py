@@ -1,6 +1,5 @@
 # Comparison with the kit's PCells
 import argparse
-import csv
 import os
 import shutil
 import subprocess
@@ -33,56 +32,11 @@ class MeasureError(ValueError):
 
 
 @dataclass(frozen=True)
-class CmimEntry:
-    rows: int
-    columns: int
-    total_ff: float
-
-    @property
-    def units(self):
-        return self.rows * self.columns
-
-    @property
-    def cell(self):
-        return f"cmim_{self.rows}x{self.columns}_{self.total_ff:g}f"
-
-    def side_um(self):
-        try:
-            from .layout import cmim
-        except ImportError as error:
-            raise MeasureError(f"{self.cell}: no cap_cmim generator to size the unit ({error})") from error
-        return float(cmim.unit_side_um(self.total_ff, self.units))
-
-
-@dataclass(frozen=True)
 class Job:
     name: str
     pcell: str
     params: dict
     entry: object
-
-
-def read_cmim_grid(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"grid file {path} missing")
-    entries = []
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        expected = {"rows", "columns", "total_ff"}
-        if not reader.fieldnames or set(reader.fieldnames) != expected:
-            raise ValueError(f"{path}: columns must be {sorted(expected)}, found {reader.fieldnames}")
-        for number, row in enumerate(reader, start=2):
-            try:
-                entry = CmimEntry(int(row["rows"]), int(row["columns"]), float(row["total_ff"]))
-            except (TypeError, ValueError) as error:
-                raise ValueError(f"{path}:{number}: unreadable row {row}") from error
-            if entry.rows < 1 or entry.columns < 1 or not entry.total_ff > 0:
-                raise ValueError(f"{path}:{number}: rows, columns and total_ff must be positive, got {row}")
-            entries.append(entry)
-    if not entries:
-        raise ValueError(f"{path}: no entries")
-    return entries
 
 
 def um_text(value):
@@ -100,15 +54,17 @@ def mos_job(entry):
 
 
 def cmim_job(entry):
-    side = um_text(entry.side_um())
+    from .layout import cmim
+
+    side = um_text(cmim.unit_side_um(entry.total_ff, entry.count))
     return Job(entry.cell, "cmim", {"w": side, "l": side}, entry)
 
 
 def jobs(mos_grid=MOS_GRID, cmim_grid=CMIM_GRID):
-    """One PCell per grid entry. A missing cmim grid gives no cmim jobs."""
+    """One PCell per grid entry; cmim_grid None leaves the capacitors out."""
     found = [mos_job(entry) for entry in grid.read_mos_grid(mos_grid)]
-    if cmim_grid is not None and Path(cmim_grid).is_file():
-        found += [cmim_job(entry) for entry in read_cmim_grid(cmim_grid)]
+    if cmim_grid is not None:
+        found += [cmim_job(entry) for entry in grid.read_cmim_grid(cmim_grid)]
     return found
 
 
@@ -281,8 +237,8 @@ def compare_cmim(entry, ours_path, pcell_path):
     pcell, pcell_dbu = measure_mim(pcell_path)
     if dbu != pcell_dbu:
         raise MeasureError(f"{entry.cell}: database units differ, {dbu} against {pcell_dbu}")
-    if len(ours) != entry.units:
-        raise MeasureError(f"{ours_path}: {len(ours)} MIM units, the grid asks for {entry.units}")
+    if len(ours) != entry.count:
+        raise MeasureError(f"{ours_path}: {len(ours)} MIM units, the grid asks for {entry.count}")
     if len(pcell) != 1:
         raise MeasureError(f"{pcell_path}: {len(pcell)} MIM shapes, expected one")
     area = dbu ** 2
@@ -295,7 +251,7 @@ def compare_cmim(entry, ours_path, pcell_path):
 def compare(entry, ours_folder, pcell_folder):
     ours_path = Path(ours_folder) / f"{entry.cell}.gds"
     pcell_path = Path(pcell_folder) / f"{entry.cell}.gds"
-    if isinstance(entry, CmimEntry):
+    if isinstance(entry, grid.CmimEntry):
         return compare_cmim(entry, ours_path, pcell_path)
     return compare_mos(entry, ours_path, pcell_path)
 
@@ -335,10 +291,11 @@ def main(argv=None):
     parser.add_argument("--ours", default="build/gds", help="folder of the project's GDS")
     parser.add_argument("--pcells", default="build/pcell", help="folder of the PCell GDS")
     parser.add_argument("--mos-grid", default=str(MOS_GRID.relative_to(ROOT)))
-    parser.add_argument("--cmim-grid", default=str(CMIM_GRID.relative_to(ROOT)))
+    parser.add_argument("--cmim-grid", default=str(CMIM_GRID.relative_to(ROOT)), help="'' leaves the capacitors out")
     parser.add_argument("--draw", action="store_true", help="draw the PCells into --pcells and stop")
     parser.add_argument("--table", action="store_true", help="print an RST list-table of the comparison")
     args = parser.parse_args(argv)
+    args.cmim_grid = args.cmim_grid or None
     try:
         if args.draw:
             for path in draw_pcells(args.pcells, args.mos_grid, args.cmim_grid):
@@ -348,8 +305,6 @@ def main(argv=None):
     except (MeasureError, FileNotFoundError, ValueError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    if not Path(args.cmim_grid).is_file():
-        print(f"note: {args.cmim_grid} missing, no cap_cmim entry compared", file=sys.stderr)
     if args.table:
         print(rst_table(rows, "python -m scirect.pcell --table"), end="")
     else:

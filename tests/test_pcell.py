@@ -240,7 +240,7 @@ UNIT = 5000
     ],
 )
 def test_mim_unit_one_grid_step_off_fails(tmp_path, ours, theirs, quantity):
-    entry = pcell.CmimEntry(2, 2, 600.0)
+    entry = grid.CmimEntry(2, 2, 600.0)
     rows = pcell.compare_cmim(
         entry,
         fake_mim(tmp_path / "ours.gds", [(width, UNIT) for width in ours]),
@@ -254,7 +254,7 @@ def test_mim_unit_one_grid_step_off_fails(tmp_path, ours, theirs, quantity):
 
 
 def test_equal_mim_units_pass(tmp_path):
-    entry = pcell.CmimEntry(1, 3, 300.0)
+    entry = grid.CmimEntry(1, 3, 300.0)
     rows = pcell.compare_cmim(entry, fake_mim(tmp_path / "ours.gds", [(UNIT, UNIT)] * 3),
                               fake_mim(tmp_path / "pcell.gds", [(UNIT, UNIT)]))
     assert all(row.passed for row in rows)
@@ -262,7 +262,7 @@ def test_equal_mim_units_pass(tmp_path):
 
 
 def test_mim_unit_count_must_match_the_grid(tmp_path):
-    entry = pcell.CmimEntry(2, 2, 600.0)
+    entry = grid.CmimEntry(2, 2, 600.0)
     with pytest.raises(pcell.MeasureError, match="3 MIM units, the grid asks for 4"):
         pcell.compare_cmim(entry, fake_mim(tmp_path / "ours.gds", [(UNIT, UNIT)] * 3),
                            fake_mim(tmp_path / "pcell.gds", [(UNIT, UNIT)]))
@@ -273,27 +273,9 @@ def test_missing_or_empty_mim_layer_fails(tmp_path, action, message):
     good = fake_mim(tmp_path / "good.gds", [(UNIT, UNIT)])
     bad = edited(good, tmp_path / "bad.gds", "MIM", action)
     with pytest.raises(pcell.MeasureError, match=message):
-        pcell.compare_cmim(pcell.CmimEntry(1, 1, 75.0), good, bad)
+        pcell.compare_cmim(grid.CmimEntry(1, 1, 75.0), good, bad)
     with pytest.raises(pcell.MeasureError, match="missing"):
-        pcell.compare_cmim(pcell.CmimEntry(1, 1, 75.0), tmp_path / "absent.gds", good)
-
-
-def test_cmim_grid_with_bad_row_fails(tmp_path):
-    path = tmp_path / "cmim.csv"
-    path.write_text("rows,columns,total_ff\n2,two,600\n")
-    with pytest.raises(ValueError, match="unreadable row"):
-        pcell.read_cmim_grid(path)
-    path.write_text("rows,columns,total_ff\n2,0,600\n")
-    with pytest.raises(ValueError, match="positive"):
-        pcell.read_cmim_grid(path)
-    path.write_text("rows,columns\n2,2\n")
-    with pytest.raises(ValueError, match="columns"):
-        pcell.read_cmim_grid(path)
-    path.write_text("rows,columns,total_ff\n")
-    with pytest.raises(ValueError, match="no entries"):
-        pcell.read_cmim_grid(path)
-    with pytest.raises(FileNotFoundError):
-        pcell.read_cmim_grid(tmp_path / "absent.csv")
+        pcell.compare_cmim(grid.CmimEntry(1, 1, 75.0), tmp_path / "absent.gds", good)
 
 
 # Drawing and command line
@@ -332,6 +314,8 @@ def test_command_line_fails_on_missing_layouts_and_on_a_difference(tmp_path, cap
     fake_mos(tmp_path / "pcell" / f"{name}.gds")
     arguments = ["--ours", str(tmp_path / "ours"), "--pcells", str(tmp_path / "pcell"),
                  "--mos-grid", str(grid_path), "--cmim-grid", str(tmp_path / "absent.csv")]
+    assert pcell.main(arguments) == 2
+    arguments[-1] = ""
     assert pcell.main(arguments) == 1
     output = capsys.readouterr().out
     print(output)
@@ -375,13 +359,7 @@ def test_measures_against_hand_calculation(tmp_path):
 
 # Every grid entry against its PCell
 MOS_ENTRIES = grid.read_mos_grid(pcell.MOS_GRID)
-CMIM_PRESENT = pcell.CMIM_GRID.is_file()
-CMIM_CASES = (
-    [pytest.param(entry, id=entry.cell) for entry in pcell.read_cmim_grid(pcell.CMIM_GRID)]
-    if CMIM_PRESENT
-    else [pytest.param(None, id="no-cmim-grid", marks=pytest.mark.xfail(
-        strict=True, reason="tests/cases/cmim_grid.csv is not in this branch, so no cap_cmim entry is compared"))]
-)
+CMIM_CASES = [pytest.param(entry, id=entry.cell) for entry in grid.read_cmim_grid(pcell.CMIM_GRID)]
 
 
 @pytest.fixture(scope="module")
@@ -421,6 +399,4 @@ def all_pcells(tmp_path_factory):
 
 @pytest.mark.parametrize("entry", CMIM_CASES)
 def test_grid_cmim_matches_pcell(entry, request):
-    if entry is None:
-        raise AssertionError("no cmim grid to compare")
     report(pcell.compare(entry, request.getfixturevalue("ours"), request.getfixturevalue("all_pcells")))

@@ -532,6 +532,13 @@ def test_one_bad_row_of_two_fails_in_both_orders(tmp_path, bad):
     assert f"row at (0.000, {bad * 8:.3f}" in outcome.line()
 
 
+@pytest.mark.xfail(strict=True, reason="the dummy check looks along each row only, so a 2 x 2 cross with no dummy "
+                                       "row above or below its rows passes")
+def test_cross_without_dummy_rows_fails(tmp_path):
+    rows = [["B", "G1", "G2", "B"], ["B", "G2", "G1", "B"]]
+    assert run_dummies(row_layout(tmp_path, rows)).failed
+
+
 def test_floating_dummy_fails(tmp_path):
     layout = new_layout()
     canvas = Canvas(layout, "floating")

@@ -141,10 +141,18 @@ Plan review
        ``fingers_halved`` fault must fail it. The README states that
        signoff's LVS merges parallel devices and does not compare finger
        counts.
-     - The finger check in ``scirect.checks`` runs in ``make check`` with
-       unit tests of one finger missing and one extra. The
-       ``fingers_halved`` fault (the grid cell ``lvn_w10p00_l0p50_nf10``
-       drawn with 5 fingers of 2 um) passes the kit's DRC and LVS and fails the finger check.
+     - The finger check in ``scirect.checks`` runs in ``make check``. In
+       ``tests/test_checks.py``, ``test_one_finger_missing_or_extra_fails``,
+       ``test_schematic_ng_off_by_one_fails_in_both_orders``,
+       ``test_unequal_finger_widths_fail``,
+       ``test_finger_width_one_grid_step_off_fails`` and
+       ``test_extracted_cc_pair_with_one_finger_less_fails`` must fail it.
+       The ``fingers_halved`` fault (the grid cell ``lvn_w10p00_l0p50_nf10``
+       drawn with 5 fingers of 2 um) passes the comparison in
+       ``signoff extract`` and fails the finger check in the ``make`` run of
+       ``signoff run signoff/primitives.toml``. Fingers moved between two
+       parallel devices of the same nets and L are a listed miss, kept as the
+       xfail test ``test_fingers_moved_between_parallel_devices_fail``.
    * - 10
      - Signoff runs a command once per corner with a default limit of
        30 minutes and counts a time-out as a failure. Eight sweep points at
@@ -166,11 +174,18 @@ Plan review
      - A project guard-ring check tests that the NWell ring and the p+ ring
        are closed around every isolated p-well, and the ``no_guard_ring``
        fault includes a ring with a gap.
-     - The guard-ring check in ``scirect.checks`` runs in ``make check``
-       with unit tests of a gap of one grid step in either ring. The
+     - The guard-ring check in ``scirect.checks`` runs in ``make check``. In
+       ``tests/test_checks.py``, ``test_nwell_gap_of_one_grid_step_fails``,
+       ``test_pplus_gap_of_one_grid_step_fails`` and
+       ``test_psd_gap_of_one_grid_step_fails`` must fail it, and
+       ``test_nwell_notch_leaving_one_grid_step_passes`` and
+       ``test_pplus_notch_leaving_one_grid_step_passes`` must pass it. The
        ``no_guard_ring`` fault opens the NWell ring by 1 um and
-       ``no_guard_ring_pplus`` the p+ ring. Both pass the kit's DRC and LVS
-       and fail the guard-ring check.
+       ``no_guard_ring_pplus`` the p+ ring. Both pass the comparison in
+       ``signoff extract`` and fail the guard-ring check in the ``make`` run
+       of ``signoff run signoff/primitives.toml``. A p-well drawn with
+       neither nBuLay nor NWell is a listed miss, kept as the xfail test
+       ``test_well_without_any_isolation_fails``.
    * - M1
      - The area budget had no line for the 28 coupling capacitors.
      - minor
@@ -196,8 +211,12 @@ Plan review
      - minor
      - Every fault entry that patches a source has a ``build`` that remakes
        what the patch touches.
-     - Not built yet. Step 2, primitives, for the first faults, and step 6,
-       the dual-path block, for the rest.
+     - The four faults of the primitives, ``no_guard_ring``,
+       ``no_guard_ring_pplus``, ``fingers_halved`` and ``no_dummy``, each
+       have ``build = "make gds"``, and
+       ``test_check_faults_are_listed_and_apply`` in
+       ``tests/test_checks.py`` asserts it. Not built yet for the rest:
+       step 6, the dual-path block.
    * - M5
      - ngspice reports the current of a forcing source as negative, and a
        negative current always meets a lone max.

@@ -38,26 +38,27 @@ Results
    * - ``build/netlist/cc_pair.spice``
      - 4
      - 36,008
-     - 5.01
-     - 5.01
-     - 0.139
+     - 2.51
+     - 2.51
+     - 0.070
      - 0.6676 V
    * - ``build/extracted/cc_pair.spice``
      - 60
      - 36,008
-     - 51.56
-     - 51.56
-     - 1.432
+     - 28.53
+     - 28.53
+     - 0.792
      - 0.6677 V
 
 The two netlists agree on the mean of VOUT to 0.1 mV in this bench. The
-extracted netlist costs 10.3 times as much as the schematic netlist.
+extracted netlist costs 11.4 times as much as the schematic netlist.
 
-The machine's speed was not steady. Seven runs of the same decks took 3.0 s to
-5.5 s for the schematic netlist and 40 s to 60 s for the extracted one, and
-the table shows the last run. The six runs before it used an earlier
-drawing of the same 60 devices with wider tap-ring margins. Repeat the bench
-on the CI runner before you fix a budget on these wall times.
+The table shows one run on the stage pair with mirrored cross links, the
+drawing that meets the pair balance row. The machine's speed was not steady.
+Seven earlier runs, on the drawing before the cross links were mirrored, took
+3.0 s to 5.5 s for the schematic netlist and 40 s to 60 s for the extracted
+one, with the same 60 device lines. Repeat the bench on the CI runner before
+you fix a budget on these wall times.
 
 Reproducing the figures
 -----------------------
@@ -77,13 +78,24 @@ default Sparse 1.3 solver.
 Budget of later blocks
 ----------------------
 
-The extracted run costs 0.86 s per PSP instance per simulated microsecond at
-this step size (0.024 ms per instance per step), so the whole block at about
-1,600 unreduced instances would take an estimated 23 minutes per simulated
-microsecond, or 18 minutes at the fastest run. Merging fingers with the same
-four nets, W, L, AS, AD, PS and PD leaves 16 of the 60 instances counted in
-this cell's extracted netlist, and if the block reduces in the same ratio it
-keeps about 430 instances at an estimated 6 minutes per simulated microsecond.
+The extracted run in the table costs 0.48 s per PSP instance per simulated
+microsecond at this step size (0.013 ms per instance per step), and the
+earlier runs cost 0.67 to 1.0 s. The whole block at about 1,600 unreduced
+instances would then take an estimated 13 to 27 minutes per simulated
+microsecond. Merging fingers with the same four nets, W, L, AS, AD, PS and PD
+leaves 16 of the 60 instances counted in this cell's extracted netlist, and if
+the block reduces in the same ratio it keeps about 430 instances at an
+estimated 3.5 to 7 minutes per simulated microsecond.
 At this cost the 1.5-minute target for one auto point allows about 105
 instance microseconds, so it holds only with a short auto transient, a larger
 step or more reduction than finger merging gives.
+
+Primitives
+----------
+
+The primitives configuration signs off 21 cells with the balance and mim
+benches and four faults. On the machine above, ``signoff run
+signoff/primitives.toml`` took 22 s of wall time and 70 s of CPU time,
+``make check`` 4.5 s and ``make test`` 22 s. A whole ``.ci/run`` on a fresh
+clone took 60 s of wall time and 1 minute 42 s of CPU time, far inside the
+10 core-minutes that the plan gives the primitives.

@@ -74,11 +74,11 @@ Plan review
        set ``.ic`` on every stage output, coupling node and VREF, and measure
        milliseconds per step on the stage cell and the HP path. The auto
        point target is 1.5 minutes on the reduced netlist.
-     - ``benches/stage_speed.py`` gives 1.4 ms per step for the 60
-       extracted instances of the stage pair, about 0.86 s per instance and
+     - ``benches/stage_speed.py`` gives 0.8 to 1.4 ms per step for the 60
+       extracted instances of the stage pair, 0.48 to 1.0 s per instance and
        simulated microsecond. Scaled to the finger-merged block that is an
-       estimated 6 minutes per simulated microsecond, so finger merging
-       alone does not meet the 1.5-minute target (see the simulation
+       estimated 3.5 to 7 minutes per simulated microsecond, so finger
+       merging alone does not meet the 1.5-minute target (see the simulation
        budget). Not built yet: step 4, paths, for the finger reduction and
        its comparison with the full netlist, and step 6, the dual-path
        block, for the measured budget table.

@@ -1,12 +1,13 @@
 # Pair balance
 import argparse
 import os
-import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from fnmatch import fnmatchcase
 from pathlib import Path
+
+from . import spice
 
 # Matched nets of each pair cell kind
 MATCHED_NETS = (
@@ -14,9 +15,6 @@ MATCHED_NETS = (
     ("centroid_*", (("DA", "DB"), ("GA", "GB"))),
 )
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-          "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?", re.IGNORECASE)
 JUNCTION_KEYS = ("ad", "pd", "as", "ps")
 
 
@@ -65,29 +63,17 @@ class PairBalance:
 
 
 def parse_value(text, where):
-    """A SPICE number with an optional scale factor and an optional trailing F."""
-    match = NUMBER.fullmatch(text)
-    if match is None:
-        raise BalanceError(f"{where}: cannot read the value {text!r}")
-    value = float(match.group(1))
-    scale = match.group(2)
-    return value * SCALES[scale.lower()] if scale else value
+    try:
+        return spice.number(text)
+    except ValueError as error:
+        raise BalanceError(f"{where}: cannot read the value {text!r}") from None
 
 
 def logical_lines(text):
-    """Join continuation lines and drop comments; yields (line number, text)."""
-    joined = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise BalanceError(f"line {number}: continuation with nothing before it")
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
-        else:
-            joined.append((number, line))
-    return joined
+    try:
+        return spice.logical_lines(text)
+    except ValueError as error:
+        raise BalanceError(str(error)) from None
 
 
 def read_subcircuits(path):

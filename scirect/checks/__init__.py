@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import kit
+from ..layout import inspect
 
 PASS = "PASS"
 FAIL = "FAIL"
@@ -81,8 +81,4 @@ def read_layout(path, cell=None):
 
 def region(layout, top, name):
     """Merged shapes of one kit layer, through the whole hierarchy."""
-    number, datatype = kit.layer(name)
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
+    return inspect.layer_region(layout, top, name)

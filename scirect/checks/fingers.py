@@ -1,16 +1,13 @@
 # Finger count check
-import re
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import CheckError, Outcome
-from .. import kit
+from .. import kit, spice
 
 MOS_MODELS = set(kit.DEVICE_KEYS)
 CAP_MODELS = {"cap_cmim"}
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?([a-z]*)$", re.I)
 
 
 @dataclass
@@ -23,28 +20,17 @@ class Device:
 
 
 def spice_number(text, where):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise CheckError(f"{where}: value {text!r} is not a number")
-    value = float(match.group(1))
-    if match.group(2):
-        value *= SUFFIXES[match.group(2).lower()]
-    return value
+    try:
+        return spice.number(text)
+    except ValueError as error:
+        raise CheckError(f"{where}: {error}") from None
 
 
 def logical_lines(path):
-    """Lines with continuations joined, as (line number, text)."""
-    lines = []
-    for number, raw in enumerate(Path(path).read_text().splitlines(), start=1):
-        text = raw.strip()
-        if text.startswith("+"):
-            if not lines:
-                raise CheckError(f"{path}:{number}: continuation with no line before it")
-            first, before = lines[-1]
-            lines[-1] = (first, before + " " + text[1:].strip())
-            continue
-        lines.append((number, text))
-    return lines
+    try:
+        return spice.logical_lines(Path(path).read_text())
+    except ValueError as error:
+        raise CheckError(f"{path}: {error}") from None
 
 
 def read_devices(path, cell, extracted):

@@ -39,36 +39,45 @@ class PairEntry(MosEntry):
         return f"centroid_{super().cell}"
 
 
-def read_grid(path, kind=MosEntry):
+def read_table(path, columns, make):
+    """Grid entries, one per CSV row, made by make(row, where); each cell name once."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"grid file {path} missing")
     entries = []
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        expected = {"device", "w_um", "l_um", "nf"}
-        if not reader.fieldnames or set(reader.fieldnames) != expected:
-            raise ValueError(f"{path}: columns must be {sorted(expected)}, found {reader.fieldnames}")
+        if not reader.fieldnames or list(reader.fieldnames) != columns:
+            raise ValueError(f"{path}: columns must be {columns}, found {reader.fieldnames}")
         for number, row in enumerate(reader, start=2):
+            where = f"{path}:{number}"
             if None in row:
-                raise ValueError(f"{path}:{number}: unreadable row {row}, more fields than columns")
-            try:
-                entry = kind(row["device"].strip(), float(row["w_um"]), float(row["l_um"]), int(row["nf"]))
-            except (AttributeError, TypeError, ValueError) as error:
-                raise ValueError(f"{path}:{number}: unreadable row {row}") from error
-            kit.device(entry.device)
-
-            # Refuse sizes that the cell name cannot tell apart
-            for label, value in (("w_um", entry.w), ("l_um", entry.l)):
-                if abs(float(number_tag(value).replace("p", ".")) - value) > 1e-9:
-                    raise ValueError(f"{path}:{number}: {label} {value} has more than two decimals, "
-                                     f"so the cell name {entry.cell} would not tell it apart")
+                raise ValueError(f"{where}: unreadable row {row}, more fields than columns")
+            entry = make(row, where)
             if entry.cell in (other.cell for other in entries):
-                raise ValueError(f"{path}:{number}: cell {entry.cell} is listed twice")
+                raise ValueError(f"{where}: repeated cell {entry.cell}, listed twice")
             entries.append(entry)
     if not entries:
         raise ValueError(f"{path}: no entries")
     return entries
+
+
+def read_grid(path, kind=MosEntry):
+    def make(row, where):
+        try:
+            entry = kind(row["device"].strip(), float(row["w_um"]), float(row["l_um"]), int(row["nf"]))
+        except (AttributeError, TypeError, ValueError) as error:
+            raise ValueError(f"{where}: unreadable row {row}") from error
+        kit.device(entry.device)
+
+        # Refuse sizes that the cell name cannot tell apart
+        for label, value in (("w_um", entry.w), ("l_um", entry.l)):
+            if abs(float(number_tag(value).replace("p", ".")) - value) > 1e-9:
+                raise ValueError(f"{where}: {label} {value} has more than two decimals, "
+                                 f"so the cell name {entry.cell} would not tell it apart")
+        return entry
+
+    return read_table(path, ["device", "w_um", "l_um", "nf"], make)
 
 
 def read_mos_grid(path):
@@ -99,26 +108,13 @@ class CmimEntry:
 
 
 def read_cmim_grid(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"grid file {path} missing")
-    entries = []
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        expected = ["rows", "columns", "total_ff"]
-        if not reader.fieldnames or list(reader.fieldnames) != expected:
-            raise ValueError(f"{path}: columns must be {expected}, found {reader.fieldnames}")
-        for number, row in enumerate(reader, start=2):
-            try:
-                entry = CmimEntry(int(row["rows"]), int(row["columns"]), float(row["total_ff"]))
-            except (TypeError, ValueError) as error:
-                raise ValueError(f"{path}:{number}: unreadable row {row}") from error
-            if entry.rows < 1 or entry.columns < 1 or not entry.total_ff > 0:
-                raise ValueError(f"{path}:{number}: rows and columns must be at least 1 and total_ff positive, found {row}")
-            entries.append(entry)
-    if not entries:
-        raise ValueError(f"{path}: no entries")
-    names = [entry.cell for entry in entries]
-    if len(set(names)) != len(names):
-        raise ValueError(f"{path}: repeated cells {sorted(name for name in names if names.count(name) > 1)}")
-    return entries
+    def make(row, where):
+        try:
+            entry = CmimEntry(int(row["rows"]), int(row["columns"]), float(row["total_ff"]))
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"{where}: unreadable row {row}") from error
+        if entry.rows < 1 or entry.columns < 1 or not entry.total_ff > 0:
+            raise ValueError(f"{where}: rows and columns must be at least 1 and total_ff positive, found {row}")
+        return entry
+
+    return read_table(path, ["rows", "columns", "total_ff"], make)

@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import grid, kit
+from .layout import inspect
 
 ROOT = Path(__file__).resolve().parent.parent
 DRAW_SCRIPT = ROOT / "scripts" / "pcell_draw.py"
@@ -98,18 +99,10 @@ def draw_pcells(out, mos_grid=MOS_GRID, cmim_grid=CMIM_GRID, timeout=DRAW_TIMEOU
 
 # Read layers back
 def read_top(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"layout {path} missing")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MeasureError(f"{path}: unreadable layout ({error})") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise MeasureError(f"{path}: expected one top cell, found {len(tops)}")
-    return layout, tops[0]
+        return inspect.read_cell(path)
+    except (FileNotFoundError, ValueError) as error:
+        raise MeasureError(str(error)) from None
 
 
 def read_layer(layout, top, name, path):

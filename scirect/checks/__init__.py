@@ -1,8 +1,6 @@
 # Own layout checks
 from dataclasses import dataclass, field
-from pathlib import Path
 
-import klayout.db as db
 
 from ..layout import inspect
 
@@ -57,23 +55,10 @@ def place(box, dbu=0.001):
 
 
 def read_layout(path, cell=None):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"layout {path} missing")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"layout {path} unreadable: {error}") from error
-    if cell is not None:
-        top = layout.cell(cell)
-        if top is None:
-            raise CheckError(f"layout {path} has no cell {cell}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise CheckError(f"layout {path} has {len(tops)} top cells, name the cell to check")
-        top = tops[0]
+        layout, top = inspect.read_cell(path, cell)
+    except (FileNotFoundError, ValueError) as error:
+        raise CheckError(str(error)) from None
     if top.bbox().empty():
         raise CheckError(f"cell {top.name} in {path} is empty")
     return layout, top

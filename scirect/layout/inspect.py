@@ -31,15 +31,24 @@ class GateSummary:
 
 
 def read_cell(path, cell=None):
+    """The layout and the named cell, or its one top cell."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"layout {path} missing")
     layout = db.Layout()
-    layout.read(str(path))
-    top = layout.cell(cell) if cell else layout.top_cell()
-    if top is None:
-        raise ValueError(f"{path}: no cell {cell or '(top)'}")
-    return layout, top
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ValueError(f"layout {path} unreadable: {error}") from error
+    if cell is not None:
+        top = layout.cell(cell)
+        if top is None:
+            raise ValueError(f"layout {path} has no cell {cell}")
+        return layout, top
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"layout {path} has {len(tops)} top cells, name the cell to read")
+    return layout, tops[0]
 
 
 def layer_region(layout, top, name):

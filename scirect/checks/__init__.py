@@ -1,7 +1,6 @@
 # Own layout checks
 from dataclasses import dataclass, field
 
-
 from ..layout import inspect
 
 PASS = "PASS"

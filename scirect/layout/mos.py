@@ -149,8 +149,7 @@ def diffusion_row(canvas, finger, length, count, x0=0, y0=0):
                     centre + landing // 2, middle + landing // 2)
 
     # Contacts and Metal1 column extents
-    column_width = r.via + 2 * r.m1_via
-    column_height_min = max(r.via + 2 * r.m1_via_end, snap_up(r.m1_area // column_width))
+    column_height_min = max(r.via + 2 * r.m1_via_end, snap_up(r.m1_area // column_width()))
     for centre in centres:
         if narrow:
             cut_bottom, cut_top = middle - r.cont // 2, middle + r.cont // 2

@@ -1,0 +1,1 @@
+# Raw-file reading and bench measurements

@@ -326,8 +326,10 @@ them until their benches exist.
      - serious
      - Compute the margin at the rising trip itself, from forced-HP runs at
        the two bracketing points and the comparator's DC reconnect level.
-     - Not built yet. Step 6, the dual-path block, for a unit test that must
-       print -90 mV on finding 12's case, and the sweep bench.
+     - ``test_finding_12_case_prints_minus_90_mv`` and
+       ``test_margin_is_taken_at_the_trip_not_at_a_settled_point`` in
+       ``tests/test_selection.py`` (``scirect.measure.selection``). Not
+       built yet: step 6, the dual-path block, for the sweep bench.
    * - 18
      - A bench that prints 1 whenever V_O is low passes a switch driver
        whose supply cannot turn S1 and S2 on, and S3 may not conduct at
@@ -336,8 +338,10 @@ them until their benches exist.
      - ``lp_connected`` is defined from conduction: LP rail amplitude and
        the DC voltage across S3 give 1, 0 or 0.5. The path study checks an
        hv pMOS switch at 0.2 V per side before the comparator is designed.
-     - Not built yet. Step 4, paths, for the switch check, and steps 5 and 6
-       for the start-up and sweep benches.
+     - ``lp_connected`` in ``scirect.measure.selection``, tested at each
+       bound and just past it in ``tests/test_selection.py``. Not built yet:
+       step 4, paths, for the switch check, and steps 5 and 6 for the
+       start-up and sweep benches.
    * - 19
      - VREF's only DC load is the nanoamp stack, so settling it to 0.2 % from
        zero would take tens of simulated microseconds, and the paths had no

@@ -1,5 +1,6 @@
 # SPICE netlist reading
 import re
+from dataclasses import dataclass, field
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15, "a": 1e-18}
@@ -32,3 +33,183 @@ def logical_lines(text):
             continue
         joined.append((count, line))
     return joined
+
+
+# Kit device subcircuits
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+TERMINALS = ("d", "g", "s", "b")
+
+# Taken from the .subckt lines of the kit's ngspice model files
+KIT_LEAVES = frozenset({
+    "bondpad", "cap_cmim", "cap_rfcmim", "cparasitic", "dantenna", "ddnwpsub", "diodevdd_2kv", "diodevdd_4kv",
+    "diodevss_2kv", "diodevss_4kv", "dpantenna", "dpwdnw", "isolbox", "nmoscl_2", "nmoscl_4", "npn13g2",
+    "npn13g2_5t", "npn13g2l", "npn13g2l_5t", "npn13g2v", "npn13g2v_5t", "ntap1", "pnpmpa", "ptap1", "rhigh",
+    "rparasitic", "rppd", "rsil", "schottky_nbl1", "sg13_hv_svaricap", *MOS_MODELS,
+})
+
+GROUND = "0"
+
+
+class NetlistError(ValueError):
+    """A netlist that cannot be flattened: garbled lines, unknown subcircuits, wrong port counts."""
+
+
+@dataclass(frozen=True)
+class Mos:
+    """A kit MOS instance with its hierarchical name, its nets by terminal and its parameters as written."""
+
+    name: str
+    model: str
+    terminals: dict
+    params: dict
+    where: str
+
+
+@dataclass
+class Definition:
+    name: str
+    ports: list
+    where: str
+    instances: list = field(default_factory=list)
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    nets: tuple
+    model: str
+    params: dict
+    where: str
+
+
+def split_instance(words, where):
+    """Nets, model and parameters of an X line, lower-cased as ngspice reads them."""
+    words = [word for word in words if word.lower() != "params:"]
+    split = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    positional, assigned = words[1:split], words[split:]
+    if len(positional) < 2:
+        raise NetlistError(f"{where}: instance {words[0]} needs nets and a subcircuit name")
+    params = {}
+    for word in assigned:
+        key, _, value = word.partition("=")
+        if not key or not value:
+            raise NetlistError(f"{where}: unreadable parameter {word!r} of {words[0]}")
+        params[key.lower()] = value
+    return Instance(words[0].lower(), tuple(net.lower() for net in positional[:-1]), positional[-1].lower(), params,
+                    where)
+
+
+def read_definitions(text, source="netlist"):
+    """Subcircuits by lower-case name with their instance lines, and the nets made global by .global."""
+    definitions = {}
+    global_nets = set()
+    current = None
+    in_control = False
+    for number, line in logical_lines(text):
+        where = f"{source}:{number}"
+        words = line.split()
+        head = words[0].lower()
+
+        # Skip control blocks
+        if in_control:
+            in_control = head != ".endc"
+            continue
+        if head == ".control":
+            in_control = True
+            continue
+
+        if head == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{where}: .subckt inside .subckt {current.name}")
+            if len(words) < 2:
+                raise NetlistError(f"{where}: .subckt without a name")
+            name = words[1].lower()
+            if name in definitions:
+                raise NetlistError(f"{where}: subcircuit {name} defined twice")
+            ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            current = Definition(name, ports, where)
+        elif head == ".ends":
+            if current is None:
+                raise NetlistError(f"{where}: .ends without .subckt")
+            definitions[current.name] = current
+            current = None
+        elif head == ".global":
+            global_nets.update(word.lower() for word in words[1:])
+        elif current is None:
+            continue
+        elif head.startswith("."):
+            if head not in (".param", ".model"):
+                raise NetlistError(f"{where}: {words[0]} inside subcircuit {current.name}")
+        elif head[0] == "m":
+            raise NetlistError(f"{where}: {words[0]} is a MOS primitive, but the kit's devices are subcircuits")
+        elif head[0] == "x":
+            current.instances.append(split_instance(words, where))
+    if current is not None:
+        raise NetlistError(f"{source}: subcircuit {current.name} has no .ends")
+    return definitions, global_nets
+
+
+def mos_devices(text, top, instance="xdut", nets=None, source="netlist"):
+    """Kit MOS devices of top, flattened as ngspice names them when a bench instantiates top as instance.
+
+    nets are the bench's nets on the ports of top, in port order (by default the port names). Devices
+    are named like xdut.x1.xmn1 and internal nets like xdut.s1. Own subcircuits are followed, kit
+    devices are leaves and lines other than X are left out.
+    """
+    definitions, global_nets = read_definitions(text, source)
+    top = top.lower()
+    if top not in definitions:
+        raise NetlistError(f"{source}: no subcircuit {top}")
+    ports = definitions[top].ports
+    nets = list(ports if nets is None else nets)
+    if len(nets) != len(ports):
+        raise NetlistError(f"{source}: {top} has {len(ports)} ports ({' '.join(ports)}), {len(nets)} nets given")
+
+    # Treat gnd as ground, as ngspice does in every subcircuit, even where it is a port
+    def outer(net):
+        net = net.lower()
+        return GROUND if net in (GROUND, "gnd") else net
+
+    devices = []
+
+    def expand(definition, prefix, mapping, stack):
+        def resolve(net):
+            if net in (GROUND, "gnd"):
+                return GROUND
+            if net in mapping:
+                return mapping[net]
+            if net in global_nets:
+                return net
+            return f"{prefix}.{net}"
+
+        for item in definition.instances:
+            name = f"{prefix}.{item.name}"
+            connected = [resolve(net) for net in item.nets]
+            if item.model in MOS_MODELS:
+                if len(connected) != len(TERMINALS):
+                    raise NetlistError(f"{item.where}: {item.model} {item.name} needs 4 nets (d g s b), "
+                                       f"found {len(connected)}")
+                devices.append(Mos(name, item.model, dict(zip(TERMINALS, connected)), dict(item.params), item.where))
+            elif item.model in definitions:
+                inner = definitions[item.model]
+                if item.model in stack:
+                    raise NetlistError(f"{item.where}: subcircuit {item.model} instantiates itself through "
+                                       f"{' > '.join(stack)}")
+                if len(connected) != len(inner.ports):
+                    raise NetlistError(f"{item.where}: {item.name} gives {len(connected)} nets to {item.model}, "
+                                       f"which has {len(inner.ports)} ports")
+                expand(inner, name, bind(inner, connected, item.where), stack + [item.model])
+            elif item.model not in KIT_LEAVES:
+                raise NetlistError(f"{item.where}: {item.name} instantiates {item.model}, "
+                                   f"which is neither defined here nor a kit device")
+
+    def bind(definition, connected, where):
+        mapping = dict(zip(definition.ports, connected))
+        for port, net in mapping.items():
+            if port == "gnd" and net != GROUND:
+                raise NetlistError(f"{where}: port {port} of {definition.name} is connected to {net}, "
+                                   f"but ngspice ties every net named gnd to ground")
+        return mapping
+
+    expand(definitions[top], instance.lower(), bind(definitions[top], [outer(net) for net in nets], source), [top])
+    return devices

@@ -2,6 +2,8 @@
 import re
 from dataclasses import dataclass, field
 
+from . import kit
+
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15, "a": 1e-18}
 UNITS = "ohm|hz|[fhsvam]"
@@ -36,7 +38,7 @@ def logical_lines(text):
 
 
 # Kit device subcircuits
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+MOS_MODELS = tuple(kit.DEVICE_KEYS)
 TERMINALS = ("d", "g", "s", "b")
 
 # Taken from the .subckt lines of the kit's ngspice model files

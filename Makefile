@@ -13,7 +13,7 @@ GRID := tests/cases/mos_grid.csv
 PAIRS := tests/cases/pair_grid.csv
 CMIM_GRID := tests/cases/cmim_grid.csv
 
-.PHONY: all venv gds netlists pcell benches signoff check test clean
+.PHONY: all venv gds netlists pcell benches signoff check test threshold clean
 
 # Sign-off and own checks, both run even when one fails
 all:
@@ -69,6 +69,15 @@ check: gds netlists
 
 test: venv
 	$(PYTHON) -m pytest
+
+# Threshold study, outside all and CI, with matplotlib for its plot
+$(VENV)/.plot: $(VENV)/.installed
+	$(PYTHON) -m pip install --quiet -e '.[plot]'
+	touch $@
+
+threshold: $(VENV)/.plot
+	$(PYTHON) benches/threshold/study.py
+	$(PYTHON) benches/threshold/plot.py
 
 clean:
 	rm -rf build/gds build/pcell build/netlist build/xschem build/benches build/extracted build/signoff build/runs

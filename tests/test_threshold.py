@@ -218,8 +218,8 @@ def test_garbled_table_fails(tmp_path, text, message):
 def rows_with(low, high):
     rows = []
     for length, value in ((study.LP_LENGTH, low), (study.HP_LENGTH, high)):
-        rows.append({"device": study.OFFSET_DEVICE, "width": study.WIDTH, "corner": "tt", "length": length,
-                     "bias": "lin", "threshold": value})
+        rows.append({"device": study.OFFSET_DEVICE, "width": study.WIDTH, "fingers": 1, "corner": "tt",
+                     "length": length, "bias": "lin", "threshold": value})
     return rows
 
 
@@ -284,7 +284,8 @@ def test_measured_values():
 def test_missing_results_fail(tmp_path):
     with pytest.raises(study.StudyError, match="missing"):
         study.read_results(tmp_path / "thresholds.csv")
-    (tmp_path / "garbled.csv").write_text("device,width,corner,length,bias,drain,threshold\nlvn,1,tt,x,lin,0.05,0.2\n")
+    (tmp_path / "garbled.csv").write_text(
+        "device,width,fingers,corner,length,bias,drain,threshold\nlvn,1,1,tt,x,lin,0.05,0.2\n")
     with pytest.raises(study.StudyError, match="unreadable"):
         study.read_results(tmp_path / "garbled.csv")
 
@@ -305,10 +306,10 @@ def test_matches_ngspice_meas(tmp_path):
     # Write the targets by hand, 200 nA for W/L = 2 and 100 nA for W/L = 1, with the source's sign
     measures = {
         "lv": [
-            "meas dc vth_lvn_lin when i(vd_lvn_w1p00_l0p50_lin)=-200n",
-            "meas dc vth_lvn_sat when i(vd_lvn_w1p00_l0p50_sat)=-200n",
+            "meas dc vth_lvn_lin when i(vd_lvn_w1p00_l0p50_nf1_lin)=-200n",
+            "meas dc vth_lvn_sat when i(vd_lvn_w1p00_l0p50_nf1_sat)=-200n",
         ],
-        "hv": ["meas dc vth_hvp_lin when i(vd_hvp_w1p00_l1p00_lin)=100n"],
+        "hv": ["meas dc vth_hvp_lin when i(vd_hvp_w1p00_l1p00_nf1_lin)=100n"],
     }
     folder = tmp_path / "tt"
     deck = study.write_deck(folder, "tt", chosen, measures)

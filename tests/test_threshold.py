@@ -69,6 +69,7 @@ def test_wrong_sign_fails(gate_sign, drain_sign, polarity):
 
 def test_unknown_polarity_fails():
     gate = np.arange(0.0, 0.8001, 0.01)
+    print("polarity 'nmos' instead of 'n'")
     with pytest.raises(ThresholdError, match="polarity"):
         threshold(gate, exponential(gate), 1.0, 0.5, "nmos")
 
@@ -231,6 +232,7 @@ def test_offset_sign_in_both_orders():
 
 def test_lookup_fails_on_missing_or_repeated_rows():
     rows = rows_with(0.30, 0.25)
+    print("offset at a corner with no rows, then with every row twice")
     with pytest.raises(study.StudyError, match="0 thresholds"):
         study.offset(rows, "ss", "lin")
     with pytest.raises(study.StudyError, match="2 thresholds"):
@@ -250,6 +252,7 @@ def test_lengths_start_at_the_kit_minimum():
 
 
 def test_unknown_corner_fails(tmp_path):
+    print("deck for corner sf, which the study does not run")
     with pytest.raises(study.StudyError, match="unknown corner"):
         study.write_deck(tmp_path / "run", "sf", [])
 
@@ -274,6 +277,7 @@ def test_bad_log_fails(tmp_path, returncode, text, message):
 
 
 def test_measured_values():
+    print("reading vth from a log, then a missing and a failed value")
     assert study.measured(GOOD_LOG, "vth") == 0.25
     with pytest.raises(study.StudyError, match="0 values"):
         study.measured(GOOD_LOG, "vt2")
@@ -282,6 +286,7 @@ def test_measured_values():
 
 
 def test_missing_results_fail(tmp_path):
+    print("missing and garbled results file")
     with pytest.raises(study.StudyError, match="missing"):
         study.read_results(tmp_path / "thresholds.csv")
     (tmp_path / "garbled.csv").write_text(
@@ -291,6 +296,7 @@ def test_missing_results_fail(tmp_path):
 
 
 def test_too_many_jobs_fail():
+    print("four corners at once")
     with pytest.raises(SystemExit):
         study.main(["--jobs", "4"])
 

@@ -246,6 +246,7 @@ def test_bad_period_count_fails(periods):
     times = sine_grid(4)
     with pytest.raises(power.PowerError, match="periods is"):
         power.mean_power(times, times, times, 1.0, periods)
+    print(f"periods {periods!r} refused")
 
 
 @pytest.mark.parametrize("period, message", [
@@ -256,6 +257,7 @@ def test_bad_period_fails(period, message):
     times = sine_grid(4)
     with pytest.raises(power.PowerError, match=message):
         power.mean_power(times, times, times, period, 1)
+    print(f"period {period!r} refused")
 
 
 @pytest.mark.parametrize("target", ["time", "voltage", "current"])
@@ -274,6 +276,7 @@ def test_time_not_increasing_fails(step):
     times[51] = times[50] + step
     with pytest.raises(power.PowerError, match="time does not increase at point 51"):
         power.mean_power(times, times, times, 1.0, 2)
+    print(f"time step {step} refused")
 
 
 @pytest.mark.parametrize("voltage, message", [
@@ -286,6 +289,7 @@ def test_garbled_waveform_fails(voltage, message):
     times = sine_grid(4)
     with pytest.raises(power.PowerError, match=message):
         power.mean_power(times, voltage, times, 1.0, 2)
+    print(f"voltage of shape {voltage.shape} and type {voltage.dtype} refused")
 
 
 def test_short_time_axis_fails():
@@ -293,6 +297,7 @@ def test_short_time_axis_fails():
         power.window_mean([0.0], [1.0], 0.0, 1.0)
     with pytest.raises(power.PowerError, match="not before its end"):
         power.window_mean([0.0, 1.0], [1.0, 1.0], 0.5, 0.5)
+    print("single point and empty window refused")
 
 
 # PCE check
@@ -306,6 +311,7 @@ def test_pce_check_is_the_magnitude(numpy_pce, meas_pce):
 
 def test_pce_check_of_equal_values_is_zero():
     assert power.pce_check_pp(np.float64(75.0), 75) == 0.0
+    print("equal PCEs give 0 pp")
 
 
 @pytest.mark.parametrize("numpy_pce, meas_pce", [

@@ -143,6 +143,7 @@ def test_unknown_vector_fails():
     plot = raw.read_plot(FIXTURES / "tran_binary.raw")
     with pytest.raises(raw.RawError, match=r"tran_binary.raw: no vector 'v\(nowhere\)'.*v\(out\)"):
         plot.vector("v(nowhere)")
+    print("v(nowhere) refused")
 
 
 def test_plot_choice_fails_when_ambiguous_or_absent():
@@ -150,6 +151,7 @@ def test_plot_choice_fails_when_ambiguous_or_absent():
         raw.read_plot(FIXTURES / "two_plots.raw")
     with pytest.raises(raw.RawError, match="0 plots named 'DC transfer characteristic'"):
         raw.read_plot(FIXTURES / "two_plots.raw", "DC transfer characteristic")
+    print("unnamed plot of two and absent plotname refused")
 
 
 # Damaged files
@@ -184,6 +186,7 @@ def test_truncated_header_fails(tmp_path):
     path.write_bytes(content[:content.index(b"\nVariables:") + 1])
     with pytest.raises(raw.RawError, match="ends inside the header"):
         raw.read(path)
+    print("headers cut in the variable list and before it refused")
 
 
 def test_second_plot_cut_fails(tmp_path):
@@ -192,6 +195,7 @@ def test_second_plot_cut_fails(tmp_path):
     path.write_bytes(content[:-100])
     with pytest.raises(raw.RawError, match="plot 2: truncated"):
         raw.read(path)
+    print("second plot cut by 100 bytes refused")
 
 
 @pytest.mark.parametrize("name", ["tran_binary.raw", "tran_ascii.raw"])
@@ -225,6 +229,7 @@ def test_duplicate_with_other_values_fails(tmp_path):
     path.write_bytes(bytes(content))
     with pytest.raises(raw.RawError, match=r"vector 'v\(in\)' appears twice with different values"):
         raw.read(path)
+    print("repeated v(in) with another value refused")
 
 
 def test_hand_written_case_reads():

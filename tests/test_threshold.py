@@ -7,7 +7,6 @@ import numpy as np
 import pytest
 
 from scirect.measure.threshold import ThresholdError, dibl, target_current, threshold
-from scirect.measure.wrdata import TableError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("threshold_study", ROOT / "benches" / "threshold" / "study.py")
@@ -181,38 +180,6 @@ def test_dibl_matches_hand_value():
         dibl(0.262, 0.218, 0.05, 0.05)
     with pytest.raises(ThresholdError, match="finite"):
         dibl(math.nan, 0.218, 0.05, 1.2)
-
-
-# wrdata tables
-def test_table_reads_columns(tmp_path):
-    path = tmp_path / "lv.txt"
-    path.write_text(" v-sweep  i(Vd_A)  i(vd_b) \n 0.0 -1e-12 2e-12 \n 1e-3 -2e-12 3e-12 \n")
-    table = read_table(path, ["v-sweep", "i(vd_a)"])
-    print(f"columns {sorted(table)}")
-    assert list(table["i(vd_a)"]) == [-1e-12, -2e-12]
-    assert list(table["v-sweep"]) == [0.0, 1e-3]
-
-
-@pytest.mark.parametrize(
-    "text, message",
-    [
-        (None, "missing"),
-        ("", "lines"),
-        ("v-sweep i(a)\n", "lines"),
-        ("v-sweep i(a)\n0 1\n", "no column i\\(b\\)"),
-        ("v-sweep i(a) i(b)\n0 1\n", "2 values"),
-        ("v-sweep i(a) i(b)\n0 1 x\n", "not numeric"),
-        ("v-sweep i(a) i(b)\n0 1 nan\n", "NaN"),
-        ("v-sweep i(a) i(a) i(b)\n0 1 2 3\n", "repeats"),
-    ],
-)
-def test_garbled_table_fails(tmp_path, text, message):
-    path = tmp_path / "lv.txt"
-    if text is not None:
-        path.write_text(text)
-    print(f"table case: {message}")
-    with pytest.raises(TableError, match=message):
-        read_table(path, ["v-sweep", "i(a)", "i(b)"])
 
 
 # Study helpers

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from scirect import kit
 from scirect.measure.threshold import CURRENT_PER_SQUARE, ThresholdError, dibl, threshold
-from scirect.measure.wrdata import TableError, read_table
+from scirect.measure.raw import RawError, read_plot
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -62,14 +62,11 @@ Eghvp ghvp 0 ghv 0 -1
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
 dc Vglv 0 {lv_supply} {step}
-wrdata lv.txt {lv_vectors}
+write lv.raw {lv_vectors}
 {lv_measures}
 dc Vghv 0 {hv_supply} {step}
-wrdata hv.txt {hv_vectors}
+write hv.raw {hv_vectors}
 {hv_measures}
 .endc
 .end
@@ -170,7 +167,7 @@ def write_deck(folder, corner, chosen, measures=None):
     # Copy the kit's init at run time so the OSDI models and sourcepath load
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")
 
-    # Give every analysis at least one vector, because wrdata needs one
+    # Give every analysis at least one vector, because write needs one
     vectors = {}
     for voltage_class in SUPPLY:
         names = [instance.vector for instance in chosen if instance.voltage_class == voltage_class]
@@ -241,7 +238,9 @@ def measure(folder, corner, chosen):
     tables = {}
     for voltage_class in SUPPLY:
         names = [instance.vector for instance in chosen if instance.voltage_class == voltage_class]
-        tables[voltage_class] = read_table(folder / f"{voltage_class}.txt", ["v-sweep"] + names)
+        plot = read_plot(folder / f"{voltage_class}.raw")
+        tables[voltage_class] = {name: plot.vector(name) for name in names}
+        tables[voltage_class]["v-sweep"] = plot.scale
     for instance in chosen:
         table = tables[instance.voltage_class]
         sign = 1 if instance.polarity == "n" else -1
@@ -413,7 +412,7 @@ def main(argv=None):
         TABLE.write_text(threshold_tables(rows))
         OFFSET_TABLE.write_text(offset_table(rows))
         CLAIM_TABLE.write_text(claim_table(rows))
-    except (StudyError, TableError, kit.KitError) as error:
+    except (StudyError, RawError, kit.KitError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
 

@@ -92,9 +92,11 @@ Plan review
        tau = W / ln(d1/d2) and require at most 0.2 % on VOUT, VREF and V_O.
        The capload bench's length follows from its time constant. Case 4 of
        the second review tightens this rule.
-     - Not built yet. Step 3, equations and measurement, for the settle
-       function's unit tests just inside and just outside 0.2 % and a hand
-       check of tau on an RC case.
+     - ``tests/test_settle.py``: ``test_exponential_at_the_relative_limit``
+       (0.19 % and 0.21 %, rising and falling),
+       ``test_tau_of_an_rc_step_matches_rc`` and
+       ``test_tau_of_a_simulated_rc_step_matches_rc`` (tau against RC, within
+       1 %). Not built yet: the capload bench, step 6.
    * - 6
      - From an all-zero start VREF is 0 V, so an inverter supplied from VREF
        holds S1 and S2 open, and FORCE_LP has the same supply. At 0.12 V per
@@ -116,9 +118,11 @@ Plan review
        selected path at each point, add 0.5 dB points where it changes,
        count the worse branch and never interpolate across a change of
        path.
-     - Not built yet. Step 3, equations and measurement, for unit tests of
-       the range function with a notch between two passing points, and
-       step 6, the dual-path block, for the falling branch of the sweep.
+     - ``tests/test_span.py``: ``test_notch_breaks_the_range_and_the_wider_span_wins``,
+       ``test_change_of_path_is_not_interpolated``,
+       ``test_unequal_spans_in_both_orders`` and the worse-branch tests. Not
+       built yet: step 6, the dual-path block, for the falling branch of the
+       sweep.
    * - 8
      - The comparator stack is VREF's only DC load and carries the REF
        path's whole output current at VOUT = 1.0 V, so a deck with VREF
@@ -245,8 +249,11 @@ Plan review
      - S3 and the comparator's VOUT branch are hv devices, stacked or
        protected by a shunt clamp chosen with the comparator, and
        ``hv_stress_sweep`` judges them at every sweep point.
-     - Not built yet. Step 3, equations and measurement, for the stress
-       measurement, and step 6, the dual-path block, for the sweep.
+     - The stress measurement and its tests in ``tests/test_stress.py``
+       (``test_sine_against_ground_gives_its_amplitude``,
+       ``test_antiphase_sines_give_twice_their_amplitude``,
+       ``test_kinds_are_judged_apart``). Not built yet: step 6, the dual-path
+       block, for the sweep.
 
 Second review and the path work
 -------------------------------
@@ -306,8 +313,9 @@ them until their benches exist.
      - The residual uses magnitudes, and a node whose change does not shrink
        (``|d2| >= |d1|``, or a change of sign) has not settled unless both
        changes are below a stated floor.
-     - Not built yet. Step 3, equations and measurement, for a unit test of
-       the settle function with exactly this case.
+     - ``test_accelerating_node_has_not_settled`` in
+       ``tests/test_settle.py`` (exactly this case) and
+       ``test_changes_of_opposite_sign``.
    * - 16
      - The extracted stage pair ran 10 times slower than its schematic.
        Merging only fingers with equal AS and AD left 16 of its 60
@@ -369,8 +377,11 @@ them until their benches exist.
      - VOUT has an absolute floor beside the 0.2 %, stated and measured on a
        settled run. V_O and VREF are judged by their distance from the
        switching level.
-     - Not built yet. Step 3, equations and measurement, for the settle
-       function's tests just inside and outside each bound.
+     - ``test_absolute_floor``, ``test_relative_limit_wins_above_the_floor``
+       and the selection tests (``test_selection_node_against_the_level``,
+       ``test_selection_margin_against_the_residual``) in
+       ``tests/test_settle.py``. Not built yet: the floor measured on a
+       settled run, with the first path bench in step 4.
    * - 22
      - With the starting HP path, disconnecting the LP path near 0.4 V per
        side drops VOUT by about 0.9 V, eighteen times the 50 mV hysteresis

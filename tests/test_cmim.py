@@ -1,7 +1,6 @@
 # cap_cmim array tests
 import dataclasses
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -385,7 +384,7 @@ def test_deck_cli_refuses_a_bad_grid(tmp_path):
 
 
 # Hand check of the measured capacitance
-def test_schematic_array_capacitance_by_hand(cmim_netlists, tmp_path):
+def test_schematic_array_capacitance_by_hand(cmim_netlists, ngspice, tmp_path):
     entry = grid.CmimEntry(2, 3, 600)
     side = cmim.unit_side_um(entry.total_ff, entry.count)
     expected = entry.count * (AREA_FF * side**2 + EDGE_FF * 4 * side)
@@ -408,9 +407,7 @@ def test_schematic_array_capacitance_by_hand(cmim_netlists, tmp_path):
         ".endc",
         ".end",
     ]) + "\n")
-    env = dict(os.environ, PDK=kit.KIT_NAME, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=env,
-                            capture_output=True, text=True, timeout=120)
+    result = ngspice(deck, check=False)
     found = re.findall(r"^c_ff\s*=\s*(\S+)", result.stdout, re.M)
     assert result.returncode == 0, result.stdout + result.stderr
     assert len(found) == 1, result.stdout

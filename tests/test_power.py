@@ -1,8 +1,6 @@
 # Mean power and PCE tests
 import math
-import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -46,16 +44,10 @@ def bench_plot(name):
     )
 
 
-def run_deck(tmp_path, deck):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
+def run_deck(ngspice, tmp_path, deck):
     shutil.copy(FIXTURES / deck, tmp_path / deck)
-    result = subprocess.run(
-        ["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True, timeout=120,
-        env=dict(os.environ, OMP_NUM_THREADS="1"),
-    )
-    print(f"{deck}: ngspice exited with {result.returncode}")
-    assert result.returncode == 0 and "error" not in (result.stdout + result.stderr).lower()
+    result = ngspice(tmp_path / deck)
+    assert "error" not in (result.stdout + result.stderr).lower()
     return result.stdout
 
 
@@ -81,8 +73,8 @@ def test_resistor_power_matches_hand_value():
 
 
 @pytest.mark.ngspice
-def test_resistor_deck_matches_hand_value(tmp_path):
-    text = run_deck(tmp_path, "resistor.cir")
+def test_resistor_deck_matches_hand_value(ngspice, tmp_path):
+    text = run_deck(ngspice, tmp_path, "resistor.cir")
     check_resistor(raw.read_plot(tmp_path / "resistor.raw"), text)
 
 
@@ -251,7 +243,7 @@ def test_bad_period_count_fails(periods):
 
 @pytest.mark.parametrize("period, message", [
     (0.0, "period is 0.0"), (-1.0, "period is -1.0"), (math.nan, "period is nan"), (math.inf, "period is inf"),
-    ("1", "period must be a real number"), (None, "period must be a real number"),
+    ("1", "period must be a number"), (None, "period must be a number"),
 ])
 def test_bad_period_fails(period, message):
     times = sine_grid(4)

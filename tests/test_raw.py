@@ -1,7 +1,5 @@
 # Raw file reader tests
-import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -287,16 +285,10 @@ def test_garbled_binary_header_fails(tmp_path):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("deck, names", [("tran.cir", ["tran_binary.raw", "tran_ascii.raw"]),
                                          ("ac.cir", ["ac_binary.raw", "ac_ascii.raw"])])
-def test_fixtures_match_a_fresh_run(tmp_path, deck, names):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
+def test_fixtures_match_a_fresh_run(ngspice, tmp_path, deck, names):
     shutil.copy(FIXTURES / deck, tmp_path / deck)
-    result = subprocess.run(
-        ["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True, timeout=120,
-        env=dict(os.environ, OMP_NUM_THREADS="1"),
-    )
-    print(f"{deck}: ngspice exited with {result.returncode}")
-    assert result.returncode == 0 and "error" not in (result.stdout + result.stderr).lower()
+    result = ngspice(tmp_path / deck)
+    assert "error" not in (result.stdout + result.stderr).lower()
     for name in names:
         fresh = raw.read_plot(tmp_path / name)
         committed = raw.read_plot(FIXTURES / name)

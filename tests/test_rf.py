@@ -2,7 +2,6 @@
 import math
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -122,16 +121,11 @@ def test_garbled_input_fails(call):
     print(f"refused: {error.value}")
 
 
-def test_equations_against_ac_circuits(tmp_path):
+def test_equations_against_ac_circuits(ngspice, tmp_path):
     """The three equations against an AC run of the circuits they describe."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     deck = tmp_path / "equations.cir"
     shutil.copy(CASES / "equations.cir", deck)
-    print(f"running ngspice on {deck.name}")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
+    result = ngspice(deck)
     values = dict((name, float(value)) for name, value in
                   re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", result.stdout, re.M))
     print(f"ngspice: {values}")

@@ -1,7 +1,5 @@
 # Settle test tests
 import math
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -93,9 +91,7 @@ def test_tau_of_an_rc_step_matches_rc():
     assert result.final == pytest.approx(1.0, abs=1e-6)
 
 
-def test_tau_of_a_simulated_rc_step_matches_rc(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH, so the simulated RC step cannot run")
+def test_tau_of_a_simulated_rc_step_matches_rc(ngspice, tmp_path):
     deck = tmp_path / "rc.sp"
     deck.write_text(
         "* RC step\n"
@@ -112,8 +108,7 @@ def test_tau_of_a_simulated_rc_step_matches_rc(tmp_path):
         ".endc\n"
         ".end\n"
     )
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
+    ngspice(deck)
     data = np.loadtxt(tmp_path / "rc.txt", skiprows=1)
     time, values = data[:, 0], data[:, 1]
     steps = np.diff(time)

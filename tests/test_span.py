@@ -118,7 +118,7 @@ def test_no_passing_point_gives_zero_with_a_note():
     ([(-20, 25, "lp"), (math.nan, 30, "lp")], "P_in is nan"),
     ([(-20, 25, "lp"), (-18, math.nan, "lp")], "PCE is nan"),
     ([(-20, 25, "lp"), (-18, math.inf, "lp")], "PCE is inf"),
-    ([(-20, "high", "lp")], "PCE 'high' is not a number"),
+    ([(-20, "high", "lp")], "PCE must be a number, not 'high'"),
     ([(-20, 25, "lp"), (-20, 30, "lp")], "appears twice"),
     ([(-20, 25, "lp"), (-20, 30, "hp")], "appears twice"),
     ([(-20, 25, "lp"), (-18, 30, "mid")], "path 'mid' is none of lp, hp"),

@@ -1,8 +1,6 @@
 # SPICE reading tests
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -107,9 +105,7 @@ def test_control_block_and_bench_lines_are_skipped():
     assert len(devices) == 1
 
 
-def test_names_match_ngspice(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH, so the names cannot be compared")
+def test_names_match_ngspice(ngspice, tmp_path):
     shutil.copy(kit.spiceinit(), tmp_path / ".spiceinit")
     (tmp_path / "names.sp").write_text(
         "* reader names\n"
@@ -129,9 +125,7 @@ def test_names_match_ngspice(tmp_path):
         ".endc\n"
         ".end\n"
     )
-    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT_NAME)
-    run = subprocess.run(["ngspice", "-b", "names.sp"], cwd=tmp_path, capture_output=True, text=True, env=env)
-    assert run.returncode == 0, run.stdout + run.stderr
+    run = ngspice(tmp_path / "names.sp")
     printed = set(re.findall(r"^(\S+) = ", run.stdout, re.MULTILINE))
     print(f"ngspice printed {len(printed)} vectors")
     assert printed, run.stdout + run.stderr

@@ -6,6 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .. import values
+
 MIN_POINTS_PER_PERIOD = 10
 MEAS_LINE = re.compile(
     r"^\s*(?P<name>[A-Za-z_][\w.]*)\s*=\s*(?P<value>\S+)"
@@ -41,13 +43,7 @@ def waveform(name, values, length=None):
 
 
 def scalar(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise PowerError(f"{name} must be a real number, not {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise PowerError(f"{name} is {value}")
-    return value
-
+    return values.finite(value, name, PowerError)
 
 def time_axis(times):
     times = waveform("time", times)

@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .. import values
+
 RELATIVE = 0.002
 WINDOWS = 3
 
@@ -39,14 +41,7 @@ class Settle:
 
 
 def finite(value, label):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise SettleError(f"{label} {value!r} is not a number") from None
-    if not math.isfinite(number):
-        raise SettleError(f"{label} is {number}, not a finite number")
-    return number
-
+    return values.finite(value, label, SettleError)
 
 def record(time, values):
     """Time and values as float arrays, checked for shape, finiteness and rising time."""

@@ -1,6 +1,7 @@
 # PCE range
-import math
 from dataclasses import dataclass, replace
+
+from .. import values
 
 THRESHOLD = 20.0
 PATHS = ("lp", "hp")
@@ -68,14 +69,7 @@ class Span:
 
 
 def finite(value, label):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise SpanError(f"{label} {value!r} is not a number") from None
-    if not math.isfinite(number):
-        raise SpanError(f"{label} is {number}, not a finite number")
-    return number
-
+    return values.finite(value, label, SpanError)
 
 def check_point(point, paths, where):
     if not isinstance(point, Point):

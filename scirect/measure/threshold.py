@@ -1,8 +1,9 @@
 # Constant-current threshold
 import math
-import numbers
 
 import numpy as np
+
+from .. import values
 
 CURRENT_PER_SQUARE = 100e-9
 POLARITIES = ("n", "p")
@@ -14,9 +15,8 @@ class ThresholdError(ValueError):
 
 def target_current(width, length, per_square=CURRENT_PER_SQUARE):
     """The drain current magnitude of the threshold, per_square x W/L, in A."""
-    for name, value in (("width", width), ("length", length), ("current per square", per_square)):
-        if not isinstance(value, numbers.Real) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
-            raise ThresholdError(f"{name} must be a positive number, got {value!r}")
+    width, length, per_square = (values.finite(value, name, ThresholdError, positive=True) for name, value in
+                                 (("width", width), ("length", length), ("current per square", per_square)))
     return per_square * width / length
 
 
@@ -88,10 +88,10 @@ def threshold(gate, drain, width, length, polarity, per_square=CURRENT_PER_SQUAR
 
 def dibl(linear, saturated, linear_drain, saturated_drain):
     """Drain-induced barrier lowering in V/V, the threshold drop per volt of |Vds|."""
-    values = (linear, saturated, linear_drain, saturated_drain)
-    if not all(isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
-               for value in values):
-        raise ThresholdError(f"DIBL inputs must be finite numbers, got {values!r}")
+    linear, saturated, linear_drain, saturated_drain = (
+        values.finite(value, name, ThresholdError) for name, value in
+        (("linear threshold", linear), ("saturated threshold", saturated), ("linear |Vds|", linear_drain),
+         ("saturated |Vds|", saturated_drain)))
     span = abs(saturated_drain) - abs(linear_drain)
     if not span > 0:
         raise ThresholdError(f"saturation |Vds| {saturated_drain} is not above linear |Vds| {linear_drain}")

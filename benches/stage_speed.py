@@ -1,5 +1,4 @@
 # Stage pair simulation speed
-import os
 import re
 import shutil
 import subprocess
@@ -9,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from scirect import kit
+from scirect import kit, ngspice
+from scirect.measure import power
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -108,8 +108,7 @@ def thread_count(pid):
 
 
 def run_ngspice(name, deck, folder):
-    # Pin OpenMP as well as num_threads, because ngspice starts two threads by default
-    env = dict(os.environ, PDK=kit.KIT_NAME, OMP_NUM_THREADS="1")
+    env = ngspice.environment()
     log = folder / "ngspice.log"
     threads = 0
     with open(log, "w") as output:
@@ -131,10 +130,9 @@ def run_ngspice(name, deck, folder):
 
 
 def check_log(name, log, returncode, text, threads):
-    errors = [line.strip() for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
-    if returncode != 0 or errors:
-        lines = "".join(f"\n  {line}" for line in errors[:10])
-        raise BenchError(f"{name}: ngspice exited with {returncode} and {len(errors)} error lines, see {log}{lines}")
+    failure = ngspice.log_failure(returncode, text)
+    if failure:
+        raise BenchError(f"{name}: {failure}, see {log}")
     if threads > 1:
         raise BenchError(f"{name}: ngspice ran {threads} threads, expected 1")
 
@@ -158,13 +156,7 @@ def read_output(name, folder):
 
 
 def window_mean(times, values, begin):
-    # Take the time-weighted mean, since accepted steps are not evenly spaced
-    inside = times > begin
-    edge = np.interp(begin, times, values)
-    window_times = np.concatenate([[begin], times[inside]])
-    window_values = np.concatenate([[edge], values[inside]])
-    return float(np.trapezoid(window_values, window_times) / (window_times[-1] - begin))
-
+    return power.window_mean(times, values, begin, times[-1])
 
 def bench(name, netlist):
     if not netlist.is_file():

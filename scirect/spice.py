@@ -84,19 +84,25 @@ class Instance:
     where: str
 
 
-def split_instance(words, where):
-    """Nets, model and parameters of an X line, lower-cased as ngspice reads them."""
+def split_words(words, where):
+    """Positional words after the instance name, and the parameters with lower-case keys and values as written."""
     words = [word for word in words if word.lower() != "params:"]
     split = next((index for index, word in enumerate(words) if "=" in word), len(words))
     positional, assigned = words[1:split], words[split:]
-    if len(positional) < 2:
-        raise NetlistError(f"{where}: instance {words[0]} needs nets and a subcircuit name")
     params = {}
     for word in assigned:
         key, _, value = word.partition("=")
         if not key or not value:
             raise NetlistError(f"{where}: unreadable parameter {word!r} of {words[0]}")
         params[key.lower()] = value
+    return positional, params
+
+
+def split_instance(words, where):
+    """Nets, model and parameters of an X line, lower-cased as ngspice reads them."""
+    positional, params = split_words(words, where)
+    if len(positional) < 2:
+        raise NetlistError(f"{where}: instance {words[0]} needs nets and a subcircuit name")
     return Instance(words[0].lower(), tuple(net.lower() for net in positional[:-1]), positional[-1].lower(), params,
                     where)
 

@@ -331,7 +331,7 @@ def test_multiplier_and_fingers_count_together(tmp_path):
     ("X10 D1 G1 S B sg13_lv_nmos w=1u", "without l"),
     ("X10 D1 G1 S B sg13_lv_nmos w=1u l=half", "not a number"),
     ("X10 D1 G1 S B sg13_lv_nmos w=1u l=0.5u ng=1.5", "not a whole number"),
-    ("X10 D1 G1 S B sg13_lv_nmos w=1u l=0.5u B", "unreadable parameters"),
+    ("X10 D1 G1 S B sg13_lv_nmos w=1u l=0.5u B", "unreadable parameter "),
     ("X10 D1 G1 S B nfet w=1u l=0.5u", "model nfet is not a kit device"),
     ("Cw9 B D1", "unreadable parasitic line"),
     ("V1 B 0 1", "not a kit device instance"),

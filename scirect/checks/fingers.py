@@ -90,11 +90,10 @@ def read_devices(path, cell, extracted):
 
 
 def parse_device(words, where, number):
-    split = next((index for index, word in enumerate(words) if "=" in word), len(words))
-    positional = words[1:split]
-    assigned = words[split:]
-    if any("=" not in word for word in assigned):
-        raise CheckError(f"{where}: unreadable parameters {' '.join(assigned)!r}")
+    try:
+        positional, params = spice.split_words(words, where)
+    except spice.NetlistError as error:
+        raise CheckError(str(error)) from None
     if not positional:
         raise CheckError(f"{where}: no model")
     model = positional[-1]
@@ -107,12 +106,6 @@ def parse_device(words, where, number):
         raise CheckError(f"{where}: model {model} is not a kit device the finger check knows")
     if len(nets) != terminals:
         raise CheckError(f"{where}: {model} needs {terminals} nets, found {len(nets)}")
-    params = {}
-    for word in assigned:
-        key, _, value = word.partition("=")
-        if not key or not value:
-            raise CheckError(f"{where}: unreadable parameter {word!r}")
-        params[key.lower()] = value
     for key in ("w", "l"):
         if key not in params:
             raise CheckError(f"{where}: {model} line without {key}")

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import power
 from .. import values
 
 RELATIVE = 0.002
@@ -82,20 +83,8 @@ def window_means(time, values, window, count=WINDOWS):
         raise SettleError(f"a record of {time[-1] - time[0]:.6g} s is shorter than {count} windows of {window:.6g} s")
     start = max(start, time[0])
 
-    # Integrate the linear pieces once
-    areas = np.diff(time) * (values[1:] + values[:-1]) / 2
-    cumulative = np.concatenate(([0.0], np.cumsum(areas)))
-
-    def integral(point):
-        index = min(max(int(np.searchsorted(time, point, side="right")) - 1, 0), len(time) - 2)
-        offset = point - time[index]
-        slope = (values[index + 1] - values[index]) / (time[index + 1] - time[index])
-        here = values[index] + slope * offset
-        return cumulative[index] + offset * (values[index] + here) / 2
-
     edges = [start] + [time[-1] - (count - k) * window for k in range(1, count)] + [time[-1]]
-    totals = [integral(edge) for edge in edges]
-    return tuple(float((totals[k + 1] - totals[k]) / window) for k in range(count))
+    return tuple(power.window_mean(time, values, edges[k], edges[k + 1]) for k in range(count))
 
 
 def check_means(means):

@@ -1,11 +1,10 @@
 # Shared test fixtures
-import os
 import shutil
 import subprocess
 
 import pytest
 
-from scirect import kit
+from scirect import ngspice as ngspice_runs
 
 
 @pytest.fixture
@@ -14,8 +13,7 @@ def ngspice():
     def run(deck, check=True):
         if shutil.which("ngspice") is None:
             pytest.fail("ngspice is not on the PATH")
-        environment = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT_NAME, OMP_NUM_THREADS="1")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=ngspice_runs.environment(),
                                 capture_output=True, text=True)
         print(f"{deck.name}: ngspice exited with {result.returncode}")
         if check:

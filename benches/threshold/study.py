@@ -1,7 +1,6 @@
 # Threshold against channel length
 import argparse
 import csv
-import os
 import re
 import shutil
 import subprocess
@@ -10,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from scirect import kit
+from scirect import kit, ngspice
 from scirect.measure.threshold import CURRENT_PER_SQUARE, ThresholdError, dibl, threshold
 from scirect.measure.raw import RawError, read_plot
 
@@ -196,8 +195,7 @@ def sweep_points(voltage_class):
 
 
 def run_ngspice(folder, deck):
-    # Pin OpenMP as well as num_threads, because ngspice starts two threads by default
-    environment = dict(os.environ, PDK=kit.KIT_NAME, OMP_NUM_THREADS="1")
+    environment = ngspice.environment()
     if shutil.which("ngspice") is None:
         raise StudyError("ngspice is not on the PATH")
     log = folder / "ngspice.log"
@@ -209,10 +207,9 @@ def run_ngspice(folder, deck):
 
 
 def check_log(log, returncode, text):
-    errors = [line.strip() for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
-    if returncode != 0 or errors:
-        lines = "".join(f"\n  {line}" for line in errors[:10])
-        raise StudyError(f"ngspice exited with {returncode} and {len(errors)} error lines, see {log}{lines}")
+    failure = ngspice.log_failure(returncode, text)
+    if failure:
+        raise StudyError(f"{failure}, see {log}")
 
     # Expect one row count per sweep, in the order of the deck
     rows = [int(count) for count in re.findall(r"^No\. of Data Rows\s*:\s*(\d+)", text, re.M)]

@@ -66,6 +66,11 @@ class Path:
         return f"{self.name}_stage"
 
 
+def cap_side_um(value_ff):
+    """Side of the one square cap_cmim unit that draws `value_ff`, as layout and schematic both use it."""
+    return cmim.unit_side_um(value_ff, 1)
+
+
 def smallest_cmim_ff():
     return cmim.unit_capacitance_ff(cmim.MIN_SIDE_UM)
 

@@ -1,0 +1,303 @@
+# Finger merging tests
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from scirect import reduce, spice
+from scirect.spice import NetlistError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "reduce"
+FIXTURES = ROOT / "tests" / "fixtures" / "reduce"
+
+
+def merged_devices(text, cell, nets=None):
+    """Kit MOS lines of the reduced netlist as the shared reader sees them, by instance name."""
+    devices = spice.mos_devices(text, cell, "xdut", nets)
+    return {device.name.removeprefix("xdut."): device for device in devices}
+
+
+def value(device, key):
+    return spice.number(device.params[key])
+
+
+def junctions(device):
+    """Diffusion area and perimeter on each of the drain and source nets."""
+    sides = {}
+    for terminal, area, perimeter in (("d", "ad", "pd"), ("s", "as", "ps")):
+        net = device.terminals[terminal]
+        before = sides.get(net, (0.0, 0.0))
+        sides[net] = (before[0] + value(device, area), before[1] + value(device, perimeter))
+    return sides
+
+
+def reduce_case(name):
+    text = (CASES / name).read_text()
+    return text, reduce.reduce_text(text, name)
+
+
+# Hand case
+def test_hand_case_sums_fingers_in_both_orientations():
+    _, result = reduce_case("hand.spice")
+    print(result.text)
+    print(f"{result.before} instances before, {result.after} after")
+    assert (result.before, result.after) == (3, 1)
+    device = merged_devices(result.text, "hand")["x1"]
+
+    # X1 and X3 as written, X2 with its drain and source values exchanged
+    assert device.terminals == {"d": "d", "g": "g", "s": "s", "b": "b"}
+    assert int(device.params["ng"]) == 3
+    assert value(device, "w") == pytest.approx(3e-6, rel=1e-12)
+    assert value(device, "ad") == pytest.approx((0.1 + 0.8 + 0.016) * 1e-12, rel=1e-12)
+    assert value(device, "as") == pytest.approx((0.2 + 0.4 + 0.032) * 1e-12, rel=1e-12)
+    assert value(device, "pd") == pytest.approx((1.1 + 1.8 + 1.016) * 1e-6, rel=1e-12)
+    assert value(device, "ps") == pytest.approx((1.2 + 1.4 + 1.032) * 1e-6, rel=1e-12)
+    assert spice.number(device.params["l"]) == pytest.approx(0.5e-6)
+    assert device.params["pre_layout"] == "0"
+
+
+def test_reversed_first_finger_gives_the_same_totals_per_net():
+    text, forward = reduce_case("hand.spice")
+    lines = text.splitlines(keepends=True)
+
+    # Put X2, drawn the other way round, first
+    order = [lines[0], lines[1], lines[3], lines[2], *lines[4:]]
+    backward = reduce.reduce_text("".join(order), "reordered")
+    print(backward.text)
+    first = merged_devices(forward.text, "hand")["x1"]
+    second = merged_devices(backward.text, "hand")["x2"]
+    assert second.terminals["d"] == "s"
+    for net in ("d", "s"):
+        print(f"{net}: {junctions(first)[net]} and {junctions(second)[net]}")
+        assert junctions(second)[net] == pytest.approx(junctions(first)[net], rel=1e-12)
+
+
+def test_merged_numbers_are_printed_exactly():
+    _, result = reduce_case("hand.spice")
+    line = next(line for line in result.text.splitlines() if line.startswith("X1 "))
+    print(line)
+    assert line == ("X1 D G S B sg13_lv_nmos ad=9.16e-13 pd=3.916e-06 as=6.32e-13 ps=3.632e-06 w=3e-06 l=0.5u "
+                    "pre_layout=0 ng=3")
+
+
+def test_other_lines_pass_unchanged():
+    text, result = reduce_case("hand.spice")
+    kept = [line for line in text.splitlines(keepends=True) if not line.startswith(("X1 ", "X2 ", "X3 ", "+ "))]
+    out = [line for line in result.text.splitlines(keepends=True) if not line.startswith("X1 ")]
+    for line in out:
+        print(repr(line))
+    assert out == kept
+
+
+def test_crlf_endings_are_kept():
+    text = (CASES / "hand.spice").read_text().replace("\n", "\r\n")
+    result = reduce.reduce_text(text, "crlf")
+    assert result.text.count("\r\n") == result.text.count("\n") == len(text.splitlines()) - 3
+    assert "Cw1 D  GND   2.25e-16\r\n" in result.text
+
+
+def test_reduced_netlist_reduces_to_itself():
+    _, result = reduce_case("apart.spice")
+    again = reduce.reduce_text(result.text, "again")
+    print(again.text)
+    assert again.text == result.text
+    assert (again.before, again.after) == (7, 7)
+
+
+# Fingers that must stay apart
+def test_fingers_differing_in_one_thing_stay_apart():
+    _, result = reduce_case("apart.spice")
+    print(result.text)
+    devices = merged_devices(result.text, "apart")
+    assert (result.before, result.after) == (8, 7)
+    assert sorted(devices) == ["x1", "x2", "x3", "x4", "x5", "x7", "x8"]
+    for name in ("x2", "x3", "x4", "x5", "x7", "x8"):
+        print(f"{name} alone: {devices[name].params}")
+        assert "ng" not in devices[name].params
+
+    # X6 is written in nanometres and drawn the other way round
+    merged = devices["x1"]
+    assert int(merged.params["ng"]) == 2
+    assert value(merged, "w") == pytest.approx(2e-6, rel=1e-12)
+    assert value(merged, "ad") == pytest.approx(0.38e-12, rel=1e-12)
+    assert value(merged, "as") == pytest.approx(0.53e-12, rel=1e-12)
+    assert value(merged, "pd") == pytest.approx(2.76e-6, rel=1e-12)
+    assert value(merged, "ps") == pytest.approx(4.06e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("second, merged", [
+    ("w=2u ng=2", True),
+    ("w=2.002u ng=2", False),
+    ("w=1u l=0.501u", False),
+    ("w=1u pre_layout=1", False),
+])
+def test_finger_width_and_parameters_decide(second, merged):
+    words = dict(word.split("=") for word in "w=1u l=0.5u pre_layout=0".split())
+    words.update(word.split("=") for word in second.split())
+    params = " ".join(f"{key}={item}" for key, item in words.items())
+    text = (".subckt two D S G B\n"
+            "X1 D G S B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u pre_layout=0\n"
+            f"X2 S G D B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u {params}\n"
+            ".ends two\n")
+    result = reduce.reduce_text(text, "two")
+    print(f"{second}: {result.after} instances")
+    assert result.after == (1 if merged else 2)
+    if merged:
+        assert "ng=3" in result.text
+
+
+def test_fingers_of_different_subcircuits_stay_apart():
+    line = "X1 D G S B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u\n"
+    text = f".subckt one D S G B\n{line}.ends\n.subckt two D S G B\n{line}.ends\n"
+    result = reduce.reduce_text(text, "scopes")
+    assert (result.before, result.after) == (2, 2)
+    assert result.text == text
+
+
+# Inputs that must fail
+GOOD = "X1 D G S B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u\n"
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X2 D G S sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u", r"two:3: sg13_lv_nmos X2 needs 4 nets"),
+    ("X2 D G S B sg13_lv_nmos ad=0.2q pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u", r"two:3: ad=0.2q of X2 is not a number"),
+    ("X2 D G S B sg13_lv_nmos ad= pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u", r"two:3: unreadable parameter 'ad='"),
+    ("X2 D G S B sg13_lv_nmos pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u", r"two:3: sg13_lv_nmos X2 has no ad"),
+    ("X2 D G S B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=0 l=0.5u", r"two:3: w=0 of X2 must be positive"),
+    ("X2 D G S B sg13_lv_nmos ad=-1p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u", r"two:3: ad=-1p of X2 must be at least"),
+    ("X2 D G S B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u ng=1.5", r"two:3: ng=1.5 of X2 is not"),
+    ("X2 D G S B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u m=2", r"two:3: X2 has m=2"),
+    ("X2", r"two:3: device line 'X2' needs nets and a model"),
+    ("M2 D G S B sg13_lv_nmos w=1u l=0.5u", r"two:3: M2 is a MOS primitive"),
+    ("X2 D G S B sg13_lv_nfet ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u",
+     r"two:3: X2 names sg13_lv_nfet, which is neither a kit device nor a subcircuit"),
+    ("X2 D G S B nokit_nmos w=1u l=0.5u", r"two:3: X2 names nokit_nmos"),
+])
+def test_garbled_or_unknown_device_line_fails(line, message):
+    text = f".subckt two D S G B\n{GOOD}{line}\n.ends two\n"
+    print(f"{line!r} must fail with {message!r}")
+    with pytest.raises(NetlistError, match=message):
+        reduce.reduce_text(text, "two")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", r"empty: no \.subckt"),
+    ("* title only\n", r"empty: no \.subckt"),
+    (GOOD, r"empty: no \.subckt"),
+    (".subckt none A B\n.ends none\n", r"empty: no device line"),
+    (".subckt none A B\nCw0 A B 1f\nR0 A B 1k\n.ends none\n", r"empty: no device line"),
+    (f".subckt open D S G B\n{GOOD}", r"empty: subcircuit open has no \.ends"),
+    (f".subckt a D\n.subckt b D\n{GOOD}.ends\n.ends\n", r"empty:2: \.subckt inside \.subckt a"),
+    (f"{GOOD}.ends\n", r"empty:2: \.ends without \.subckt"),
+    ("+ w=1u\n.subckt a D\n.ends\n", r"empty:1: continuation with no line before it"),
+])
+def test_empty_or_broken_netlist_fails(text, message):
+    print(f"{text!r} must fail with {message!r}")
+    with pytest.raises(NetlistError, match=message):
+        reduce.reduce_text(text, "empty")
+
+
+def test_kit_devices_and_own_subcircuits_pass():
+    text = (".subckt leaf A B\nXC1 A B cap_cmim w=5u l=5u\n.ends leaf\n"
+            ".subckt top A B\nX1 A B leaf\nXR1 A B rppd w=0.5u l=2u\n.ends top\n")
+    result = reduce.reduce_text(text, "leaves")
+    assert result.text == text
+    assert (result.before, result.after) == (0, 0)
+
+
+# Extracted stage pair
+def row_totals(fingers, width=1.0):
+    """Diffusion of one row of an even number of fingers, in um2 and um, counted from the drawing.
+
+    The row has fingers + 1 diffusion columns, sources at both ends. An inner column is 0.38 um wide
+    (two contact-to-gate spaces of 0.11 um around a 0.16 um contact) and is shared by two fingers; an
+    end column is 0.34 um wide (0.07 + 0.16 + 0.11) and belongs to one. Each column counts its whole
+    outline as perimeter.
+    """
+    inner, end = 0.38, 0.34
+    source_inner = fingers // 2 - 1
+    drain_inner = fingers // 2
+    source = (2 * end * width + source_inner * inner * width,
+              2 * 2 * (end + width) + source_inner * 2 * (inner + width))
+    drain = (drain_inner * inner * width, drain_inner * 2 * (inner + width))
+    return source, drain
+
+
+def test_extracted_stage_pair_reduces_to_four_devices():
+    text = (FIXTURES / "cc_pair.spice").read_text()
+    result = reduce.reduce_text(text, "cc_pair.spice")
+    print(result.text)
+    print(f"{result.before} instances before, {result.after} after")
+    assert (result.before, result.after) == (60, 4)
+
+    # Name each merged device by its model and gate
+    devices = merged_devices(result.text, "cc_pair", ["in", "out", "a", "b", "gnd"])
+    named = {}
+    for device in devices.values():
+        named[(device.model, device.terminals["g"])] = device
+    expected = {
+        ("sg13_lv_pmos", "b"): ("a", "out", 20),
+        ("sg13_lv_pmos", "a"): ("b", "out", 20),
+        ("sg13_lv_nmos", "b"): ("a", "in", 10),
+        ("sg13_lv_nmos", "a"): ("b", "in", 10),
+    }
+    assert sorted(named) == sorted(expected)
+    for key, (drain, source, fingers) in expected.items():
+        device = named[key]
+        source_sum, drain_sum = row_totals(fingers)
+        sides = junctions(device)
+        print(f"{key}: ng {device.params['ng']}, W {device.params['w']}, {sides}, "
+              f"hand: {source} {source_sum}, {drain} {drain_sum}")
+        assert device.terminals["b"] == source
+        assert int(device.params["ng"]) == fingers
+        assert value(device, "w") == pytest.approx(fingers * 1e-6, rel=1e-12)
+        assert sides[source] == pytest.approx((source_sum[0] * 1e-12, source_sum[1] * 1e-6), rel=1e-9)
+        assert sides[drain] == pytest.approx((drain_sum[0] * 1e-12, drain_sum[1] * 1e-6), rel=1e-9)
+
+    # Keep every line that is not a finger
+    kept = [line for line in text.splitlines(keepends=True) if " sg13_lv_" not in line]
+    assert [line for line in result.text.splitlines(keepends=True) if " sg13_lv_" not in line] == kept
+
+
+def test_hand_count_of_a_row():
+    source, drain = row_totals(20)
+    print(f"20 fingers: source {source}, drain {drain}")
+    assert source == pytest.approx((4.10, 30.2))
+    assert drain == pytest.approx((3.80, 27.6))
+    source, drain = row_totals(10)
+    print(f"10 fingers: source {source}, drain {drain}")
+    assert source == pytest.approx((2.20, 16.4))
+    assert drain == pytest.approx((1.90, 13.8))
+
+
+# Command line
+def run_command(*args):
+    result = subprocess.run([sys.executable, "-m", "scirect.reduce", *map(str, args)], capture_output=True,
+                            text=True, cwd=ROOT)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def test_command_prints_counts(tmp_path):
+    target = tmp_path / "reduced" / "cc_pair.spice"
+    result = run_command(FIXTURES / "cc_pair.spice", target)
+    assert result.returncode == 0
+    assert "60 MOS instances before, 4 after" in result.stdout
+    assert target.read_text().count("sg13_lv_") == 4
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    (".subckt two D S G B\nX1 D G S sg13_lv_nmos w=1u l=0.5u\n.ends\n", ":2: sg13_lv_nmos X1 needs 4 nets"),
+    ("", "no .subckt"),
+])
+def test_command_fails_on_bad_input(tmp_path, text, message):
+    source = tmp_path / "in.spice"
+    if text is not None:
+        source.write_text(text)
+    result = run_command(source, tmp_path / "out.spice")
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert not (tmp_path / "out.spice").exists()

@@ -1,15 +1,10 @@
 # Stage pair simulation speed
-import re
-import shutil
-import subprocess
 import sys
-import time
 from pathlib import Path
-
-import numpy as np
 
 from scirect import kit, ngspice
 from scirect.measure import power
+from scirect.ngspice import BenchError, device_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -31,18 +26,20 @@ WINDOW = 100e-9
 LOAD_RESISTANCE = "147k"
 LOAD_CAPACITANCE = "2p"
 TEMPERATURE = 27
-HEARTBEAT = 30.0
-POLL = 0.5
+
+STAGE_INSTANCE = "Xdut 0 out a b 0 cc_pair"
+STAGE_DRIVE = ("a", "b")
+MOS_LIBRARY = ".lib cornerMOSlv.lib mos_tt"
 
 DECK = """\
-* cc_pair speed bench, {name} netlist
-.lib cornerMOSlv.lib mos_tt
+* {title}
+{libraries}
 .include {netlist}
 .temp {temperature}
 
-Xdut 0 out a b 0 cc_pair
-Vrf a b sin(0 {amplitude} {frequency:.6e})
-Rdc b 0 1g
+{instance}
+Vrf {plus} {minus} sin(0 {amplitude} {frequency:.6e})
+Rdc {minus} 0 1g
 Rload out 0 {load_resistance}
 Cload out 0 {load_capacitance}
 
@@ -59,35 +56,18 @@ rusage all
 """
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def device_lines(netlist):
-    count = 0
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if not words or words[0][0].upper() not in "XM":
-            continue
-        positional = [word for word in words[1:] if "=" not in word]
-        if positional and positional[-1].lower().startswith("sg13_"):
-            count += 1
-    return count
-
-
-def write_deck(name, netlist, folder):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-
-    # Copy the kit's init at run time so the OSDI models and sourcepath load
-    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
-
-    deck = folder / "bench.cir"
+def write_deck(folder, title, netlist, instance, drive, libraries=(MOS_LIBRARY,)):
+    """A floating sine between the two drive nets, the lower one returned to ground through 1 GOhm."""
+    plus, minus = drive
+    deck = ngspice.run_folder(folder) / "bench.cir"
     deck.write_text(DECK.format(
-        name=name,
+        title=title,
+        libraries="\n".join(libraries),
         netlist=netlist,
         temperature=TEMPERATURE,
+        instance=instance,
+        plus=plus,
+        minus=minus,
         amplitude=AMPLITUDE,
         frequency=FREQUENCY,
         load_resistance=LOAD_RESISTANCE,
@@ -98,65 +78,9 @@ def write_deck(name, netlist, folder):
     return deck
 
 
-def thread_count(pid):
-    try:
-        status = Path(f"/proc/{pid}/status").read_text()
-    except OSError:
-        return 0
-    match = re.search(r"^Threads:\s+(\d+)", status, re.M)
-    return int(match.group(1)) if match else 0
-
-
-def run_ngspice(name, deck, folder):
-    env = ngspice.environment()
-    log = folder / "ngspice.log"
-    threads = 0
-    with open(log, "w") as output:
-        start = time.perf_counter()
-        process = subprocess.Popen(
-            ["ngspice", "-b", deck.name],
-            cwd=folder, env=env, stdout=output, stderr=subprocess.STDOUT,
-        )
-        next_report = start + HEARTBEAT
-        while process.poll() is None:
-            threads = max(threads, thread_count(process.pid))
-            now = time.perf_counter()
-            if now >= next_report:
-                print(f"  {name}: ngspice running, {now - start:.0f} s", flush=True)
-                next_report += HEARTBEAT
-            time.sleep(POLL)
-        wall = time.perf_counter() - start
-    return log, process.returncode, wall, threads, log.read_text()
-
-
-def check_log(name, log, returncode, text, threads):
-    failure = ngspice.log_failure(returncode, text)
-    if failure:
-        raise BenchError(f"{name}: {failure}, see {log}")
-    if threads > 1:
-        raise BenchError(f"{name}: ngspice ran {threads} threads, expected 1")
-
-    match = re.search(r"^Accepted timepoints\s*=\s*(\d+)", text, re.M)
-    if not match:
-        raise BenchError(f"{name}: no accepted time point count in the ngspice log")
-    return int(match.group(1))
-
-
-def read_output(name, folder):
-    path = folder / "vout.txt"
-    if not path.is_file() or path.stat().st_size == 0:
-        raise BenchError(f"{name}: ngspice wrote no waveform")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != 2:
-        raise BenchError(f"{name}: waveform has shape {data.shape}")
-    times, vout = data[:, 0], data[:, 1]
-    if not np.all(np.isfinite(vout)):
-        raise BenchError(f"{name}: VOUT is not finite")
-    return times, vout
-
-
 def window_mean(times, values, begin):
     return power.window_mean(times, values, begin, times[-1])
+
 
 def bench(name, netlist):
     if not netlist.is_file():
@@ -167,18 +91,12 @@ def bench(name, netlist):
 
     # Write the deck
     folder = RUNS / name
-    deck = write_deck(name, netlist, folder)
+    deck = write_deck(folder, f"cc_pair speed bench, {name} netlist", netlist, STAGE_INSTANCE, STAGE_DRIVE)
     print(f"{name}: {netlist.relative_to(ROOT)}, {devices} device lines", flush=True)
     print(f"  {name}: running ngspice in {folder.relative_to(ROOT)}", flush=True)
 
     # Run and check
-    log, returncode, wall, threads, text = run_ngspice(name, deck, folder)
-    points = check_log(name, log, returncode, text, threads)
-    times, vout = read_output(name, folder)
-    if times[-1] < STOP * (1 - 1e-9):
-        raise BenchError(f"{name}: run stopped at {times[-1]:.4e} s, expected {STOP:.4e} s")
-    if len(times) != points:
-        raise BenchError(f"{name}: {len(times)} waveform rows but {points} accepted points")
+    times, vout, points, wall, threads = ngspice.run_transient(name, deck, STOP)
 
     result = {
         "name": name,

@@ -48,7 +48,7 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def cell(name):
+def find_cell(name):
     if name == "cc_pair":
         return Cell(name, STAGE_NETS, stage_speed.STAGE_DRIVE, "signoff/primitives.toml")
     if name in paths.PATHS:
@@ -164,7 +164,7 @@ def jobs_count(text):
 
 
 def run_cells(names, jobs):
-    cells = [cell(name) for name in names]
+    cells = [find_cell(name) for name in names]
 
     # Merge the fingers of each extracted netlist
     runs = []
@@ -199,7 +199,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     print(f"bench: {stage_speed.AMPLITUDE} V differential at {stage_speed.FREQUENCY / 1e6:.0f} MHz, "
           f"{stage_speed.STOP * 1e6:.0f} us from zero, max step {stage_speed.MAX_STEP * 1e12:.2f} ps, tt, "
-          f"{stage_speed.TEMPERATURE} C, {args.jobs} runs at a time of 1 thread", flush=True)
+          f"{stage_speed.TEMPERATURE} C, {args.jobs} ngspice {'run' if args.jobs == 1 else 'runs'} at a time, "
+          f"1 thread each", flush=True)
     try:
         cells, results, failures = run_cells(args.cells, args.jobs)
     except (BenchError, kit.KitError) as error:

@@ -28,21 +28,21 @@ def definitions(text):
 # Cells and their nets
 def test_cells_are_known():
     for name in ("cc_pair", "path_lp", "path_hp", "path_ref"):
-        item = path_speed.cell(name)
+        item = path_speed.find_cell(name)
         print(f"{name}: drive {item.drive}, nets {item.nets}, {item.config}")
-    assert path_speed.cell("cc_pair").drive == ("a", "b")
-    assert path_speed.cell("path_hp").drive == ("vinp", "vinn")
-    assert path_speed.cell("path_ref").config == "signoff/paths.toml"
+    assert path_speed.find_cell("cc_pair").drive == ("a", "b")
+    assert path_speed.find_cell("path_hp").drive == ("vinp", "vinn")
+    assert path_speed.find_cell("path_ref").config == "signoff/paths.toml"
     with pytest.raises(BenchError, match="unknown cell 'path_xx'"):
-        path_speed.cell("path_xx")
+        path_speed.find_cell("path_xx")
 
 
 def test_nets_follow_the_netlist_port_order():
-    nets = path_speed.bench_nets(path_speed.cell("path_lp"), definitions(PATH_CELL), "case")
+    nets = path_speed.bench_nets(path_speed.find_cell("path_lp"), definitions(PATH_CELL), "case")
     print(nets)
     assert nets == ["out", "0", "vinn", "vinp"]
     stage = definitions(FIXTURE.read_text())
-    assert path_speed.bench_nets(path_speed.cell("cc_pair"), stage, "case") == ["0", "out", "a", "b", "0"]
+    assert path_speed.bench_nets(path_speed.find_cell("cc_pair"), stage, "case") == ["0", "out", "a", "b", "0"]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -53,7 +53,7 @@ def test_nets_follow_the_netlist_port_order():
 def test_wrong_ports_fail(text, message):
     print(f"must fail with {message!r}")
     with pytest.raises(BenchError, match=message):
-        path_speed.bench_nets(path_speed.cell("path_lp"), definitions(text), "case")
+        path_speed.bench_nets(path_speed.find_cell("path_lp"), definitions(text), "case")
 
 
 def test_libraries_follow_the_devices():
@@ -133,7 +133,7 @@ def test_decks_drive_the_ports_by_name(tmp_path, monkeypatch):
     monkeypatch.setattr(path_speed, "EXTRACTED", tmp_path)
     monkeypatch.setattr(path_speed, "RUNS", tmp_path / "runs")
     shutil.copy(FIXTURE, tmp_path / "cc_pair.spice")
-    item = path_speed.cell("cc_pair")
+    item = path_speed.find_cell("cc_pair")
     path_speed.reduce.reduce_file(item.extracted, item.merged)
     for variant, devices in (("full", 60), ("merged", 4)):
         run = path_speed.prepare(item, variant)

@@ -44,9 +44,10 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 | `scirect/rf.py` | antenna, matching and sensitivity equations of the dual-path paper |
 | `scirect/measure/` | ngspice raw-file reader and the bench measurements: PCE, settle test, PCE range, device stress, path selection, constant-current threshold |
 | `scirect/spice.py` | SPICE numbers and lines, and the kit MOS devices of a netlist flattened as ngspice names them |
+| `scirect/reduce.py` | merges the extracted fingers of each device into one instance (`python -m scirect.reduce IN OUT`) |
 | `scirect/pcell.py`, `scripts/pcell_draw.py` | comparison of the grid devices with the kit's SG13_dev PCells, which `make pcell` draws into `build/pcell` |
 | `xschem/` | hand-drawn schematics |
-| `benches/` | the balance bench that sign-off runs, and benches run outside sign-off, such as the stage pair's simulation speed and the threshold study |
+| `benches/` | the balance bench that sign-off runs, and benches run outside sign-off, such as the simulation speed of the stage pair and of full and merged extracted netlists, and the threshold study |
 | `tests/cases/` | parameter grid and other test inputs written by the project |
 | `tests/fixtures/` | files written by other tools, such as ngspice raw files with the decks that wrote them |
 | `tests/faults/` | deliberate test bugs, applied to copies only |

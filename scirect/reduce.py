@@ -171,6 +171,10 @@ def reduce_text(text, source="netlist"):
     Fingers merge when model, gate, body, L, finger width and every other parameter are equal and
     their drain and source are the same two nets in either order. The merged instance keeps the
     first finger's name, place and orientation. Every other line is passed on unchanged.
+
+    The merge is not neutral for the gate fringe. The kit's model cards divide cfrw by ng, so a
+    merged instance keeps the gate-drain and gate-source fringe of one finger only, about 0.2 fF
+    (lv nMOS) or 0.1 fF (lv pMOS) less per um of finger width for every other finger.
     """
     items = statements(text, source)
 

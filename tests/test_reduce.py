@@ -1,11 +1,13 @@
 # Finger merging tests
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from scirect import reduce, spice
+from scirect import kit, reduce, spice
 from scirect.spice import NetlistError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,12 +51,12 @@ def test_hand_case_sums_fingers_in_both_orientations():
     # X1 and X3 as written, X2 with its drain and source values exchanged
     assert device.terminals == {"d": "d", "g": "g", "s": "s", "b": "b"}
     assert int(device.params["ng"]) == 3
-    assert value(device, "w") == pytest.approx(3e-6, rel=1e-12)
-    assert value(device, "ad") == pytest.approx((0.1 + 0.8 + 0.016) * 1e-12, rel=1e-12)
-    assert value(device, "as") == pytest.approx((0.2 + 0.4 + 0.032) * 1e-12, rel=1e-12)
-    assert value(device, "pd") == pytest.approx((1.1 + 1.8 + 1.016) * 1e-6, rel=1e-12)
-    assert value(device, "ps") == pytest.approx((1.2 + 1.4 + 1.032) * 1e-6, rel=1e-12)
-    assert spice.number(device.params["l"]) == pytest.approx(0.5e-6)
+    assert value(device, "w") == pytest.approx(3e-6, rel=1e-12, abs=0)
+    assert value(device, "ad") == pytest.approx((0.1 + 0.8 + 0.016) * 1e-12, rel=1e-12, abs=0)
+    assert value(device, "as") == pytest.approx((0.2 + 0.4 + 0.032) * 1e-12, rel=1e-12, abs=0)
+    assert value(device, "pd") == pytest.approx((1.1 + 1.8 + 1.016) * 1e-6, rel=1e-12, abs=0)
+    assert value(device, "ps") == pytest.approx((1.2 + 1.4 + 1.032) * 1e-6, rel=1e-12, abs=0)
+    assert spice.number(device.params["l"]) == pytest.approx(0.5e-6, rel=1e-12, abs=0)
     assert device.params["pre_layout"] == "0"
 
 
@@ -71,7 +73,7 @@ def test_reversed_first_finger_gives_the_same_totals_per_net():
     assert second.terminals["d"] == "s"
     for net in ("d", "s"):
         print(f"{net}: {junctions(first)[net]} and {junctions(second)[net]}")
-        assert junctions(second)[net] == pytest.approx(junctions(first)[net], rel=1e-12)
+        assert junctions(second)[net] == pytest.approx(junctions(first)[net], rel=1e-12, abs=0)
 
 
 def test_merged_numbers_are_printed_exactly():
@@ -120,11 +122,11 @@ def test_fingers_differing_in_one_thing_stay_apart():
     # X6 is written in nanometres and drawn the other way round
     merged = devices["x1"]
     assert int(merged.params["ng"]) == 2
-    assert value(merged, "w") == pytest.approx(2e-6, rel=1e-12)
-    assert value(merged, "ad") == pytest.approx(0.38e-12, rel=1e-12)
-    assert value(merged, "as") == pytest.approx(0.53e-12, rel=1e-12)
-    assert value(merged, "pd") == pytest.approx(2.76e-6, rel=1e-12)
-    assert value(merged, "ps") == pytest.approx(4.06e-6, rel=1e-12)
+    assert value(merged, "w") == pytest.approx(2e-6, rel=1e-12, abs=0)
+    assert value(merged, "ad") == pytest.approx(0.38e-12, rel=1e-12, abs=0)
+    assert value(merged, "as") == pytest.approx(0.53e-12, rel=1e-12, abs=0)
+    assert value(merged, "pd") == pytest.approx(2.76e-6, rel=1e-12, abs=0)
+    assert value(merged, "ps") == pytest.approx(4.06e-6, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("second, merged", [
@@ -252,9 +254,9 @@ def test_extracted_stage_pair_reduces_to_four_devices():
               f"hand: {source} {source_sum}, {drain} {drain_sum}")
         assert device.terminals["b"] == source
         assert int(device.params["ng"]) == fingers
-        assert value(device, "w") == pytest.approx(fingers * 1e-6, rel=1e-12)
-        assert sides[source] == pytest.approx((source_sum[0] * 1e-12, source_sum[1] * 1e-6), rel=1e-9)
-        assert sides[drain] == pytest.approx((drain_sum[0] * 1e-12, drain_sum[1] * 1e-6), rel=1e-9)
+        assert value(device, "w") == pytest.approx(fingers * 1e-6, rel=1e-12, abs=0)
+        assert sides[source] == pytest.approx((source_sum[0] * 1e-12, source_sum[1] * 1e-6), rel=1e-9, abs=0)
+        assert sides[drain] == pytest.approx((drain_sum[0] * 1e-12, drain_sum[1] * 1e-6), rel=1e-9, abs=0)
 
     # Keep every line that is not a finger
     kept = [line for line in text.splitlines(keepends=True) if " sg13_lv_" not in line]
@@ -270,6 +272,80 @@ def test_hand_count_of_a_row():
     print(f"10 fingers: source {source}, drain {drain}")
     assert source == pytest.approx((2.20, 16.4))
     assert drain == pytest.approx((1.90, 13.8))
+
+
+# Merged against full in ngspice
+CAPACITANCE_DECK = """\
+* drain capacitances of the {name} netlist
+.lib cornerMOSlv.lib mos_tt
+.include {netlist}
+Xdut d s g b drain
+Vd d 0 dc 0.6 ac 1
+Vs s 0 0
+Vg g 0 0
+Vb b 0 0
+.control
+set num_threads=1
+ac lin 1 100meg 100meg
+let cd = imag(-i(vd)) / (2 * pi * 100e6)
+let cg = imag(i(vg)) / (2 * pi * 100e6)
+let cb = imag(i(vb)) / (2 * pi * 100e6)
+print cd cg cb
+.endc
+.end
+"""
+
+
+def drain_capacitances(ngspice, folder, name, text):
+    """Total, drain-gate and drain-body capacitance of the drain case at 100 MHz, in F."""
+    folder.mkdir()
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    (folder / "drain.spice").write_text(text)
+    deck = folder / "deck.sp"
+    deck.write_text(CAPACITANCE_DECK.format(name=name, netlist=folder / "drain.spice"))
+    run = ngspice(deck)
+    values = dict(re.findall(r"^(c[dgb]) = (\S+)$", run.stdout, re.MULTILINE))
+    assert sorted(values) == ["cb", "cd", "cg"], run.stdout + run.stderr
+    print(f"{name}: " + ", ".join(f"{key} {float(item) * 1e15:.4f} fF" for key, item in sorted(values.items())))
+    return {key: float(item) for key, item in values.items()}
+
+
+@pytest.fixture
+def drain_runs(ngspice, tmp_path):
+    full = (CASES / "drain.spice").read_text()
+    merged = reduce.reduce_text(full, "drain.spice").text
+
+    # Sum the reversed finger as written, the mistake the swap prevents
+    unswapped = merged.replace("ad=3.6e-12 pd=1.32e-05 as=3e-13 ps=3.6e-06",
+                               "ad=2.5e-12 pd=1e-05 as=1.4e-12 ps=6.8e-06")
+    assert unswapped != merged
+    return {name: drain_capacitances(ngspice, tmp_path / name, name, text)
+            for name, text in (("full", full), ("merged", merged), ("unswapped", unswapped))}
+
+
+@pytest.mark.ngspice
+def test_merged_junctions_match_the_full_netlist(drain_runs):
+    full, merged, unswapped = drain_runs["full"], drain_runs["merged"], drain_runs["unswapped"]
+    assert merged["cb"] == pytest.approx(full["cb"], rel=1e-6, abs=0)
+    assert abs(unswapped["cb"] / full["cb"] - 1) > 0.1
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="the kit's model cards divide the gate fringe capacitance cfrw by ng, so a "
+                                       "merged instance keeps the fringe of one finger only")
+def test_merged_gate_capacitance_matches_the_full_netlist(drain_runs):
+    full, merged = drain_runs["full"], drain_runs["merged"]
+    print(f"drain-gate capacitance lost by merging: {(full['cg'] - merged['cg']) * 1e15:.4f} fF")
+    assert merged["cg"] == pytest.approx(full["cg"], rel=1e-3, abs=0)
+
+
+@pytest.mark.ngspice
+def test_gate_capacitance_lost_matches_the_fringe_of_the_other_fingers(drain_runs):
+    # The lv nMOS card sets cfrw = 2e-16 / ng, about 0.2 fF per um of finger edge, so three merged
+    # fingers of 1 um lose the fringe of two
+    lost = drain_runs["full"]["cg"] - drain_runs["merged"]["cg"]
+    print(f"lost {lost * 1e15:.4f} fF, hand figure 0.4 fF")
+    assert lost == pytest.approx(2 * 0.2e-15, rel=0.05, abs=0)
 
 
 # Command line

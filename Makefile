@@ -42,7 +42,7 @@ pcell: venv
 # Schematic netlists
 netlists: venv
 	rm -rf build/xschem build/netlist
-	$(PYTHON) -m scirect.schematic --grid $(GRID) --pairs $(PAIRS) --cmim-grid $(CMIM_GRID) --out build/xschem
+	$(PYTHON) -m scirect.schematic --grid $(GRID) --pairs $(PAIRS) --cmim-grid $(CMIM_GRID) --paths --out build/xschem
 	for sch in $(SCHEMATICS) build/xschem/*.sch; do \
 	  scripts/netlist.sh $$sch build/netlist || exit 1; \
 	done

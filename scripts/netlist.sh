@@ -27,7 +27,8 @@ rcfile=$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc
 command -v xschem >/dev/null || fail "xschem is not on PATH"
 
 cell=$(basename "$schematic" .sch)
-schematic=$(cd "$(dirname "$schematic")" && pwd)/$cell.sch
+folder=$(cd "$(dirname "$schematic")" && pwd)
+schematic=$folder/$cell.sch
 mkdir -p "$out_dir"
 out_dir=$(cd "$out_dir" && pwd)
 netlist=$out_dir/$cell.spice
@@ -47,7 +48,7 @@ status=0
     cd "$work"
     env HOME="$work/home" PWD="$work" xschem -n -s -q -x \
         --rcfile "$rcfile" \
-        --tcl 'set undo_type memory; set top_is_subckt 1; set spiceprefix 1; set lvs_netlist 0' \
+        --tcl "set undo_type memory; set top_is_subckt 1; set spiceprefix 1; set lvs_netlist 0; append XSCHEM_LIBRARY_PATH :$folder" \
         -l "$work/xschem.log" -o "$work" "$schematic" </dev/null >"$work/xschem.out" 2>&1
 ) || status=$?
 
@@ -62,6 +63,10 @@ spice=$work/$cell.spice
 grep -q "^\.subckt $cell\( \|$\)" "$spice" || fail "netlist of $schematic has no '.subckt $cell' line"
 grep -q '^\.ends' "$spice" || fail "netlist of $schematic has no '.ends' line"
 grep -q '^[A-Za-z]' "$spice" || fail "netlist of $schematic has no devices"
+if grep -q 'IS MISSING' "$spice"; then
+    grep 'IS MISSING' "$spice" >&2
+    fail "netlist of $schematic names a symbol that xschem did not find"
+fi
 
 mv -f "$spice" "$netlist"
 echo "netlist: $cell done"

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from scirect import grid
+from scirect import grid, paths, schematic, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = ROOT / "tests" / "cases" / "mos_grid.csv"
@@ -286,3 +286,125 @@ def test_pair_with_bad_nf_fails(tmp_path, nf):
     assert result.returncode != 0
     assert "multiple of 4" in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+# Rectifier paths
+@pytest.fixture(scope="module")
+def path_netlists(xschem, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("paths")
+    result = subprocess.run(
+        [sys.executable, "-m", "scirect.schematic", "--paths", "--out", str(folder / "sch")],
+        cwd=ROOT, capture_output=True, text=True, timeout=120,
+    )
+    assert result.returncode == 0, result.stderr
+    names = list(paths.PATHS)
+    with ThreadPoolExecutor(max_workers=len(names)) as pool:
+        results = list(pool.map(lambda name: run_netlist(folder / "sch" / f"{name}.sch", folder / "spice"), names))
+    for name, result in zip(names, results):
+        print(f"netlisted {name}: exit {result.returncode}")
+    return folder, dict(zip(names, results))
+
+
+def path_definitions(path):
+    definitions, _ = spice.read_definitions(Path(path).read_text(), str(path))
+    return definitions
+
+
+@pytest.mark.parametrize("name", list(paths.PATHS))
+def test_path_netlist(path_netlists, name):
+    folder, results = path_netlists
+    assert results[name].returncode == 0, results[name].stderr
+    path = paths.path(name)
+    definitions = path_definitions(folder / "spice" / f"{name}.spice")
+    assert sorted(definitions) == sorted([name, path.stage_cell])
+    top, stage = definitions[name], definitions[path.stage_cell]
+    assert top.ports == ["vinp", "vinn", "out", "gnd"]
+    assert stage.ports == ["in", "out", "a", "b", "gnd"]
+
+    # Stage devices carry the path's sizes
+    for instance in stage.instances:
+        kind = "nmos" if instance.model == "sg13_lv_nmos" else "pmos"
+        w, l, ng = getattr(path, kind)
+        assert math.isclose(spice_number(instance.params["w"]), w * 1e-6, rel_tol=1e-9)
+        assert math.isclose(spice_number(instance.params["l"]), l * 1e-6, rel_tol=1e-9)
+        assert int(instance.params["ng"]) == ng
+    assert sorted(instance.model for instance in stage.instances) == ["sg13_lv_nmos"] * 2 + ["sg13_lv_pmos"] * 2
+
+    # Stages chain from GND to OUT, capacitors sit on the nets the layout draws
+    by_name = {instance.name: instance for instance in top.instances}
+    stage_side = paths.cap_side_um(paths.STAGE_CAP_FF) * 1e-6
+    coupling_side = paths.cap_side_um(path.coupling_ff) * 1e-6
+    for stage_nets in path.stage_nets():
+        number = stage_nets.number
+        expected = tuple(net.lower() for net in (stage_nets.input, stage_nets.output, stage_nets.a, stage_nets.b, "GND"))
+        assert by_name[f"x{number}"].nets == expected
+        assert by_name[f"x{number}"].model == path.stage_cell
+        cs = by_name[f"xcs{number}"]
+        assert cs.nets == (stage_nets.output.lower(), stage_nets.input.lower())
+        assert math.isclose(spice_number(cs.params["w"]), stage_side, rel_tol=1e-9)
+        for rail, node in (("vinp", stage_nets.a), ("vinn", stage_nets.b)):
+            cap = by_name[f"xc{'a' if rail == 'vinp' else 'b'}{number}"]
+            assert cap.nets == (node.lower(), rail)
+            assert math.isclose(spice_number(cap.params["l"]), coupling_side, rel_tol=1e-9)
+        print(f"{name} stage {number}: {' '.join(expected)}, C_S and coupling ok")
+    assert len(top.instances) == 5 + 15
+    assert all(instance.model == "cap_cmim" for instance in top.instances if instance.name.startswith("xc"))
+
+
+def test_dc_coupled_path_has_no_first_coupling(xschem, tmp_path):
+    path = paths.Path("path_dc", nmos=(20.0, 1.0, 20), pmos=(40.0, 1.0, 40), coupling_ff=500.0, dc_stage1=True)
+    for name, text in schematic.path_texts(path):
+        (tmp_path / name).write_text(text)
+    result = run_netlist(tmp_path / "path_dc.sch", tmp_path / "spice")
+    assert result.returncode == 0, result.stderr
+    top = path_definitions(tmp_path / "spice" / "path_dc.spice")["path_dc"]
+    by_name = {instance.name: instance for instance in top.instances}
+    assert by_name["x1"].nets == ("gnd", "s1", "vinp", "vinn", "gnd")
+    assert "xca1" not in by_name and "xcb1" not in by_name
+    assert sum(instance.model == "cap_cmim" for instance in top.instances) == 13
+    print(f"DC-coupled stage 1: x1 {' '.join(by_name['x1'].nets)}, 13 capacitors")
+
+
+def test_stage_schematic_follows_cc_pair_drawing():
+    path = paths.path("path_hp")
+    text = schematic.stage_schematic(path)
+    drawing = (ROOT / "xschem" / "cc_pair.sch").read_text()
+    wires = [line for line in drawing.splitlines() if line.startswith("N ")]
+    assert wires == [line for line in text.splitlines() if line.startswith("N ")]
+    assert text.count("w=40u") == 2 and text.count("w=20u") == 2 and text.count("l=1u") == 4
+    assert "Generated by scirect.schematic" in text.splitlines()[1]
+    print(f"path_hp_stage: {len(wires)} wires of cc_pair.sch, sizes replaced")
+
+
+def test_missing_symbol_fails(xschem, tmp_path):
+    path = paths.path("path_ref")
+    for name, text in schematic.path_texts(path):
+        if not name.endswith(".sym"):
+            (tmp_path / name).write_text(text)
+    result = run_netlist(tmp_path / "path_ref.sch", tmp_path / "spice")
+    print(f"missing stage symbol: exit {result.returncode}, {result.stderr.strip().splitlines()[-1]}")
+    assert result.returncode != 0
+    assert "did not find" in result.stderr
+    assert not (tmp_path / "spice" / "path_ref.spice").exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"stages": 4}, "5 stages"),
+    ({"coupling_ff": 54.9}, "below the smallest cap_cmim"),
+    ({"kit": "nokit"}, "unknown kit 'nokit'"),
+])
+def test_path_schematic_refuses(change, message):
+    values = dict(nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 20), coupling_ff=500.0) | change
+    path = paths.Path("path_bad", **values)
+    with pytest.raises(ValueError, match=message) as error:
+        schematic.path_schematic(path)
+    print(f"{change}: {error.value}")
+
+
+def test_path_at_smallest_coupling():
+    smallest = paths.smallest_cmim_ff()
+    path = paths.Path("path_small", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 20), coupling_ff=smallest)
+    text = schematic.path_schematic(path)
+    assert text.count("model=cap_cmim") == 15
+    assert f"w={paths.cap_side_um(smallest):.10g}u" in text
+    print(f"coupling of {smallest:.2f} fF draws with {paths.cap_side_um(smallest)} um units")

@@ -175,7 +175,7 @@ def run_cells(names, jobs):
             merged = reduce.reduce_file(item.extracted, item.merged)
         except spice.NetlistError as error:
             raise BenchError(str(error)) from None
-        print(f"{item.name}: {merged.before} MOS instances, {merged.after} after merging, "
+        print(f"{item.name}: {merged.before} MOS device lines, {merged.after} after merging, "
               f"written to {shown(item.merged)}", flush=True)
         runs += [prepare(item, variant) for variant in VARIANTS]
 

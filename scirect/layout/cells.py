@@ -186,16 +186,29 @@ def mirrored_mos(canvas, device, w, l, nf, centre, x0=0, y0=0):
     return mos
 
 
-def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 20)):
-    """Cross-coupled rectifier stage pair.
+@dataclass
+class StagePair:
+    """Where cells above connect to a drawn stage pair, in nm."""
+
+    pwell_ring: object
+    nwell_ring: object
+    substrate_ring: object
+    trunk_a: int
+    trunk_b: int
+    centre: int
+    trunk_bottom: int
+    trunk_top: int
+
+
+def draw_cc_pair(canvas, nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 20)):
+    """Cross-coupled rectifier stage pair, without labels.
 
     MN1 and MN2 sit in an isolated p-well tied to IN, MP1 and MP2 in an NWell on OUT
-    that also forms the isolation ring. Nodes A and B run on two Metal3 trunks. The cell
+    that also forms the isolation ring. Nodes A and B run on two Metal3 trunks. The pair
     is a mirror image of itself about its centre line, with A and B exchanged, except
     where the cross links cross.
     """
     r = rules()
-    canvas = Canvas(layout, name)
     half = pad_half("Metal3")
     gap = 1000
 
@@ -245,9 +258,11 @@ def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 
     iso.nwell += p_well
 
     # Buried layer under the pMOS well too, because the kit generates it there anyway
-    # and a gap to the drawn one would break the same-net spacing rule
+    # and a gap to the drawn one would break the same-net spacing rule.
+    # Start it no lower than the pMOS well, or its corners beside the ring stick out of
+    # the NWell and Magic reads them as two floating p-well pockets.
     inset = 1000
-    canvas.box("nBuLay", p_well.left + inset, iso.buried.top - inset,
+    canvas.box("nBuLay", p_well.left + inset, max(iso.buried.top - inset, p_well.bottom),
                p_well.right - inset, p_well.top - inset)
 
     # Sources to their rings
@@ -264,13 +279,22 @@ def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 
     for trunk in (trunk_a, trunk_b):
         wire(canvas, "Metal3", trunk, trunk_bottom + half, trunk, p_top - half)
 
-    # Substrate ring and ports
+    # Substrate ring
     sub = substrate_ring(canvas, iso)
-    label_ring(canvas, iso.pwell_ring, "IN")
-    label_ring(canvas, ring, "OUT")
-    label_ring(canvas, sub, "GND")
-    for text, trunk in (("A", trunk_a), ("B", trunk_b)):
-        canvas.pin("Metal3", text, db.Box(trunk - half, trunk_bottom, trunk + half, trunk_bottom + 4 * half))
+    return StagePair(iso.pwell_ring, ring, sub, trunk_a, trunk_b, centre, trunk_bottom, p_top - half)
+
+
+def cc_pair_cell(layout, name="cc_pair", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 20)):
+    """Cross-coupled rectifier stage pair with its ports labelled."""
+    canvas = Canvas(layout, name)
+    pair = draw_cc_pair(canvas, nmos, pmos)
+    half = pad_half("Metal3")
+    label_ring(canvas, pair.pwell_ring, "IN")
+    label_ring(canvas, pair.nwell_ring, "OUT")
+    label_ring(canvas, pair.substrate_ring, "GND")
+    for text, trunk in (("A", pair.trunk_a), ("B", pair.trunk_b)):
+        bottom = pair.trunk_bottom
+        canvas.pin("Metal3", text, db.Box(trunk - half, bottom, trunk + half, bottom + 4 * half))
     return canvas
 
 

@@ -116,16 +116,19 @@ class MimArray:
     units: list
     plate: db.Box
     top: db.Region
+    plus: db.Box
+    minus: db.Box
 
 
-def draw_cmim_array(canvas, rows, columns, total_ff):
+def draw_cmim_array(canvas, rows, columns, total_ff, pins=True):
     """Draw `rows` x `columns` equal square cap_cmim units with their plates joined.
 
     Every unit is its own MIM rectangle with a TopMetal1 patch TOP_INSET inside its edges and a
     Vmim field under the patch. Bridges of TopMetal1's minimum width join the patches along each
     column and across the top row, and one more runs from the top row to the PLUS port beyond the
     bottom plate. One Metal5 sheet under all units is the bottom plate (MINUS), with its port strip
-    along the bottom edge.
+    along the bottom edge. With `pins` false the ports are drawn as plain metal, for an array
+    that a cell above labels.
     """
     for name, value in (("rows", rows), ("columns", columns)):
         if not isinstance(value, int) or isinstance(value, bool) or value < 1:
@@ -166,7 +169,8 @@ def draw_cmim_array(canvas, rows, columns, total_ff):
                    array.right + r.metal5_enclosure, array.top + r.metal5_enclosure)
     minus = db.Box(plate.left, plate.bottom - reach, plate.right, plate.bottom)
     canvas.box("Metal5", plate.left, minus.bottom, plate.right, plate.top)
-    canvas.pin("Metal5", "MINUS", minus)
+    if pins:
+        canvas.pin("Metal5", "MINUS", minus)
 
     # Run a bridge from the middle of the top row to the PLUS port above the bottom plate
     x = (columns - 1) // 2 * pitch + offset
@@ -175,8 +179,9 @@ def draw_cmim_array(canvas, rows, columns, total_ff):
     top.insert(plus)
     top.merge()
     canvas.region("TopMetal1", top)
-    canvas.pin("TopMetal1", "PLUS", plus)
-    return MimArray(canvas, rows, columns, side_um, units, plate, top)
+    if pins:
+        canvas.pin("TopMetal1", "PLUS", plus)
+    return MimArray(canvas, rows, columns, side_um, units, plate, top, plus, minus)
 
 
 def cmim_cell(layout, entry, name=None):

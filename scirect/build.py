@@ -5,8 +5,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import grid
+from . import grid, paths
 from .layout import cells, centroid, cmim
+from .layout import path as path_layout
 
 
 def new_layout():
@@ -42,6 +43,10 @@ def build_all(folder, grid_path, pair_grid_path="tests/cases/pair_grid.csv",
     # Draw the well and stage cells
     written.append(write(cells.isolated_pwell_cell(new_layout()), folder))
     written.append(write(cells.cc_pair_cell(new_layout()), folder))
+
+    # Draw the rectifier paths
+    for name in paths.PATHS:
+        written.append(write(path_layout.path_cell(new_layout(), paths.path(name)), folder))
     return written
 
 

@@ -1,0 +1,227 @@
+# Rectifier paths
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .. import paths
+from .cells import draw_cc_pair
+from .cmim import draw_cmim_array, mim_rules
+from .draw import Canvas, rule_nm, rules, snap_down, snap_up
+from .mos import LayoutError
+from .route import METALS, pad_half, via, wire
+
+RAIL_WIDTH = 2000
+
+
+@dataclass
+class CapUnit:
+    """One cap_cmim unit cell and the places that the path connects to, in the cell's nm."""
+
+    cell: object
+    plate: db.Box
+    minus: db.Box
+    plus: db.Box
+    landing: db.Point
+
+    @property
+    def top(self):
+        return self.cell.bbox().top
+
+
+def plate_space():
+    """Space between two Metal5 plates of different nets: the wide-metal rule holds for plates."""
+    return max(rule_nm("Mn_f"), mim_rules().space)
+
+
+def top_via_span(plate):
+    """Bottom and top of a TopVia1 above `plate`, inside a Metal5 piece that starts one plate space up."""
+    r = mim_rules()
+    bottom = plate.top + plate_space() + rule_nm("TV1_c")
+    top = bottom + r.via
+    if top + r.top_via_enclosure > plate.top + r.top_width:
+        raise LayoutError("the TopMetal1 port of a cap_cmim unit is too short to enclose its TopVia1")
+    return bottom, top
+
+
+def top_via(canvas, x, plate):
+    r = mim_rules()
+    bottom, top = top_via_span(plate)
+    return canvas.box("TopVia1", x - r.via // 2, bottom, x + r.via // 2, top)
+
+
+def stage_cap_cell(layout, name):
+    """A stage capacitor unit whose top plate reaches down, through its TopVia1, into the
+    bottom plate of the unit above it."""
+    canvas = Canvas(layout, name)
+    array = draw_cmim_array(canvas, 1, 1, paths.STAGE_CAP_FF, pins=False)
+    x = array.plus.center().x
+    top_via(canvas, x, array.plate)
+    return CapUnit(canvas.cell, array.plate, array.minus, array.plus, db.Point(x, array.plate.top))
+
+
+def coupling_cap_cell(layout, name, value_ff):
+    """A coupling capacitor unit whose top plate lands on Metal4 above the unit, through a
+    Metal5 island beside the bottom plate."""
+    canvas = Canvas(layout, name)
+    array = draw_cmim_array(canvas, 1, 1, value_ff, pins=False)
+    x = array.plus.center().x
+    cut = top_via(canvas, x, array.plate)
+    island = cut.enlarged(rule_nm("TV1_c"), rule_nm("TV1_c"))
+    canvas.box("Metal5", island.left, island.bottom, island.right, island.top)
+    centre = island.center()
+    via(canvas, centre.x, centre.y, "Metal4", "Metal5")
+    return CapUnit(canvas.cell, array.plate, array.minus, array.plus, centre)
+
+
+def stage_cell(layout, path):
+    """The stage pair of a path, with no labels, since only the path's top cell names nets."""
+    canvas = Canvas(layout, path.stage_cell)
+    pair = draw_cc_pair(canvas, path.nmos, path.pmos)
+    return canvas.cell, pair
+
+
+def stack(canvas, x, y, lower, upper):
+    """Stacked vias whose inner landing pads are grown to the metal's minimum area."""
+    via(canvas, x, y, lower, upper)
+    area = rules().mx_area
+    half = -(-snap_up(math.isqrt(area) + 1) // 2)
+    for metal in METALS[METALS.index(lower) + 1:METALS.index(upper)]:
+        canvas.box(metal, x - half, y - half, x + half, y + half)
+
+
+def side_centre(ring, side):
+    box = ring.sides[side]
+    return box.center()
+
+
+def path_cell(layout, path):
+    """Five stage pairs with their stage and coupling capacitors, one band per stage.
+
+    Each band holds one stage pair, its stage capacitor over the pair's centre, and its
+    coupling capacitors to the left (A, bottom plate on VINP) and right (B, bottom plate
+    on VINN). The capacitors lie over the devices. The stage capacitors stack into a
+    chain, each top plate reaching into the bottom plate of the unit above it.
+    """
+    paths.check(path)
+    canvas = Canvas(layout, path.name)
+    space = plate_space()
+
+    # Draw the unit cells
+    stage, pair = stage_cell(layout, path)
+    stage_cap = stage_cap_cell(layout, f"{path.name}_stage_cap")
+    coupling_cap = coupling_cap_cell(layout, f"{path.name}_coupling_cap", path.coupling_ff)
+
+    # Stack the bands at the stage capacitor's pitch
+    pitch = stage_cap.plate.top + space - stage_cap.minus.bottom
+    coupling_pitch = coupling_cap.top + space - coupling_cap.minus.bottom
+    if coupling_pitch > pitch:
+        raise LayoutError(f"coupling capacitor of {path.coupling_ff} fF is taller than a stage band")
+
+    # Centre the stage pair and the stage capacitor on x = 0
+    bbox = stage.bbox()
+    stage_shift = db.Trans(-pair.centre, -bbox.bottom)
+    stage_cap_x = -stage_cap.landing.x
+    stage_cap_rise = -stage_cap.minus.bottom
+    cs_left = stage_cap.plate.left + stage_cap_x
+    cs_right = stage_cap.plate.right + stage_cap_x
+
+    # Put the A coupling capacitor left of it and its mirror image, for B, right of it
+    coupling_x = min(cs_left, -cs_right) - space - coupling_cap.plate.right
+    coupling_rise = -coupling_cap.minus.bottom
+    rail_right = coupling_cap.plate.left + coupling_x
+    rail_left = rail_right - RAIL_WIDTH
+    landing_y = coupling_cap.landing.y + coupling_rise
+    landing_x = coupling_cap.landing.x + coupling_x
+
+    # Keep every stage below its band's A and B lines
+    trunk_top = stage_shift * db.Point(0, pair.trunk_top)
+    line_clearance = pad_half("Metal4") + rules().mx_space
+    if stage_shift * bbox.top > landing_y - line_clearance:
+        raise LayoutError(f"stage pair of {path.name} is {bbox.height() / 1000:g} um tall, "
+                          f"more than its band leaves below the coupling lines")
+
+    stage_nets = path.stage_nets()
+    strip_via = stage_cap.minus.height() - 2 * pad_half("Metal4")
+    out_y = side_centre(pair.nwell_ring, "top").y - bbox.bottom
+    in_y = side_centre(pair.pwell_ring, "bottom").y - bbox.bottom
+    for index, nets in enumerate(stage_nets):
+        base = index * pitch
+
+        # Place the stage pair and its stage capacitor
+        canvas.cell.insert(db.CellInstArray(stage.cell_index(), db.Trans(0, base) * stage_shift))
+        canvas.cell.insert(db.CellInstArray(stage_cap.cell.cell_index(),
+                                            db.Trans(stage_cap_x, base + stage_cap_rise)))
+
+        # Tie the input ring to the stage capacitor's bottom plate
+        stack(canvas, 0, base + in_y, "Metal1", "Metal4")
+        via(canvas, 0, base + strip_via, "Metal4", "Metal5")
+        wire(canvas, "Metal4", 0, base + strip_via, 0, base + in_y)
+
+        # Run the output ring up to the next bottom plate, or to the OUT strip
+        stack(canvas, 0, base + out_y, "Metal1", "Metal4")
+        wire(canvas, "Metal4", 0, base + out_y, 0, base + pitch + strip_via)
+
+        # Label the output S1 to S5, the last one beside the OUT pin on the same net
+        half = pad_half("Metal4")
+        canvas.pin("Metal4", f"S{nets.number}", db.Box(-half, base + out_y + half, half, base + out_y + 4 * half))
+
+        # Couple A and B, or join them to the rails
+        for sign, node in ((1, nets.a), (-1, nets.b)):
+            trunk = sign * (pair.trunk_a - pair.centre)
+            wire(canvas, "Metal3", trunk, base + trunk_top.y, trunk, base + landing_y)
+            via(canvas, trunk, base + landing_y, "Metal3", "Metal4")
+            if nets.coupled:
+                end = sign * landing_x
+                placement = db.Trans(coupling_x, base + coupling_rise)
+                if sign < 0:
+                    placement = db.Trans(db.Trans.M90, -coupling_x, base + coupling_rise)
+                canvas.cell.insert(db.CellInstArray(coupling_cap.cell.cell_index(), placement))
+            else:
+                end = sign * (rail_left + RAIL_WIDTH // 2)
+                via(canvas, end, base + landing_y, "Metal4", "Metal5")
+            line = wire(canvas, "Metal4", trunk, base + landing_y, end, base + landing_y)
+            if nets.coupled:
+                middle = snap_middle(line.left, line.right)
+                canvas.pin("Metal4", node, db.Box(middle - 500, line.bottom, middle + 500, line.top))
+
+    # Join the substrate rings of neighbouring stages on both sides
+    ring = pair.substrate_ring
+    for index in range(len(stage_nets) - 1):
+        lower = db.Trans(0, index * pitch) * stage_shift
+        upper = db.Trans(0, (index + 1) * pitch) * stage_shift
+        for side in ("left", "right"):
+            below = lower * ring.sides[side]
+            above = upper * ring.sides[side]
+            canvas.box("Metal1", below.left, below.top - ring.sides["top"].height(),
+                       below.right, above.bottom + ring.sides["bottom"].height())
+
+    # Tie the first stage's input ring to the substrate ring
+    if stage_nets[0].input != "GND":
+        raise LayoutError(f"stage 1 of {path.name} has its input on {stage_nets[0].input}, not on GND")
+    ground = stage_shift * side_centre(ring, "bottom")
+    via(canvas, 0, ground.y, "Metal1", "Metal2")
+    wire(canvas, "Metal2", 0, ground.y, 0, in_y)
+
+    # Draw the rails and the OUT strip
+    top = len(stage_nets) * pitch
+    last_band = (len(stage_nets) - 1) * pitch
+    rail_top = last_band + coupling_rise + coupling_cap.plate.top
+    for sign, name in ((1, "VINP"), (-1, "VINN")):
+        left, right = sorted((sign * rail_left, sign * (rail_left + RAIL_WIDTH)))
+        canvas.box("Metal5", left, 0, right, rail_top)
+        canvas.pin("Metal5", name, db.Box(left, 0, right, stage_cap.minus.height()))
+    strip = db.Box(cs_left, top, cs_right, top + stage_cap.minus.height())
+    canvas.box("Metal5", strip.left, strip.bottom, strip.right, strip.top)
+    via(canvas, 0, top + strip_via, "Metal4", "Metal5")
+    canvas.pin("Metal5", "OUT", strip)
+
+    # Label GND on the first substrate ring
+    bottom_side = stage_shift * ring.sides["bottom"]
+    canvas.box("Metal1", bottom_side.left, bottom_side.bottom, bottom_side.right, bottom_side.top)
+    canvas.pin("Metal1", "GND", bottom_side)
+    return canvas
+
+
+def snap_middle(left, right):
+    return snap_down((left + right) // 2)

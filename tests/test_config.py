@@ -2,7 +2,7 @@
 import tomllib
 from pathlib import Path
 
-from scirect import grid
+from scirect import grid, paths
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,3 +18,20 @@ def test_every_drawn_cell_is_signed_off():
     assert sorted(listed) == sorted(expected)
     assert len(listed) == len(set(listed))
 
+
+
+def test_every_path_is_signed_off_against_its_budget():
+    config = tomllib.loads((ROOT / "signoff" / "paths.toml").read_text())
+    listed = config["library"]["cells"]
+    print(f"paths listed: {listed}")
+    assert listed == list(paths.PATHS)
+    assert config["library"]["layout"] == "build/gds/{cell}.gds"
+    assert config["library"]["schematic"] == "build/netlist/{cell}.spice"
+
+    # Bound each area by the budget, rounded down to 0.01 um2
+    goals = {goal["figure"]: goal["max"] for goal in config["goal"]}
+    for name in paths.PATHS:
+        budget = paths.budget_um2(paths.path(name))
+        print(f"{name}: goal {goals[f'{name}.area_um2']} um2, budget {budget:.4f} um2")
+        assert budget - 0.01 < goals[f"{name}.area_um2"] <= budget
+    assert len(goals) == len(paths.PATHS)

@@ -157,6 +157,32 @@ def test_cc_pair_ports_and_devices(tmp_path):
     assert sorted(set(round(value, 4) for value in summary.lengths)) == [0.5]
 
 
+@pytest.mark.parametrize("nmos, pmos", [((10.0, 0.5, 10), (20.0, 0.5, 20)), ((20.0, 1.0, 20), (40.0, 1.0, 40)),
+                                         ((4.0, 1.0, 4), (8.0, 1.0, 8)), ((3.0, 0.5, 3), (7.0, 0.13, 7))])
+def test_cc_pair_buried_layer_leaves_no_pocket(tmp_path, nmos, pmos):
+    canvas = cells.cc_pair_cell(new_layout(), nmos=nmos, pmos=pmos)
+    path = tmp_path / "cc_pair.gds"
+    canvas.layout.write(str(path))
+    layout, top = inspect.read_cell(path)
+    pockets = inspect.buried_pockets(layout, top)
+    print(f"nMOS {nmos}, pMOS {pmos}: {pockets.count()} nBuLay pockets, {pockets.area() / 1e6:.3f} um2")
+    assert pockets.is_empty()
+
+
+@pytest.mark.parametrize("overhang, count", [(0, 0), (5, 1), (-5, 0)])
+def test_pocket_finder_at_the_well_edge(tmp_path, overhang, count):
+    canvas = Canvas(new_layout(), "pocket")
+    canvas.region("NWell", db.Region(db.Box(0, 0, 10000, 10000)) - db.Region(db.Box(2000, 2000, 8000, 8000)))
+    canvas.box("nBuLay", 1000, 1000, 9000, 9000)
+    canvas.box("nBuLay", 9000, 4000, 10000 + overhang, 5000)
+    path = tmp_path / "pocket.gds"
+    canvas.layout.write(str(path))
+    layout, top = inspect.read_cell(path)
+    pockets = inspect.buried_pockets(layout, top)
+    print(f"nBuLay {overhang} nm past the NWell edge: {pockets.count()} pockets")
+    assert pockets.count() == count
+
+
 def test_cc_pair_sizes_are_parameters(tmp_path):
     canvas = cells.cc_pair_cell(new_layout(), nmos=(4.0, 0.5, 4), pmos=(8.0, 0.5, 8))
     path = tmp_path / "small_pair.gds"

@@ -75,3 +75,16 @@ def gates(path, cell=None):
         lengths.append(box.width() * layout.dbu)
         widths.append(box.height() * layout.dbu)
     return GateSummary(len(lengths), lengths, widths)
+
+
+def buried_pockets(layout, top):
+    """nBuLay that lies neither under NWell nor in an NWell window.
+
+    Magic reads such a piece as a p-well of its own, floating, since no tap reaches it.
+    """
+    buried = layer_region(layout, top, "nBuLay")
+    nwell = layer_region(layout, top, "NWell")
+    windows = db.Region()
+    for hole in nwell.holes().each():
+        windows.insert(hole)
+    return (buried - nwell - windows).merged()

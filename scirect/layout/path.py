@@ -134,6 +134,14 @@ def path_cell(layout, path):
     landing_y = coupling_cap.landing.y + coupling_rise
     landing_x = coupling_cap.landing.x + coupling_x
 
+    # Refuse a stage pair whose wells would come closer to the next stage's than the kit allows
+    for layer, rule in (("nBuLay", "NBL_c"), ("NWell", "NW_b1")):
+        extent = stage.bbox_per_layer(canvas.layer_index(layer))
+        if pitch - extent.height() < rule_nm(rule):
+            raise LayoutError(f"{layer} of neighbouring stages of {path.name} would be "
+                              f"{(pitch - extent.height()) / 1000:g} um apart, below the kit's {rule} "
+                              f"of {rule_nm(rule) / 1000:g} um")
+
     # Keep every stage below its band's A and B lines
     trunk_top = stage_shift * db.Point(0, pair.trunk_top)
     line_clearance = pad_half("Metal4") + rules().mx_space

@@ -1,0 +1,164 @@
+# Rectifier path layout tests
+import dataclasses
+
+import klayout.db as db
+import pytest
+
+from scirect import kit, paths
+from scirect.build import new_layout
+from scirect.layout import inspect
+from scirect.layout import path as path_layout
+
+PORTS = ["VINP", "VINN", "OUT", "GND"]
+
+
+def write_path(tmp_path, path):
+    canvas = path_layout.path_cell(new_layout(), path)
+    gds = tmp_path / f"{path.name}.gds"
+    canvas.layout.write(str(gds))
+    return inspect.read_cell(gds, path.name)
+
+
+def texts(layout, cell):
+    """Every text of `cell` itself, as {string: [(layer name, point)]}."""
+    names = {index: info for index, info in zip(layout.layer_indexes(), layout.layer_infos())}
+    found = {}
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                point = db.Point(shape.text.x, shape.text.y)
+                found.setdefault(shape.text.string, []).append((names[index], point))
+    return found
+
+
+def layer_name(info):
+    for name, pair in kit.layers().items():
+        if pair == (info.layer, info.datatype):
+            return name
+    raise KeyError(f"layer {info} is not in the kit's table")
+
+
+def mim_sides(layout, top):
+    sides = []
+    for polygon in inspect.layer_region(layout, top, "MIM").each():
+        box = polygon.bbox()
+        assert polygon.is_box()
+        assert box.width() == box.height()
+        sides.append(box.width() / 1000)
+    return sorted(sides)
+
+
+# Refuse what the generator cannot draw
+@pytest.mark.parametrize("stages", [4, 6])
+def test_stage_count_other_than_five_is_refused(stages):
+    path = dataclasses.replace(paths.PATHS["path_lp"], stages=stages)
+    print(f"checking a path of {stages} stages is refused")
+    with pytest.raises(paths.PathError, match="5 stages"):
+        path_layout.path_cell(new_layout(), path)
+
+
+def test_coupling_below_smallest_cap_cmim_is_refused():
+    smallest = paths.smallest_cmim_ff()
+    path = dataclasses.replace(paths.PATHS["path_ref"], coupling_ff=smallest - 0.01)
+    print(f"checking a coupling of {path.coupling_ff:.2f} fF, below {smallest:.2f} fF, is refused")
+    with pytest.raises(paths.PathError, match="below the smallest"):
+        path_layout.path_cell(new_layout(), path)
+
+
+def test_coupling_at_smallest_cap_cmim_draws(tmp_path):
+    smallest = paths.smallest_cmim_ff()
+    path = dataclasses.replace(paths.PATHS["path_ref"], coupling_ff=smallest)
+    layout, top = write_path(tmp_path, path)
+    sides = mim_sides(layout, top)
+    print(f"coupling of {smallest:.2f} fF: MIM sides {sorted(set(sides))} um")
+    assert sides.count(paths.cap_side_um(smallest)) == 10
+
+
+def test_wrong_kit_is_refused():
+    path = dataclasses.replace(paths.PATHS["path_lp"], kit="nokit")
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        path_layout.path_cell(new_layout(), path)
+
+
+# Ports and labels
+@pytest.mark.parametrize("name", list(paths.PATHS))
+def test_ports_and_stage_labels_in_top_cell_only(tmp_path, name):
+    layout, top = write_path(tmp_path, paths.path(name))
+    found = texts(layout, top)
+    print(f"{name}: top-cell labels {sorted(found)}")
+    expected = PORTS + [f"S{k}" for k in range(1, 6)]
+    expected += [f"{node}{k}" for node in "AB" for k in range(1, 6)]
+    assert sorted(found) == sorted(expected)
+
+    # Put each label on a metal text layer over its own pin shape
+    for text, places in found.items():
+        assert len(places) == 1, f"{text} is labelled {len(places)} times"
+        info, point = places[0]
+        name_text = layer_name(info)
+        metal, purpose = name_text.split(".")
+        assert purpose == "text" and metal.startswith(("Metal", "TopMetal"))
+        pins = inspect.layer_region(layout, top, f"{metal}.pin")
+        metal_region = inspect.layer_region(layout, top, metal)
+        spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert not (pins & spot).is_empty(), f"{text} has no pin shape"
+        assert not (metal_region & spot).is_empty(), f"{text} is not on {metal}"
+
+    # Keep every subcell free of labels
+    for cell in layout.each_cell():
+        if cell.cell_index() != top.cell_index():
+            print(f"{name}: subcell {cell.name} has {len(texts(layout, cell))} labels")
+            assert texts(layout, cell) == {}
+
+
+def test_dc_stage1_has_no_a1_or_b1_label(tmp_path):
+    path = dataclasses.replace(paths.PATHS["path_hp"], dc_stage1=True)
+    layout, top = write_path(tmp_path, path)
+    found = texts(layout, top)
+    print(f"dc_stage1: labels {sorted(found)}")
+    assert "A1" not in found and "B1" not in found
+    assert {"A2", "B2", "VINP", "VINN"} <= set(found)
+
+
+# Wells
+@pytest.mark.parametrize("name", list(paths.PATHS))
+def test_buried_layer_leaves_no_pocket(tmp_path, name):
+    layout, top = write_path(tmp_path, paths.path(name))
+    pockets = inspect.buried_pockets(layout, top)
+    print(f"{name}: {pockets.count()} nBuLay pockets")
+    assert pockets.is_empty()
+
+
+# Capacitor units
+@pytest.mark.parametrize("name", list(paths.PATHS))
+def test_fifteen_units_of_the_schematic_sides(tmp_path, name):
+    path = paths.path(name)
+    layout, top = write_path(tmp_path, path)
+    sides = mim_sides(layout, top)
+    stage_side = paths.cap_side_um(paths.STAGE_CAP_FF)
+    coupling_side = paths.cap_side_um(path.coupling_ff)
+    print(f"{name}: {len(sides)} MIM units, sides {sorted(set(sides))} um")
+    assert len(sides) == 15
+    assert sides.count(stage_side) == 5
+    assert sides.count(coupling_side) == 10
+
+
+@pytest.mark.parametrize("name", list(paths.PATHS))
+def test_dc_stage1_draws_without_stage_1_coupling(tmp_path, name):
+    path = dataclasses.replace(paths.PATHS[name], dc_stage1=True)
+    layout, top = write_path(tmp_path, path)
+    sides = mim_sides(layout, top)
+    gates = inspect.layer_region(layout, top, "Activ") & inspect.layer_region(layout, top, "GatPoly")
+    print(f"{name} with dc_stage1: {len(sides)} MIM units, {gates.count()} gates")
+    assert path.coupling_count == 8
+    assert len(sides) == 13
+    assert sides.count(paths.cap_side_um(paths.STAGE_CAP_FF)) == 5
+    assert sides.count(paths.cap_side_um(path.coupling_ff)) == 8
+    assert gates.count() == 5 * 2 * (path.nmos[2] + path.pmos[2])
+
+
+# Stage pairs that do not fit a band
+def test_stage_pair_too_tall_for_its_band_is_refused():
+    path = dataclasses.replace(paths.PATHS["path_ref"], nmos=(40.0, 1.0, 4), pmos=(80.0, 1.0, 8))
+    print("checking a stage pair of 10 um fingers is refused")
+    with pytest.raises(path_layout.LayoutError, match="apart, below the kit's NBL_c"):
+        path_layout.path_cell(new_layout(), path)

@@ -244,7 +244,8 @@ its centre line, with A and B exchanged, except where the cross links cross.
 There one link dips to Metal1. The nMOS links cross A over B and the pMOS links
 B over A, so that the dip weighs on both nets alike. nBuLay is drawn under the
 pMOS well too, because the kit generates it there anyway and a gap to the drawn
-layer would break the same-net spacing rule.
+layer would break the same-net spacing rule. It starts no lower than the pMOS
+well, so that none of it lies outside both the NWell and the p-well window.
 
 .. list-table:: Ports of ``cc_pair``
    :header-rows: 1
@@ -1014,7 +1015,8 @@ other three follow from how the checks work and have no test.
   ring's width, its contacts or its n+ taps.
 * A p-region over nBuLay that lies in no NWell window and holds no diffusion
   except diffusion that touches NWell, such as n+ taps, is taken as bare
-  nBuLay and not checked. The
-  check reports ``cc_pair``'s nBuLay under the pMOS well in this way, where it
-  sticks out of the NWell in two strips of 2.02 x 0.395 um. The kit's DRC
-  accepts them.
+  nBuLay and not checked. Magic reads such a region as a floating p-well, and
+  the kit's DRC accepts it. ``cc_pair`` has none, because its nBuLay under
+  the pMOS well starts at the bottom of that well.
+  ``scirect.layout.inspect.buried_pockets`` finds such regions, and the layout
+  tests assert that ``cc_pair`` and the paths have none.

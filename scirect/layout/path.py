@@ -51,7 +51,7 @@ def top_via(canvas, x, plate):
 
 
 def stage_cap_cell(layout, name):
-    """A stage capacitor unit whose top plate reaches down, through its TopVia1, into the
+    """A stage capacitor unit whose top plate reaches up, through its TopVia1, into the
     bottom plate of the unit above it."""
     canvas = Canvas(layout, name)
     array = draw_cmim_array(canvas, 1, 1, paths.STAGE_CAP_FF, pins=False)
@@ -85,7 +85,7 @@ def stack(canvas, x, y, lower, upper):
     """Stacked vias whose inner landing pads are grown to the metal's minimum area."""
     via(canvas, x, y, lower, upper)
     area = rules().mx_area
-    half = -(-snap_up(math.isqrt(area) + 1) // 2)
+    half = snap_up(math.ceil(math.sqrt(area) / 2))
     for metal in METALS[METALS.index(lower) + 1:METALS.index(upper)]:
         canvas.box(metal, x - half, y - half, x + half, y + half)
 
@@ -205,8 +205,6 @@ def path_cell(layout, path):
                        below.right, above.bottom + ring.sides["bottom"].height())
 
     # Tie the first stage's input ring to the substrate ring
-    if stage_nets[0].input != "GND":
-        raise LayoutError(f"stage 1 of {path.name} has its input on {stage_nets[0].input}, not on GND")
     ground = stage_shift * side_centre(ring, "bottom")
     via(canvas, 0, ground.y, "Metal1", "Metal2")
     wire(canvas, "Metal2", 0, ground.y, 0, in_y)

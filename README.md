@@ -24,7 +24,7 @@ The threshold study runs outside `make` and CI. `make threshold` installs matplo
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the design machines and is not part of this repository. `make` runs `signoff run` on every configuration in `signoff/` (`primitives.toml` for the layout primitives, `dualpath.toml` for the block). It runs the kit's DRC, LVS and extraction on every listed cell, judges the benches against the rows of the specification and runs the faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell, fault and view that is not built or met yet, with its reason.
+The project needs the `signoff` command, which is installed on the design machines and is not part of this repository. `make` runs `signoff run` on every configuration in `signoff/` (`primitives.toml` for the layout primitives, `paths.toml` for the three rectifier paths, `dualpath.toml` for the block). It runs the kit's DRC, LVS and extraction on every listed cell, judges the benches against the rows of the specification and runs the faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell, fault and view that is not built or met yet, with its reason.
 
 The specification is locked. `signoff/primitives.limits.toml` and `signoff/dualpath.limits.toml` are copies of the locked files and must not be edited, and `signoff run` compares them with the lock.
 
@@ -35,7 +35,7 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 | Folder | Contents |
 |---|---|
 | `scirect/kit.py` | kit location, layer table read from the kit's KLayout layer properties, rule values read from the kit's tech file |
-| `scirect/layout/` | multi-finger MOS, tap rings, isolated p-well, cross-coupled stage pair, common-centroid pair, cap_cmim array |
+| `scirect/layout/` | multi-finger MOS, tap rings, isolated p-well, cross-coupled stage pair, common-centroid pair, cap_cmim array, five-stage rectifier paths |
 | `scirect/checks/` | the project's own layout checks: guard rings, finger counts, dummy gates (`python -m scirect.checks`) |
 | `scirect/balance.py` | capacitance balance of the matched nets of pair cells, read from an extracted netlist |
 | `scirect/build.py` | writes every layout to `build/gds` |
@@ -44,6 +44,7 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 | `scirect/rf.py` | antenna, matching and sensitivity equations of the dual-path paper |
 | `scirect/measure/` | ngspice raw-file reader and the bench measurements: PCE, settle test, PCE range, device stress, path selection, constant-current threshold |
 | `scirect/spice.py` | SPICE numbers and lines, and the kit MOS devices of a netlist flattened as ngspice names them |
+| `scripts/floorplan.py` | floorplan pictures of the paths in `doc/path_*.png`, drawn by KLayout from `build/gds` |
 | `scirect/pcell.py`, `scripts/pcell_draw.py` | comparison of the grid devices with the kit's SG13_dev PCells, which `make pcell` draws into `build/pcell` |
 | `xschem/` | hand-drawn schematics |
 | `benches/` | the balance bench that sign-off runs, and benches run outside sign-off, such as the stage pair's simulation speed and the threshold study |
@@ -66,6 +67,7 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 | `cmim_*` | PLUS MINUS | rows x columns equal square `cap_cmim` units, sizes from `tests/cases/cmim_grid.csv` |
 | `isolated_pwell` | D G S PW NR GND | an `sg13_lv_nmos` (2 um, 2 fingers) in an isolated p-well with its p+ guard ring (PW), NWell ring with nBuLay (NR) and substrate ring (GND) |
 | `cc_pair` | IN OUT A B GND | MN1 and MN2 (10 um, 10 fingers, L = 0.5 um) cross-coupled in an isolated p-well on IN, MP1 and MP2 (20 um, 20 fingers) cross-coupled in an NWell on OUT, substrate ring on GND, drawn mirror symmetric so that A and B see the same wiring |
+| `path_lp`, `path_hp`, `path_ref` | VINP VINN OUT GND | five stage pairs of the path's sizes (`scirect.paths`) in a column, stage 1 at the bottom, each with its 600 fF stage capacitor and its A and B coupling capacitors drawn over it. Top-cell labels S1 to S5, A1 to A5 and B1 to B5 name the stage nets |
 
 The cell names of the grid read as device, total width, length and finger count, with `p` for the decimal point (`lvn_w10p00_l0p50_nf10` is a 10 um, 0.5 um, 10-finger lv nMOS). A common-centroid pair is named `centroid_` and the name of one of its two devices (`centroid_lvn_w4p00_l1p00_nf4` holds two 4 um, 1 um, 4-finger lv nMOS). The cap_cmim cells read as rows, columns and total capacitance (`cmim_2x3_600f` is 600 fF in two rows of three units).
 

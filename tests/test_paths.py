@@ -1,5 +1,8 @@
 # Rectifier path layout tests
 import dataclasses
+import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -10,6 +13,7 @@ from scirect.layout import inspect
 from scirect.layout import path as path_layout
 
 PORTS = ["VINP", "VINN", "OUT", "GND"]
+FLOORPLAN = Path(__file__).resolve().parent.parent / "scripts" / "floorplan.py"
 
 
 def write_path(tmp_path, path):
@@ -162,3 +166,26 @@ def test_stage_pair_too_tall_for_its_band_is_refused():
     print("checking a stage pair of 10 um fingers is refused")
     with pytest.raises(path_layout.LayoutError, match="apart, below the kit's NBL_c"):
         path_layout.path_cell(new_layout(), path)
+
+
+# Floorplan pictures
+def test_floorplan_pictures_draw_and_stay_small(tmp_path):
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    for name in paths.PATHS:
+        path_layout.path_cell(new_layout(), paths.path(name)).layout.write(str(gds / f"{name}.gds"))
+    result = subprocess.run([sys.executable, str(FLOORPLAN), "--gds", str(gds), "--out", str(tmp_path)],
+                            capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    for name in paths.PATHS:
+        size = (tmp_path / f"{name}.png").stat().st_size
+        assert 0 < size < 150_000
+
+
+def test_floorplan_without_layouts_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(FLOORPLAN), "--gds", str(tmp_path / "absent"), "--out", str(tmp_path)],
+                            capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "missing" in result.stderr

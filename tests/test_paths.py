@@ -24,14 +24,14 @@ def write_path(tmp_path, path):
 
 
 def texts(layout, cell):
-    """Every text of `cell` itself, as {string: [(layer name, point)]}."""
-    names = {index: info for index, info in zip(layout.layer_indexes(), layout.layer_infos())}
+    """Every text of `cell` itself, as {string: [(layer info, point)]}."""
+    infos = dict(zip(layout.layer_indexes(), layout.layer_infos()))
     found = {}
     for index in layout.layer_indexes():
         for shape in cell.shapes(index).each():
             if shape.is_text():
                 point = db.Point(shape.text.x, shape.text.y)
-                found.setdefault(shape.text.string, []).append((names[index], point))
+                found.setdefault(shape.text.string, []).append((infos[index], point))
     return found
 
 

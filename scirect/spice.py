@@ -67,6 +67,17 @@ class Mos:
     where: str
 
 
+@dataclass(frozen=True)
+class Leaf:
+    """A kit device instance with its hierarchical name, its nets in line order and its parameters as written."""
+
+    name: str
+    model: str
+    nets: tuple
+    params: dict
+    where: str
+
+
 @dataclass
 class Definition:
     name: str
@@ -157,8 +168,8 @@ def read_definitions(text, source="netlist"):
     return definitions, global_nets
 
 
-def mos_devices(text, top, instance="xdut", nets=None, source="netlist"):
-    """Kit MOS devices of top, flattened as ngspice names them when a bench instantiates top as instance.
+def kit_devices(text, top, instance="xdut", nets=None, source="netlist"):
+    """Kit device instances of top, flattened as ngspice names them when a bench instantiates top as instance.
 
     nets are the bench's nets on the ports of top, in port order (by default the port names). Devices
     are named like xdut.x1.xmn1 and internal nets like xdut.s1. Own subcircuits are followed, kit
@@ -192,12 +203,12 @@ def mos_devices(text, top, instance="xdut", nets=None, source="netlist"):
 
         for item in definition.instances:
             name = f"{prefix}.{item.name}"
-            connected = [resolve(net) for net in item.nets]
+            connected = tuple(resolve(net) for net in item.nets)
             if item.model in MOS_MODELS:
                 if len(connected) != len(TERMINALS):
                     raise NetlistError(f"{item.where}: {item.model} {item.name} needs 4 nets (d g s b), "
                                        f"found {len(connected)}")
-                devices.append(Mos(name, item.model, dict(zip(TERMINALS, connected)), dict(item.params), item.where))
+                devices.append(Leaf(name, item.model, connected, dict(item.params), item.where))
             elif item.model in definitions:
                 inner = definitions[item.model]
                 if item.model in stack:
@@ -207,7 +218,9 @@ def mos_devices(text, top, instance="xdut", nets=None, source="netlist"):
                     raise NetlistError(f"{item.where}: {item.name} gives {len(connected)} nets to {item.model}, "
                                        f"which has {len(inner.ports)} ports")
                 expand(inner, name, bind(inner, connected, item.where), stack + [item.model])
-            elif item.model not in KIT_LEAVES:
+            elif item.model in KIT_LEAVES:
+                devices.append(Leaf(name, item.model, connected, dict(item.params), item.where))
+            else:
                 raise NetlistError(f"{item.where}: {item.name} instantiates {item.model}, "
                                    f"which is neither defined here nor a kit device")
 
@@ -221,3 +234,9 @@ def mos_devices(text, top, instance="xdut", nets=None, source="netlist"):
 
     expand(definitions[top], instance.lower(), bind(definitions[top], [outer(net) for net in nets], source), [top])
     return devices
+
+
+def mos_devices(text, top, instance="xdut", nets=None, source="netlist"):
+    """Kit MOS devices of top, flattened and named as in kit_devices."""
+    return [Mos(leaf.name, leaf.model, dict(zip(TERMINALS, leaf.nets)), leaf.params, leaf.where)
+            for leaf in kit_devices(text, top, instance, nets, source) if leaf.model in MOS_MODELS]

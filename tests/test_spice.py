@@ -177,3 +177,18 @@ def test_other_kit_devices_and_passives_are_left_out():
     devices = spice.mos_devices(text, "cell", "xdut", ["a", "b"])
     print(devices)
     assert [device.name for device in devices] == ["xdut.x0"]
+
+
+def test_kit_devices_keep_every_kit_leaf_with_its_nets():
+    text = (CASES / "path.spice").read_text()
+    devices = spice.kit_devices(text, "path_lp", "xdut", PATH_NETS)
+    for device in devices:
+        print(device.name, device.model, device.nets)
+    caps = [device for device in devices if device.model == "cap_cmim"]
+    assert [device.name for device in caps] == ["xdut.x1.xc1", "xdut.x2.xc1"]
+    assert caps[0].nets == ("xdut.s1", "0")
+    assert caps[1].nets == ("vout", "xdut.s1")
+
+    # Keep the MOS devices in the same order as mos_devices
+    mos = [device.name for device in spice.mos_devices(text, "path_lp", "xdut", PATH_NETS)]
+    assert mos == [device.name for device in devices if device.model != "cap_cmim"]

@@ -456,6 +456,100 @@ def test_extracted_cc_pair_with_one_finger_less_fails(tmp_path, extracted_cc_pai
     assert "layout has 4 fingers, schematic 5" in outcome.line() or "layout has 9 fingers, schematic 10" in outcome.line()
 
 
+# Finger counts of a hierarchical path schematic
+def run_path(extracted=None, schematic=None):
+    return run_fingers(extracted or CASES / "path_case_extracted.spice",
+                       schematic or CASES / "path_case_schematic.spice", cell="path_case")
+
+
+def test_path_fingers_match_the_flat_extraction():
+    outcome = run_path()
+    assert outcome.status == PASS
+    assert "35 device keys, 45 fingers" in outcome.line()
+
+
+@pytest.mark.parametrize("drop, extra, message", [
+    ("X14 ", None, "layout has 1 fingers, schematic 2"),
+    (None, "X45 S3 A3 B3 S3 sg13_lv_pmos w=1u l=0.5u", "layout has 3 fingers, schematic 2"),
+])
+def test_path_stage_finger_missing_or_extra_fails(tmp_path, drop, extra, message):
+    lines = [line for line in netlist_lines("path_case_extracted.spice") if not (drop and line.startswith(drop))]
+    if extra:
+        lines.insert(2, extra)
+    outcome = run_path(extracted=write_netlist(tmp_path, "extracted.spice", lines))
+    assert outcome.failed
+    assert outcome.line().count("fingers, schematic") == 1
+    assert f"path_case: sg13_lv_pmos gate A3, body S3, source/drain B3/S3, L 0.5 um: {message}" in outcome.line()
+
+
+@pytest.mark.parametrize("ng, message", [(3, "layout has 2 fingers, schematic 3"), (1, "layout has 2 fingers, schematic 1")])
+def test_stage_ng_off_by_one_fails_in_every_stage_in_both_orders(tmp_path, ng, message):
+    lines = [line.replace("ng=2", f"ng={ng}") if line.startswith("XMP2") else line
+             for line in netlist_lines("path_case_schematic.spice")]
+    outcome = run_path(schematic=write_netlist(tmp_path, "schematic.spice", lines))
+    assert outcome.failed
+    assert outcome.line().count(message) == 5
+    assert "gate A1, body S1, source/drain B1/S1" in outcome.line()
+    assert "gate A5, body OUT, source/drain B5/OUT" in outcome.line()
+
+
+def test_stage_capacitor_on_the_wrong_node_fails(tmp_path):
+    lines = [line.replace("XCS3 S3 S2", "XCS3 S3 S1") for line in netlist_lines("path_case_schematic.spice")]
+    outcome = run_path(schematic=write_netlist(tmp_path, "schematic.spice", lines))
+    assert outcome.failed
+    assert "cap_cmim between S1 and S3, W 19.945 um, L 19.945 um: schematic has 1 fingers" in outcome.line()
+    assert "cap_cmim between S2 and S3, W 19.945 um, L 19.945 um: layout has 1 fingers" in outcome.line()
+
+
+def test_net_inside_an_instance_takes_the_extracted_name(tmp_path):
+    schematic = write_netlist(tmp_path, "schematic.spice", [
+        ".subckt top A B", "x1 A B half", "x2 A B half", ".ends",
+        ".subckt half P Q", "XM1 P Q mid Q sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+        "XM2 mid Q P Q sg13_lv_nmos w=1u l=0.13u ng=1 m=1", ".ends"])
+    extracted = ["* top, flat", ".subckt top A B",
+                 "X0 A B x1_mid B sg13_lv_nmos w=1u l=0.13u", "X1 x1_mid B A B sg13_lv_nmos w=1u l=0.13u",
+                 "X2 A B x2_mid B sg13_lv_nmos w=1u l=0.13u", "X3 A B x2_mid B sg13_lv_nmos w=1u l=0.13u",
+                 "Cw0 A x1_mid 1e-17", ".ends top"]
+    outcome = run_fingers(write_netlist(tmp_path, "extracted.spice", extracted), schematic, cell="top")
+    assert outcome.status == PASS
+    assert "2 device keys, 4 fingers" in outcome.line()
+    swapped = [line.replace("x2_mid", "x1_mid") for line in extracted]
+    outcome = run_fingers(write_netlist(tmp_path, "swapped.spice", swapped), schematic, cell="top")
+    assert outcome.failed
+    assert "source/drain A/x2_mid" in outcome.line()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("x3 S2 S3 A3 B3 GND path_case_stage", "x3 S2 S3 A3 B3 GND path_other_stage", "model path_other_stage is not"),
+    ("x3 S2 S3 A3 B3 GND path_case_stage", "x3 S2 S3 A3 GND path_case_stage", "gives 4 nets to path_case_stage"),
+    ("x3 S2 S3 A3 B3 GND path_case_stage", "x3 S2 S3 A3 B3 S1 path_case_stage", "ties every net named gnd"),
+    ("XMN2 B A IN IN sg13_lv_nmos w=1u l=0.5u ng=1 m=1", "C1 B IN 1p", "C1 is not a kit device instance"),
+    ("XMP2 B A OUT OUT sg13_lv_pmos w=2u l=0.5u ng=2 m=1", "XMP2 B A OUT OUT sg13_lv_pmos w=2u l=0.5u m=1",
+     "x1.XMP2 has no ng"),
+    ("* expanding", ".subckt path_case_stage IN OUT A B GND\n.ends\n* expanding", "defined twice"),
+    (".subckt path_case_stage IN OUT A B GND", ".subckt path_case_stage IN OUT A B GND\nx9 IN OUT A B GND path_case",
+     "instantiates itself"),
+])
+def test_garbled_hierarchical_schematic_fails(tmp_path, old, new, message):
+    text = (CASES / "path_case_schematic.spice").read_text()
+    assert old in text
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(text.replace(old, new))
+    print(f"{old!r} -> {new!r}")
+    with pytest.raises(CheckError, match=message):
+        run_path(schematic=schematic)
+
+
+@pytest.mark.parametrize("cell, fingers_total", [("path_lp", 315), ("path_hp", 615), ("path_ref", 135)])
+def test_built_path_schematics_are_flattened(extracted_cc_pair, cell, fingers_total):
+    schematic = ROOT / "build" / "netlist" / f"{cell}.spice"
+    devices, spelled = fingers.read_netlist(schematic, cell, extracted=False)
+    counts = fingers.schematic_counts(devices, schematic, spelled)
+    print(f"{cell}: {len(counts)} device keys, {sum(counts.values())} fingers")
+    assert len(counts) == 35
+    assert sum(counts.values()) == fingers_total
+
+
 # Dummy gates
 GATE = 500
 PITCH = 1200

@@ -9,6 +9,9 @@ from .. import kit, spice
 MOS_MODELS = set(kit.DEVICE_KEYS)
 CAP_MODELS = {"cap_cmim"}
 
+# Instance name of the cell when its netlist is flattened
+TOP = "xdut"
+
 
 @dataclass
 class Device:
@@ -16,7 +19,7 @@ class Device:
     model: str
     nets: tuple
     params: dict
-    line: int
+    where: str
 
 
 def spice_number(text, where):
@@ -26,78 +29,122 @@ def spice_number(text, where):
         raise CheckError(f"{where}: {error}") from None
 
 
-def logical_lines(path):
+def read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"netlist {path} missing")
     try:
-        return spice.logical_lines(Path(path).read_text())
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"netlist {path} unreadable: {error}") from None
+
+
+def logical_lines(path, text):
+    try:
+        return spice.logical_lines(text)
     except ValueError as error:
         raise CheckError(f"{path}: {error}") from None
 
 
-def read_devices(path, cell, extracted):
-    """Kit devices of one subcircuit. Parasitic C and R lines are allowed in an extracted netlist only."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"netlist {path} missing")
-    devices = []
+def check_lines(path, lines, cell, extracted):
+    """Refuse every line the finger check cannot account for, in every subcircuit of the file."""
+    subcircuits = set()
+    for _, text in lines:
+        words = text.split()
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            subcircuits.add(words[1].lower())
     inside = None
-    found = False
-    for number, text in logical_lines(path):
+    for number, text in lines:
         where = f"{path}:{number}"
-        if not text or text.startswith("*"):
-            continue
         words = text.split()
         head = words[0].lower()
 
-        # Follow the subcircuit of the cell
+        # Follow the subcircuits
         if head == ".subckt":
             if inside is not None:
                 raise CheckError(f"{where}: .subckt inside .subckt {inside}")
             if len(words) < 2:
                 raise CheckError(f"{where}: .subckt without a name")
             inside = words[1]
-            found = found or inside == cell
             continue
         if head == ".ends":
             if inside is None:
                 raise CheckError(f"{where}: .ends without .subckt")
             inside = None
             continue
-        if head == ".end":
+        if head == ".end" or (head == ".global" and inside is None):
             continue
         if head.startswith("."):
             raise CheckError(f"{where}: unexpected control line {words[0]}")
         if inside is None:
             raise CheckError(f"{where}: element outside any .subckt")
-        if inside != cell:
-            continue
 
-        # Read the element
+        # Check the element
         if head[0] in "cr" and extracted:
             if len(words) != 4:
                 raise CheckError(f"{where}: unreadable parasitic line {text!r}")
             spice_number(words[3], where)
             continue
-        if head[0] not in "xm":
+        if head[0] != "x":
             raise CheckError(f"{where}: {words[0]} is not a kit device instance")
-        devices.append(parse_device(words, where, number))
+        try:
+            positional, _ = spice.split_words(words, where)
+        except spice.NetlistError as error:
+            raise CheckError(str(error)) from None
+        if not positional:
+            raise CheckError(f"{where}: no model")
+        model = positional[-1]
+        if model.lower() not in MOS_MODELS | CAP_MODELS | subcircuits:
+            raise CheckError(f"{where}: model {model} is not a kit device the finger check knows")
     if inside is not None:
         raise CheckError(f"{path}: .subckt {inside} has no .ends")
-    if not found:
+    if cell.lower() not in subcircuits:
         raise CheckError(f"{path}: no .subckt {cell}")
-    if not devices:
-        raise CheckError(f"{path}: .subckt {cell} has no devices")
-    return devices
 
 
-def parse_device(words, where, number):
+def spellings(lines):
+    """Every word of the netlist by its lower-case form, as first written."""
+    spelled = {}
+    for _, text in lines:
+        for word in text.split():
+            spelled.setdefault(word.partition("=")[0].lower(), word.partition("=")[0])
+
+    # Show ground as the netlist's gnd where it has one
+    spelled.setdefault(spice.GROUND, spelled.get("gnd", spice.GROUND))
+    return spelled
+
+
+def flat_name(name, separator):
+    """A flattened name without the top instance, joined as the extracted netlist joins x1/n into x1_n."""
+    if name.startswith(f"{TOP}."):
+        name = name[len(TOP) + 1:]
+    return separator.join(name.split("."))
+
+
+def read_netlist(path, cell, extracted):
+    """Kit devices of one cell, flattened through its own subcircuits, and the netlist's spellings.
+
+    Parasitic C and R lines are allowed in an extracted netlist only. Names are lower case, as
+    ngspice reads them, and nets inside a subcircuit instance get the extracted netlist's names,
+    so that x1/n of the schematic is x1_n.
+    """
+    text = read_text(path)
+    lines = logical_lines(path, text)
+    check_lines(path, lines, cell, extracted)
     try:
-        positional, params = spice.split_words(words, where)
+        leaves = spice.kit_devices(text, cell, TOP, source=str(path))
     except spice.NetlistError as error:
         raise CheckError(str(error)) from None
-    if not positional:
-        raise CheckError(f"{where}: no model")
-    model = positional[-1]
-    nets = tuple(positional[:-1])
+    devices = []
+    for leaf in leaves:
+        nets = tuple(flat_name(net, "_") for net in leaf.nets)
+        devices.append(parse_device(flat_name(leaf.name, "."), leaf.model, nets, leaf.params, leaf.where))
+    if not devices:
+        raise CheckError(f"{path}: .subckt {cell} has no devices")
+    return devices, spellings(lines)
+
+
+def parse_device(name, model, nets, params, where):
     if model in MOS_MODELS:
         terminals = 4
     elif model in CAP_MODELS:
@@ -106,6 +153,7 @@ def parse_device(words, where, number):
         raise CheckError(f"{where}: model {model} is not a kit device the finger check knows")
     if len(nets) != terminals:
         raise CheckError(f"{where}: {model} needs {terminals} nets, found {len(nets)}")
+    params = dict(params)
     for key in ("w", "l"):
         if key not in params:
             raise CheckError(f"{where}: {model} line without {key}")
@@ -118,7 +166,7 @@ def parse_device(words, where, number):
             if value < 1 or value != int(value):
                 raise CheckError(f"{where}: {key}={params[key]} is not a whole number of at least 1")
             params[key] = int(value)
-    return Device(words[0], model, nets, params, number)
+    return Device(name, model, nets, params, where)
 
 
 def picometres(value):
@@ -132,12 +180,22 @@ def key_of(device):
     return (device.model, tuple(sorted(device.nets)), picometres(device.params["w"]), picometres(device.params["l"]))
 
 
-def describe(key):
+def shown(name, spelled):
+    """A lower-case name as the netlist spells it."""
+    if name in spelled:
+        return spelled[name]
+    return ".".join(spelled.get(part, part) for part in name.split("."))
+
+
+def describe(key, spelled=None):
+    spelled = spelled or {}
     if key[0] in MOS_MODELS:
         model, gate, body, pair, length = key
-        return f"{model} gate {gate}, body {body}, source/drain {pair[0]}/{pair[1]}, L {length / 1e6:g} um"
+        gate, body, first, second = (shown(net, spelled) for net in (gate, body, *pair))
+        return f"{model} gate {gate}, body {body}, source/drain {first}/{second}, L {length / 1e6:g} um"
     model, nets, width, length = key
-    return f"{model} between {nets[0]} and {nets[1]}, W {width / 1e6:g} um, L {length / 1e6:g} um"
+    first, second = (shown(net, spelled) for net in nets)
+    return f"{model} between {first} and {second}, W {width / 1e6:g} um, L {length / 1e6:g} um"
 
 
 def layout_counts(devices):
@@ -148,11 +206,11 @@ def layout_counts(devices):
     return counts
 
 
-def schematic_counts(devices, where):
+def schematic_counts(devices, where, spelled=None):
     counts = Counter()
     for device in devices:
         if device.model in MOS_MODELS and "ng" not in device.params:
-            raise CheckError(f"{where}: {device.name} has no ng")
+            raise CheckError(f"{where}: {shown(device.name, spelled or {})} has no ng")
         counts[key_of(device)] += device.params.get("ng", 1) * device.params.get("m", 1)
     return counts
 
@@ -169,43 +227,48 @@ def finger_widths(devices):
     return widths
 
 
-def compare_widths(cell, layout, schematic):
+def compare_widths(cell, layout, schematic, spelled=None):
     """Failures for every layout finger whose width no schematic device of its key has."""
     failures = []
     for key in sorted(set(layout) & set(schematic), key=describe):
+        described = describe(key, spelled)
         wanted = set(schematic[key])
         for width, count in sorted(layout[key].items()):
             if width not in wanted:
-                shown = ", ".join(f"{value / 1e6:g}" for value in sorted(wanted))
-                failures.append(f"{cell}: {describe(key)}: {count} fingers of {width / 1e6:g} um in the layout, "
-                                f"schematic fingers of {shown} um")
+                widths = ", ".join(f"{value / 1e6:g}" for value in sorted(wanted))
+                failures.append(f"{cell}: {described}: {count} fingers of {width / 1e6:g} um in the layout, "
+                                f"schematic fingers of {widths} um")
     return failures
 
 
-def compare(cell, layout, schematic):
-    """Failures for every key whose finger counts differ, and a summary of what matched."""
+def compare(cell, layout, schematic, spelled=None):
+    """Failures for every key whose finger counts differ."""
     failures = []
     for key in sorted(set(layout) | set(schematic), key=describe):
         drawn, wanted = layout.get(key, 0), schematic.get(key, 0)
         if drawn == wanted:
             continue
+        described = describe(key, spelled)
         if wanted == 0:
-            failures.append(f"{cell}: {describe(key)}: layout has {drawn} fingers, schematic has no such device")
+            failures.append(f"{cell}: {described}: layout has {drawn} fingers, schematic has no such device")
         elif drawn == 0:
-            failures.append(f"{cell}: {describe(key)}: schematic has {wanted} fingers, layout has no such device")
+            failures.append(f"{cell}: {described}: schematic has {wanted} fingers, layout has no such device")
         else:
-            failures.append(f"{cell}: {describe(key)}: layout has {drawn} fingers, schematic {wanted}")
+            failures.append(f"{cell}: {described}: layout has {drawn} fingers, schematic {wanted}")
     return failures
 
 
 def check_cell(cell, extracted_path, schematic_path):
     outcome = Outcome("fingers", cell)
-    drawn = read_devices(extracted_path, cell, extracted=True)
-    wanted = read_devices(schematic_path, cell, extracted=False)
+    drawn, extracted_spelled = read_netlist(extracted_path, cell, extracted=True)
+    wanted, schematic_spelled = read_netlist(schematic_path, cell, extracted=False)
+
+    # Spell nets as the schematic does, and as the extracted netlist where the schematic lacks them
+    spelled = {**extracted_spelled, **schematic_spelled}
     layout = layout_counts(drawn)
-    schematic = schematic_counts(wanted, schematic_path)
-    outcome.failures = compare(cell, layout, schematic)
-    outcome.failures += compare_widths(cell, finger_widths(drawn), finger_widths(wanted))
+    schematic = schematic_counts(wanted, schematic_path, spelled)
+    outcome.failures = compare(cell, layout, schematic, spelled)
+    outcome.failures += compare_widths(cell, finger_widths(drawn), finger_widths(wanted), spelled)
     if not outcome.failures:
         keys = "device key" if len(schematic) == 1 else "device keys"
         outcome.checked.append(f"{len(schematic)} {keys}, {sum(schematic.values())} fingers as in the schematic")

@@ -9,7 +9,7 @@ import pytest
 
 from scirect import kit
 from scirect.build import build_all, new_layout
-from scirect.checks import FAIL, NOTHING, PASS, CheckError, dummies, fingers, guard_ring
+from scirect.checks import FAIL, NOTHING, PASS, CheckError, dummies, fingers, guard_ring, region
 from scirect.checks.__main__ import main
 from scirect.layout import cells
 from scirect.layout.draw import GRID, Canvas
@@ -67,7 +67,7 @@ def write(layout, tmp_path, name):
 
 
 def run_ring(path):
-    outcome = guard_ring.check_cell(path)
+    outcome = guard_ring.check_layout(path)
     print(outcome.line())
     return outcome
 
@@ -229,15 +229,59 @@ def test_open_ring_around_empty_well_fails(tmp_path):
 
 def test_missing_garbled_or_empty_layout_fails(tmp_path):
     with pytest.raises(CheckError, match="missing"):
-        guard_ring.check_cell(tmp_path / "absent.gds")
+        guard_ring.check_layout(tmp_path / "absent.gds")
     garbled = tmp_path / "garbled.gds"
     garbled.write_text("not a layout\n")
     with pytest.raises(CheckError, match="unreadable"):
-        guard_ring.check_cell(garbled)
+        guard_ring.check_layout(garbled)
     layout = new_layout()
     layout.create_cell("empty")
     with pytest.raises(CheckError, match="empty"):
-        guard_ring.check_cell(write(layout, tmp_path, "empty"))
+        guard_ring.check_layout(write(layout, tmp_path, "empty"))
+
+
+# Five stage pairs in one cell, as in a path
+REF_STAGE = {"nmos": (4.0, 1.0, 4), "pmos": (8.0, 1.0, 8)}
+
+
+def stage_well(layout, stage):
+    """The p-well of a drawn stage pair: the largest region of nBuLay outside NWell."""
+    wells = (region(layout, stage, "nBuLay") - region(layout, stage, "NWell")).merged()
+    return max(wells.each(), key=lambda polygon: polygon.area()).bbox()
+
+
+def five_stages(tmp_path, name="path_case", broken=None):
+    """Five stage pairs side by side, with the NWell ring of stage `broken` cut through on its left side."""
+    layout = new_layout()
+    stage = cells.cc_pair_cell(layout, name="stage", **REF_STAGE).cell
+    open_stage = None
+    if broken is not None:
+        open_stage = cells.cc_pair_cell(layout, name="stage_open", **REF_STAGE).cell
+        well = stage_well(layout, open_stage)
+        y = middle(well)
+        cut(layout, open_stage, "NWell", db.Box(well.left - 3000, y, well.left, y + GRID))
+    top = layout.create_cell(name)
+    pitch = stage.bbox().width() + 5000
+    for index in range(5):
+        placed = open_stage if index == broken else stage
+        top.insert(db.CellInstArray(placed.cell_index(), db.Trans(index * pitch, 0)))
+    return write(layout, tmp_path, name), pitch, stage_well(layout, stage)
+
+
+def test_five_stage_wells_are_found_closed(tmp_path):
+    path, pitch, well = five_stages(tmp_path)
+    outcome = run_ring(path)
+    assert outcome.status == PASS
+    assert outcome.line().count("NWell ring and p+ ring closed around 8 gates") == 5
+
+
+@pytest.mark.parametrize("broken", [0, 4])
+def test_one_open_ring_of_five_fails_in_both_orders(tmp_path, broken):
+    path, pitch, well = five_stages(tmp_path, broken=broken)
+    outcome = run_ring(path)
+    assert outcome.failed
+    assert outcome.line().count("not closed") == 1
+    assert f"{(broken * pitch + well.right) / 1000:.3f}, {well.top / 1000:.3f}) um is not closed" in outcome.line()
 
 
 @pytest.mark.xfail(reason="the guard-ring check finds isolated p-wells by nBuLay, so a well drawn without any "
@@ -247,6 +291,127 @@ def test_well_without_any_isolation_fails(tmp_path):
     clear(layout, cell, "nBuLay")
     clear(layout, cell, "NWell")
     assert run_ring(write(layout, tmp_path, "no_isolation")).failed
+
+
+# Floating wells in the extracted netlist
+WELLS = ROOT / "tests" / "cases" / "wells"
+FIXTURES = ROOT / "tests" / "fixtures" / "extracted"
+
+
+def run_wells(path, cell="isolated"):
+    failures, summary = guard_ring.floating_wells(cell, path)
+    print("; ".join(failures) or summary)
+    return failures
+
+
+def test_tied_wells_pass():
+    assert run_wells(WELLS / "tied.spice") == []
+
+
+def test_one_floating_well_fails():
+    failures = run_wells(WELLS / "one_floating.spice")
+    assert failures == [f"isolated: floating well node well_4_05_1_2 in {WELLS / 'one_floating.spice'}, "
+                        f"ended by Rfloat0 and tied by nothing else"]
+
+
+def test_two_floating_wells_fail_and_both_are_named():
+    failures = run_wells(WELLS / "two_floating.spice")
+    assert len(failures) == 2
+    assert "isolated: floating well node well_4_05_1_2" in failures[0]
+    assert "isolated: floating well node well_n2_1_1_2" in failures[1]
+
+
+def test_extracted_cc_pair_fixture_fails():
+    failures = run_wells(FIXTURES / "cc_pair.spice", cell="cc_pair")
+    assert len(failures) == 2
+    assert "cc_pair: floating well node well_30_17_3_28" in failures[0]
+    assert "cc_pair: floating well node well_n4_19_3_28" in failures[1]
+
+
+def test_node_on_capacitors_only_fails(tmp_path):
+    lines = [line for line in (WELLS / "one_floating.spice").read_text().splitlines()
+             if not line.startswith("Rfloat")]
+    failures = run_wells(write_netlist(tmp_path, "no_rfloat.spice", lines))
+    assert len(failures) == 1
+    assert "floating node well_4_05_1_2" in failures[0]
+    assert "on parasitic capacitors only" in failures[0]
+
+
+def test_device_body_does_not_tie_a_well(tmp_path):
+    lines = [line.replace("X1 S G D PW", "X1 S G D well_4_05_1_2")
+             for line in (WELLS / "one_floating.spice").read_text().splitlines()]
+    failures = run_wells(write_netlist(tmp_path, "body.spice", lines))
+    assert len(failures) == 1
+    assert "floating well node well_4_05_1_2" in failures[0]
+
+
+@pytest.mark.parametrize("keep, floating", [(True, False), (False, True)])
+def test_substrate_is_tied_by_its_resistor_only(tmp_path, keep, floating):
+    lines = [line for line in (WELLS / "tied.spice").read_text().splitlines()
+             if keep or not line.startswith("Rsubstrate")]
+    failures = run_wells(write_netlist(tmp_path, "substrate.spice", lines))
+    assert bool(failures) == floating
+    if floating:
+        assert "floating well node untied_substrate" in failures[0]
+
+
+def test_rfloat_on_a_port_passes(tmp_path):
+    lines = (WELLS / "tied.spice").read_text().splitlines()
+    lines.insert(-1, "Rfloat1 NR 0 1e15")
+    assert run_wells(write_netlist(tmp_path, "port.spice", lines)) == []
+
+
+@pytest.mark.parametrize("line, message", [
+    ("Rfloat0 well_4_05_1_2 0", "unreadable parasitic line"),
+    ("Rfloat0 well_4_05_1_2 0 big", "not a number"),
+    ("Rfloat0 well_4_05_1_2 NR 1e15", "unreadable Rfloat line"),
+    ("Rfloat0 0 0 1e15", "unreadable Rfloat line"),
+    ("V1 well_4_05_1_2 0 1", "not a device or parasitic line"),
+    (".param big=1e15", "unexpected control line"),
+    ("X9 well_4_05_1_2 0 sg13_lv_nmos w=1u l=", "unreadable parameter"),
+])
+def test_garbled_extracted_line_fails(tmp_path, line, message):
+    lines = [line if text.startswith("Rfloat0") else text
+             for text in (WELLS / "one_floating.spice").read_text().splitlines()]
+    print(f"line {line!r}")
+    with pytest.raises(CheckError, match=message):
+        guard_ring.floating_wells("isolated", write_netlist(tmp_path, "garbled.spice", lines))
+
+
+def test_missing_or_unended_extracted_netlist_fails(tmp_path):
+    with pytest.raises(CheckError, match="isolated: extracted netlist .* missing"):
+        guard_ring.floating_wells("isolated", tmp_path / "absent.spice")
+    with pytest.raises(CheckError, match="has no .subckt other"):
+        guard_ring.floating_wells("other", WELLS / "tied.spice")
+    lines = (WELLS / "tied.spice").read_text().splitlines()[:-1]
+    with pytest.raises(CheckError, match="has no .ends"):
+        guard_ring.floating_wells("isolated", write_netlist(tmp_path, "unended.spice", lines))
+    binary = tmp_path / "binary.spice"
+    binary.write_bytes(b"\xff\xfe\x00garbage")
+    with pytest.raises(CheckError, match="unreadable"):
+        guard_ring.floating_wells("isolated", binary)
+
+
+def test_cell_fails_on_a_floating_well_with_closed_rings(tmp_path):
+    layout, cell, iso = isolated()
+    path = write(layout, tmp_path, "isolated")
+    outcome = guard_ring.check_cell(path, WELLS / "tied.spice")
+    print(outcome.line())
+    assert outcome.status == PASS
+    assert "NWell ring and p+ ring closed around 2 gates; no floating well node" in outcome.line()
+    outcome = guard_ring.check_cell(path, WELLS / "one_floating.spice")
+    print(outcome.line())
+    assert outcome.failed
+    assert "floating well node well_4_05_1_2" in outcome.line()
+    with pytest.raises(CheckError, match="missing"):
+        guard_ring.check_cell(path, tmp_path / "absent.spice")
+
+
+def test_built_cc_pair_fails_on_its_extracted_fixture(built):
+    outcome = guard_ring.check_cell(built / "cc_pair.gds", FIXTURES / "cc_pair.spice")
+    print(outcome.line())
+    assert outcome.failed
+    assert "well_30_17_3_28" in outcome.line() and "well_n4_19_3_28" in outcome.line()
 
 
 # Finger counts
@@ -684,13 +849,14 @@ def test_centroid_cell_without_pair_grid_fails(tmp_path):
 
 
 # Command line
-def write_config(tmp_path, cells_listed):
-    config = tmp_path / "case.toml"
+def write_config(tmp_path, cells_listed, name="case", extra=""):
+    config = tmp_path / f"{name}.toml"
     config.write_text(
         "[library]\n"
         f"cells = [{', '.join(repr(cell) for cell in cells_listed)}]\n"
         f"layout = \"{tmp_path}/{{cell}}.gds\"\n"
         f"schematic = \"{CASES}/{{cell}}_schematic.spice\"\n"
+        f"{extra}"
     )
     return config
 
@@ -703,9 +869,67 @@ def test_cli_reports_every_cell_and_check(tmp_path, capsys):
     out = capsys.readouterr().out
     print(out)
     assert status == 0
-    assert "N/A   guard_ring pair: no nBuLay" in out
+    assert "PASS  guard_ring pair: no nBuLay, so no isolated p-well to check; no floating well node" in out
     assert "PASS  fingers    pair:" in out
     assert "N/A   dummies    pair: no pair grid, so no pair is listed" in out
+
+
+def test_cli_checks_a_path_configuration(tmp_path, capsys):
+    five_stages(tmp_path)
+    config = write_config(tmp_path, ["path_case"])
+    status = main(["all", str(config), "--pairs", str(ROOT / "tests" / "cases" / "pair_grid.csv"),
+                   "--extracted", str(CASES / "{cell}_extracted.spice")])
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 0
+    assert out.count("NWell ring and p+ ring closed around 8 gates") == 5
+    assert "no floating well node among the 18 nodes" in out
+    assert "PASS  fingers    path_case: 35 device keys, 45 fingers" in out
+    assert "N/A   dummies    path_case: not a pair of the pair grid" in out
+
+
+def test_cli_notes_a_cell_that_is_not_laid_out(tmp_path, capsys):
+    row_layout(tmp_path, [["B", "G1", "G2", "G2", "G1", "B"]], name="pair")
+    config = write_config(tmp_path, ["pair"], extra='\n[[cell]]\nname = "later"\nlayout = ""\n')
+    status = main(["all", str(config), "--pairs", str(tmp_path / "absent.csv"),
+                   "--extracted", str(CASES / "{cell}_extracted.spice")])
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 0
+    assert "PASS  fingers    pair:" in out
+    assert 'N/A   checks     later: layout = "", not laid out' in out
+
+
+def test_configs_lists_only_laid_out_configurations(tmp_path, capsys):
+    laid_out = write_config(tmp_path, ["pair"], name="laid_out")
+    block = tmp_path / "block.toml"
+    block.write_text('[library]\ncells = ["block"]\nlayout = ""\n')
+    assert main(["configs", str(block), str(laid_out)]) == 0
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert captured.out.splitlines() == [str(laid_out)]
+    assert f"N/A   {block}: no cell is laid out, so no own check runs" in captured.err
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[library]\ncells = ["pair"]\n', 'gives no layout for pair'),
+    ('kind = "analog"\n', "has no readable [library] cells"),
+    ('[library]\ncells = []\nlayout = "x"\n', "lists no cells"),
+    ('[library\n', "has no readable [library] cells"),
+    (None, "missing"),
+])
+def test_configs_fails_an_unreadable_configuration(tmp_path, capsys, text, message):
+    laid_out = write_config(tmp_path, ["pair"], name="laid_out")
+    broken = tmp_path / "broken.toml"
+    if text is not None:
+        broken.write_text(text)
+    assert main(["configs", str(laid_out), str(broken)]) == 1
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert captured.out.splitlines() == [str(laid_out)]
+    assert message in captured.err
+    assert main(["all", str(broken)]) == 1
+    assert message in capsys.readouterr().out
 
 
 def test_cli_fails_a_centroid_cell_without_pair_grid(tmp_path, capsys):

@@ -27,19 +27,34 @@ def guarded(check, cell, run):
 
 
 def read_config(path):
+    """Every cell of a configuration with its layout, or None where it is not laid out, and its schematic."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"configuration {path} missing")
     try:
-        library = tomllib.loads(path.read_text())["library"]
-        cells = library["cells"]
-        layout = library.get("layout", LAYOUT)
-        schematic = library.get("schematic", SCHEMATIC)
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        config = tomllib.loads(path.read_text())
+        library = config["library"]
+        names = list(library.get("cells", []))
+        entries = config.get("cell", [])
+        names += [entry["name"] for entry in entries if entry["name"] not in names]
+        own = {entry["name"]: entry for entry in entries}
+    except (tomllib.TOMLDecodeError, OSError, KeyError, TypeError) as error:
         raise CheckError(f"configuration {path} has no readable [library] cells: {error}") from error
-    if not cells or not all(isinstance(cell, str) for cell in cells):
+    if not names or not all(isinstance(cell, str) for cell in names):
         raise CheckError(f"configuration {path} lists no cells")
-    return cells, layout, schematic
+
+    # Take each cell's own layout and schematic over the library's
+    cells = []
+    for cell in names:
+        layout = own.get(cell, {}).get("layout", library.get("layout"))
+        schematic = own.get(cell, {}).get("schematic", library.get("schematic", SCHEMATIC))
+        if layout is None:
+            raise CheckError(f"configuration {path} gives no layout for {cell}; "
+                             f"write layout = \"\" for a cell that is not laid out")
+        if not isinstance(layout, str) or not isinstance(schematic, str):
+            raise CheckError(f"configuration {path}: layout and schematic of {cell} must be strings")
+        cells.append((cell, layout.format(cell=cell) if layout else None, schematic.format(cell=cell)))
+    return cells
 
 
 def listed_pairs(path):
@@ -50,7 +65,7 @@ def listed_pairs(path):
 
 
 def run_config(args):
-    cells, layout, schematic = read_config(args.config)
+    cells = read_config(args.config)
     outcomes = []
     try:
         pairs = listed_pairs(args.pairs)
@@ -59,17 +74,39 @@ def run_config(args):
         outcome.failures.append(str(error))
         outcomes.append(outcome)
         pairs = []
-    for cell in cells:
-        gds = layout.format(cell=cell)
-        outcomes.append(guarded("guard_ring", cell, lambda: guard_ring.check_cell(gds, cell)))
-        outcomes.append(guarded("fingers", cell, lambda: fingers.check_cell(
-            cell, args.extracted.format(cell=cell), schematic.format(cell=cell))))
+    for cell, gds, schematic in cells:
+        if gds is None:
+            outcome = Outcome("checks", cell)
+            outcome.nothing = 'layout = "", not laid out'
+            outcomes.append(outcome)
+            continue
+        extracted = args.extracted.format(cell=cell)
+        outcomes.append(guarded("guard_ring", cell, lambda: guard_ring.check_cell(gds, extracted, cell)))
+        outcomes.append(guarded("fingers", cell, lambda: fingers.check_cell(cell, extracted, schematic)))
         outcomes.append(guarded("dummies", cell, lambda: dummies.check_listed(gds, cell, pairs)))
     return outcomes
 
 
+def run_configs(args):
+    """Print the configurations with at least one laid-out cell, and a note on every other one."""
+    failed = False
+    for config in args.configs:
+        try:
+            cells = read_config(config)
+        except CheckError as error:
+            print(f"{FAIL}  {error}", file=sys.stderr)
+            failed = True
+            continue
+        if any(gds is not None for _, gds, _ in cells):
+            print(config)
+        else:
+            print(f"{NOTHING}   {config}: no cell is laid out, so no own check runs", file=sys.stderr)
+    return 1 if failed else 0
+
+
 def run_guard_ring(args):
-    return [guarded("guard_ring", Path(path).stem, lambda: guard_ring.check_cell(path)) for path in args.layouts]
+    return [guarded("guard_ring", Path(path).stem, lambda: guard_ring.check_cell(
+        path, args.extracted.format(cell=Path(path).stem))) for path in args.layouts]
 
 
 def run_fingers(args):
@@ -105,8 +142,10 @@ def main(argv=None):
     every.add_argument("--extracted", default=EXTRACTED)
     every.set_defaults(run=run_config)
 
-    ring = commands.add_parser("guard-ring", help="closed NWell and p+ rings around every isolated p-well")
+    ring = commands.add_parser("guard-ring", help="closed NWell and p+ rings around every isolated p-well, "
+                                                  "and no floating well node in the extracted netlist")
     ring.add_argument("layouts", nargs="+")
+    ring.add_argument("--extracted", default=EXTRACTED)
     ring.set_defaults(run=run_guard_ring)
 
     count = commands.add_parser("fingers", help="extracted finger counts against the schematic's ng")
@@ -121,7 +160,13 @@ def main(argv=None):
     dummy.add_argument("--layout", default=LAYOUT)
     dummy.set_defaults(run=run_dummies)
 
+    laid_out = commands.add_parser("configs", help="print the configurations that have a laid-out cell")
+    laid_out.add_argument("configs", nargs="+")
+    laid_out.set_defaults(run=run_configs)
+
     args = parser.parse_args(argv)
+    if args.command == "configs":
+        return args.run(args)
     try:
         outcomes = args.run(args)
     except CheckError as error:

@@ -1,7 +1,10 @@
 # Guard-ring check
+from pathlib import Path
+
 import klayout.db as db
 
-from . import Outcome, place, read_layout, region
+from . import CheckError, Outcome, place, read_layout, region
+from .. import spice
 from ..layout.draw import GRID
 
 # Close an open ring with growing radii, so that the narrowest opening shows first
@@ -78,7 +81,7 @@ def check_pplus(cell, inside, activ, psd, gates, nwell):
     return failures, gate_count
 
 
-def check_cell(path, cell=None):
+def check_layout(path, cell=None):
     """Every isolated p-well (p-well over nBuLay) has a closed NWell ring and a closed p+ ring around its devices."""
     layout, top = read_layout(path, cell)
     name = top.name
@@ -128,4 +131,113 @@ def check_cell(path, cell=None):
                                    f"around {gate_count} gates")
     if bare:
         outcome.checked.append(f"bare nBuLay outside NWell, not a p-well, at {', '.join(place(box) for box in bare)}")
+    return outcome
+
+
+def read_extracted(path, cell):
+    """Ports of the cell and, per lower-case node, the kinds of element on it and the Rfloat lines that end it."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{cell}: extracted netlist {path} missing")
+    try:
+        lines = spice.logical_lines(path.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise CheckError(f"{cell}: extracted netlist {path} unreadable: {error}") from None
+    ports, kinds, ends, spelled = None, {}, {}, {}
+    inside = None
+    for number, text in lines:
+        where = f"{path}:{number}"
+        words = text.split()
+        head = words[0].lower()
+
+        # Follow the subcircuit of the cell
+        if head == ".subckt":
+            if inside is not None:
+                raise CheckError(f"{where}: .subckt inside .subckt {inside}")
+            if len(words) < 2:
+                raise CheckError(f"{where}: .subckt without a name")
+            inside = words[1]
+            if inside.lower() == cell.lower():
+                if ports is not None:
+                    raise CheckError(f"{where}: .subckt {cell} defined twice")
+                ports = {word.lower() for word in words[2:] if "=" not in word}
+            continue
+        if head == ".ends":
+            if inside is None:
+                raise CheckError(f"{where}: .ends without .subckt")
+            inside = None
+            continue
+        if head == ".end":
+            continue
+        if head.startswith("."):
+            raise CheckError(f"{where}: unexpected control line {words[0]}")
+        if inside is None:
+            raise CheckError(f"{where}: element outside any .subckt")
+        if inside.lower() != cell.lower():
+            continue
+
+        # Sort the element's nodes by what ties them
+        if head[0] == "x":
+            try:
+                positional, _ = spice.split_words(words, where)
+            except spice.NetlistError as error:
+                raise CheckError(str(error)) from None
+            if len(positional) < 2:
+                raise CheckError(f"{where}: device {words[0]} needs nets and a model")
+            nodes, kind = positional[:-1], "device"
+        elif head[0] in "cr":
+            if len(words) != 4:
+                raise CheckError(f"{where}: unreadable parasitic line {text!r}")
+            try:
+                spice.number(words[3])
+            except ValueError as error:
+                raise CheckError(f"{where}: {error}") from None
+            nodes, kind = words[1:3], "capacitor" if head[0] == "c" else "resistor"
+            if head.startswith("rfloat"):
+                if words[2] != spice.GROUND or words[1].lower() in (spice.GROUND, "gnd"):
+                    raise CheckError(f"{where}: unreadable Rfloat line {text!r}, which must end a node to 0")
+                ends.setdefault(words[1].lower(), []).append(words[0])
+                nodes, kind = words[1:2], "rfloat"
+        else:
+            raise CheckError(f"{where}: {words[0]} is not a device or parasitic line")
+        for node in nodes:
+            spelled.setdefault(node.lower(), node)
+            kinds.setdefault(node.lower(), set()).add(kind)
+    if inside is not None:
+        raise CheckError(f"{path}: .subckt {inside} has no .ends")
+    if ports is None:
+        raise CheckError(f"{cell}: extracted netlist {path} has no .subckt {cell}")
+    return ports, kinds, ends, spelled
+
+
+def floating_wells(cell, path):
+    """Failures for every node of the extracted netlist that nothing ties, and a summary when there is none.
+
+    A node is floating when an Rfloat line ends it to 0 and neither a port of the cell nor another
+    resistor ties it, such as the Rsubstrate that signoff writes for an untied substrate. A device
+    terminal does not tie a node, since a device body in a well without a tap floats with the well.
+    A node on parasitic capacitors and nothing else is floating too, with or without an Rfloat line.
+    """
+    ports, kinds, ends, spelled = read_extracted(path, cell)
+    failures = []
+    for node, found in sorted(kinds.items()):
+        if node in ports or node in (spice.GROUND, "gnd") or "resistor" in found:
+            continue
+        if node in ends:
+            failures.append(f"{cell}: floating well node {spelled[node]} in {path}, "
+                            f"ended by {', '.join(ends[node])} and tied by nothing else")
+        elif found == {"capacitor"}:
+            failures.append(f"{cell}: floating node {spelled[node]} in {path}, on parasitic capacitors only")
+    return failures, f"no floating well node among the {len(kinds)} nodes of {path}"
+
+
+def check_cell(path, extracted, cell=None):
+    """The rings of check_layout, and no floating well node in the cell's extracted netlist."""
+    outcome = check_layout(path, cell)
+    failures, summary = floating_wells(outcome.cell, extracted)
+    if outcome.nothing:
+        outcome.checked.insert(0, outcome.nothing)
+    outcome.failures += failures
+    if not failures:
+        outcome.checked.append(summary)
     return outcome

@@ -59,12 +59,16 @@ signoff: gds netlists benches
 	done; \
 	exit $$status
 
-# Own layout checks on every primitive, on fresh extracted netlists
+# Own layout checks on every laid-out configuration, on fresh extracted netlists
 check: gds netlists
 	@status=0; \
 	rm -rf build/extracted; \
-	signoff extract signoff/primitives.toml || status=1; \
-	$(PYTHON) -m scirect.checks all signoff/primitives.toml || status=1; \
+	configs=$$($(PYTHON) -m scirect.checks configs $(CONFIGS)) || status=1; \
+	for config in $$configs; do \
+	  echo "own checks on $$config"; \
+	  signoff extract $$config || status=1; \
+	  $(PYTHON) -m scirect.checks all $$config || status=1; \
+	done; \
 	exit $$status
 
 test: venv

@@ -293,7 +293,8 @@ layer would break the same-net spacing rule.
 
 Sign-off covers ``cc_pair`` at its default sizes, against
 ``xschem/cc_pair.sch``. The balance bench measures A against B, and the own
-checks test its guard rings and its 60 fingers.
+checks test its guard rings, the well nodes of its extracted netlist and its
+60 fingers.
 
 Common-centroid pair
 --------------------
@@ -923,11 +924,15 @@ Own layout checks
 The LVS of signoff merges parallel devices before it compares sizes and does
 not compare finger counts. A layout drawn with 5 fingers of 2 um passes LVS
 against a schematic of 10 fingers of 1 um. An NWell ring with a gap around an
-isolated p-well also passes the kit's DRC and LVS. The project's own checks in
-``scirect.checks`` cover both, and the dummy gates of the common-centroid
-pairs as well. ``make check`` extracts every cell of
-``signoff/primitives.toml`` with ``signoff extract`` and runs all three
-checks on it (``python -m scirect.checks all signoff/primitives.toml``).
+isolated p-well also passes the kit's DRC and LVS, and so does a well pocket
+that nothing ties. The project's own checks in ``scirect.checks`` cover these,
+and the dummy gates of the common-centroid pairs as well. ``make check`` runs
+them on every configuration in ``signoff/`` that has a laid-out cell. It
+extracts the cells of each such configuration with ``signoff extract`` and
+runs all three checks on them (``python -m scirect.checks all CONFIG``). A
+configuration whose cells all have ``layout = ""``, such as
+``signoff/dualpath.toml``, is printed as not laid out, and one that gives no
+layout for a cell fails.
 
 .. list-table::
    :header-rows: 1
@@ -937,7 +942,8 @@ checks on it (``python -m scirect.checks all signoff/primitives.toml``).
      - Passes when
    * - ``guard_ring``
      - every p-well over nBuLay lies in a closed NWell ring with nBuLay under
-       it, and a closed p+ ring (Activ with pSD) encloses all its devices
+       it, a closed p+ ring (Activ with pSD) encloses all its devices, and
+       the cell's extracted netlist has no floating well node
    * - ``fingers``
      - the extracted fingers of every device (same model, gate, body, source
        and drain in either order, L) number the schematic's ``ng`` times
@@ -946,9 +952,34 @@ checks on it (``python -m scirect.checks all signoff/primitives.toml``).
      - the first and last gate of every diffusion row of a common-centroid
        cell in ``tests/cases/pair_grid.csv`` are on the port B
 
-The command prints one line per cell and check. A cell with nothing to check
-says so on its line (``N/A``), such as a MOS grid cell, which has no nBuLay. A
-missing or unreadable input fails, and so does a crash.
+The command prints one line per cell and check. A check with nothing to check
+says so on its line (``N/A``), such as the dummy check of a cell that is not a
+listed pair. A missing or unreadable input fails, and so does a crash.
+
+The finger check reads a hierarchical schematic, such as a path made of five
+stage subcircuits, and flattens it as ngspice does. A net inside an instance
+takes the name that ``signoff extract`` gives it in the flat netlist, so that
+``n`` inside ``x1`` is ``x1_n``. Net names are compared without regard to case,
+and ``GND`` is the same net as ``0``.
+
+Floating wells
+~~~~~~~~~~~~~~
+
+Magic gives every well region its own node. The extracted netlist ends a node
+that has no DC path with an ``Rfloat`` line of 1e15 ohm to ``0``, and ties the
+substrate of a cell without a substrate tap through an ``Rsubstrate`` line of
+1 mOhm. The guard-ring check reads ``build/extracted/CELL.spice`` and fails on
+every node that nothing ties. That is a node that an ``Rfloat`` line ends,
+which is no port of the cell and which no other resistor line reaches. A
+device terminal does not tie a node, because the body of a device in an untied
+well floats with the well. A node that lies on parasitic capacitors only fails
+too, with or without an ``Rfloat`` line. The message names the cell, the node
+and the netlist, for example ``cc_pair: floating well node well_30_17_3_28 in
+build/extracted/cc_pair.spice, ended by Rfloat0 and tied by nothing else``.
+
+An ``Rfloat`` line that does not run from a node to ``0``, a value that is not
+a number and any line other than a device, a parasitic capacitor or a resistor
+fail the check, and so does a missing netlist.
 
 Faults
 ~~~~~~
@@ -999,7 +1030,7 @@ Known limits
 
 The checks do not see these faults. The first three are kept as strict xfail
 tests in ``tests/test_checks.py`` and are listed in ``signoff/pending``. The
-other three follow from how the checks work and have no test.
+others follow from how the checks work and have no xfail test.
 
 * A p-well drawn with no nBuLay and no NWell at all gives ``N/A``, because the
   guard-ring check finds isolated p-wells by their nBuLay
@@ -1014,7 +1045,14 @@ other three follow from how the checks work and have no test.
   ring's width, its contacts or its n+ taps.
 * A p-region over nBuLay that lies in no NWell window and holds no diffusion
   except diffusion that touches NWell, such as n+ taps, is taken as bare
-  nBuLay and not checked. The
-  check reports ``cc_pair``'s nBuLay under the pMOS well in this way, where it
-  sticks out of the NWell in two strips of 2.02 x 0.395 um. The kit's DRC
-  accepts them.
+  nBuLay and its rings are not checked. The check reports ``cc_pair``'s
+  nBuLay under the pMOS well in this way, where it sticks out of the NWell in
+  two strips of 2.02 x 0.395 um. The kit's DRC accepts them, but Magic
+  extracts each strip as a p-type pocket of its own, and the floating well
+  part of the check fails on them.
+* A floating well node that is also a port of the cell passes, because the
+  cell's user ties it. So does a node that a resistor other than ``Rfloat``
+  ties, whatever its value.
+* The floating well part reads the extracted netlist only. A well that
+  carries a device body and that the netlist ends with no ``Rfloat`` line
+  passes.

@@ -12,7 +12,7 @@ Build every netlist and layout, sign them off and run the project's own layout c
 
     make
 
-`make check` runs the own checks alone. It extracts the primitives with `signoff extract` and prints one line per cell and check.
+`make check` runs the own checks alone. It extracts the cells of every configuration in `signoff/` that has a laid-out cell with `signoff extract` and prints one line per cell and check. A configuration that is not laid out yet, such as `dualpath.toml`, is printed as such.
 
 Run the tests:
 
@@ -28,7 +28,7 @@ The project needs the `signoff` command, which is installed on the design machin
 
 The specification is locked. `signoff/primitives.limits.toml` and `signoff/dualpath.limits.toml` are copies of the locked files and must not be edited, and `signoff run` compares them with the lock.
 
-Note that signoff's LVS merges parallel devices before it compares sizes and does not compare finger counts. A layout drawn with 5 fingers of 2 um passes LVS against a schematic of 10 fingers of 1 um. An NWell ring with a gap around an isolated p-well also passes the kit's DRC and LVS. The project's own checks in `scirect.checks` cover finger counts, closed guard rings and the dummy gates of the common-centroid pairs, and `make check` runs them on every cell of `signoff/primitives.toml`. The checks, their faults and their known limits are described in `doc/primitives.rst`.
+Note that signoff's LVS merges parallel devices before it compares sizes and does not compare finger counts. A layout drawn with 5 fingers of 2 um passes LVS against a schematic of 10 fingers of 1 um. An NWell ring with a gap around an isolated p-well also passes the kit's DRC and LVS, and so does a well pocket that nothing ties. The project's own checks in `scirect.checks` cover finger counts, closed guard rings, floating well nodes in the extracted netlists and the dummy gates of the common-centroid pairs, and `make check` runs them on every laid-out cell of the configurations in `signoff/`. The checks, their faults and their known limits are described in `doc/primitives.rst`.
 
 ## Layout
 
@@ -36,7 +36,7 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 |---|---|
 | `scirect/kit.py` | kit location, layer table read from the kit's KLayout layer properties, rule values read from the kit's tech file |
 | `scirect/layout/` | multi-finger MOS, tap rings, isolated p-well, cross-coupled stage pair, common-centroid pair, cap_cmim array |
-| `scirect/checks/` | the project's own layout checks: guard rings, finger counts, dummy gates (`python -m scirect.checks`) |
+| `scirect/checks/` | the project's own layout checks: guard rings and floating wells, finger counts, dummy gates (`python -m scirect.checks`) |
 | `scirect/balance.py` | capacitance balance of the matched nets of pair cells, read from an extracted netlist |
 | `scirect/build.py` | writes every layout to `build/gds` |
 | `scirect/schematic.py` | writes the xschem schematics of the MOS, pair and cap_cmim parameter grids |

@@ -407,11 +407,18 @@ def test_cell_fails_on_a_floating_well_with_closed_rings(tmp_path):
         guard_ring.check_cell(path, tmp_path / "absent.spice")
 
 
-def test_built_cc_pair_fails_on_its_extracted_fixture(built):
+def test_built_cc_pair_fails_on_its_extracted_fixture(built, capsys):
     outcome = guard_ring.check_cell(built / "cc_pair.gds", FIXTURES / "cc_pair.spice")
     print(outcome.line())
     assert outcome.failed
     assert "well_30_17_3_28" in outcome.line() and "well_n4_19_3_28" in outcome.line()
+
+    # Run the same through the command line
+    status = main(["guard-ring", str(built / "cc_pair.gds"), "--extracted", str(FIXTURES / "{cell}.spice")])
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 1
+    assert "FAIL  guard_ring cc_pair: cc_pair: floating well node well_30_17_3_28" in out
 
 
 # Finger counts
@@ -619,6 +626,13 @@ def test_extracted_cc_pair_with_one_finger_less_fails(tmp_path, extracted_cc_pai
     outcome = run_fingers(write_netlist(tmp_path, "cc_pair.spice", lines), schematic, cell="cc_pair")
     assert outcome.failed
     assert "layout has 4 fingers, schematic 5" in outcome.line() or "layout has 9 fingers, schematic 10" in outcome.line()
+
+
+@pytest.mark.xfail(strict=True, reason="cc_pair's nBuLay sticks out of the pMOS NWell in two strips, which Magic "
+                                       "extracts as two floating p-type pockets until the layout closes them")
+def test_extracted_cc_pair_has_no_floating_well(extracted_cc_pair):
+    extracted, schematic = extracted_cc_pair
+    assert run_wells(extracted, cell="cc_pair") == []
 
 
 # Finger counts of a hierarchical path schematic

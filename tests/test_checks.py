@@ -269,7 +269,7 @@ def five_stages(tmp_path, name="path_case", broken=None):
 
 
 def test_five_stage_wells_are_found_closed(tmp_path):
-    path, pitch, well = five_stages(tmp_path)
+    path, _, _ = five_stages(tmp_path)
     outcome = run_ring(path)
     assert outcome.status == PASS
     assert outcome.line().count("NWell ring and p+ ring closed around 8 gates") == 5
@@ -631,7 +631,7 @@ def test_extracted_cc_pair_with_one_finger_less_fails(tmp_path, extracted_cc_pai
 @pytest.mark.xfail(strict=True, reason="cc_pair's nBuLay sticks out of the pMOS NWell in two strips, which Magic "
                                        "extracts as two floating p-type pockets until the layout closes them")
 def test_extracted_cc_pair_has_no_floating_well(extracted_cc_pair):
-    extracted, schematic = extracted_cc_pair
+    extracted, _ = extracted_cc_pair
     assert run_wells(extracted, cell="cc_pair") == []
 
 

@@ -69,6 +69,7 @@ def test_libraries_follow_the_devices():
     (".subckt a A B\nC1 A B 1f\n.ends\n", "no kit device"),
 ])
 def test_libraries_fail_on_devices_without_a_corner(text, message):
+    print(f"must fail with {message!r}")
     with pytest.raises(BenchError, match=message):
         path_speed.libraries(definitions(text), "case")
 
@@ -93,18 +94,21 @@ def test_difference_limit_in_both_orders(full, merged, fails):
 
 
 def test_difference_is_signed_against_full():
+    print("merged above full is positive, below is negative")
     assert path_speed.difference_pct(0.5, 0.501) == pytest.approx(0.2)
     assert path_speed.difference_pct(0.501, 0.5) == pytest.approx(-100 * 0.001 / 0.501)
 
 
 @pytest.mark.parametrize("full", [0.0, -0.1, float("nan")])
 def test_non_positive_full_output_fails(full):
+    print(f"full VOUT {full} must fail")
     with pytest.raises(BenchError, match="must be positive"):
         path_speed.compare("case", full, 0.5)
 
 
 @pytest.mark.parametrize("text", ["0", "-1", "two", "1.5"])
 def test_bad_job_count_fails(text):
+    print(f"--jobs {text} must fail")
     with pytest.raises(SystemExit):
         path_speed.main(["--jobs", text])
 

@@ -96,6 +96,7 @@ def test_other_lines_pass_unchanged():
 def test_crlf_endings_are_kept():
     text = (CASES / "hand.spice").read_text().replace("\n", "\r\n")
     result = reduce.reduce_text(text, "crlf")
+    print(repr(result.text))
     assert result.text.count("\r\n") == result.text.count("\n") == len(text.splitlines()) - 3
     assert "Cw1 D  GND   2.25e-16\r\n" in result.text
 
@@ -154,6 +155,7 @@ def test_fingers_of_different_subcircuits_stay_apart():
     line = "X1 D G S B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u\n"
     text = f".subckt one D S G B\n{line}.ends\n.subckt two D S G B\n{line}.ends\n"
     result = reduce.reduce_text(text, "scopes")
+    print(f"two subcircuits: {result.before} instances before, {result.after} after")
     assert (result.before, result.after) == (2, 2)
     assert result.text == text
 
@@ -205,6 +207,7 @@ def test_kit_devices_and_own_subcircuits_pass():
     text = (".subckt leaf A B\nXC1 A B cap_cmim w=5u l=5u\n.ends leaf\n"
             ".subckt top A B\nX1 A B leaf\nXR1 A B rppd w=0.5u l=2u\n.ends top\n")
     result = reduce.reduce_text(text, "leaves")
+    print(f"kit leaves and own subcircuits: {result.before} MOS instances")
     assert result.text == text
     assert (result.before, result.after) == (0, 0)
 

@@ -985,7 +985,7 @@ fail the check, and so does a missing netlist.
 Faults
 ~~~~~~
 
-Four faults in ``signoff/primitives.toml`` each plant a layout bug that only
+Five faults in ``signoff/primitives.toml`` each plant a layout bug that only
 these checks catch. Each is a patch in ``tests/faults/`` that signoff applies
 to a copy of the project, rebuilds with ``make gds`` and judges by running
 ``make check``, which must fail and print the text in the last column.
@@ -1017,14 +1017,21 @@ to a copy of the project, rebuilds with ``make gds`` and judges by running
        schematic keeps MD1 and MD2, so LVS fails too, but the fault is judged
        by the dummy check.
      - ``is on GA, not on B``
+   * - ``floating_well``
+     - The stage pair's nBuLay under the pMOS well starts 1 um inside the
+       isolation ring again, so that its corners stick out of the NWell
+       beside the ring. Magic extracts them as two floating p-type pockets in
+       ``cc_pair`` and in every stage of the paths.
+     - ``and tied by nothing else``
 
 In the run of ``signoff run signoff/primitives.toml`` by ``make`` that gave the
-balance figures above, signoff passed all four faults. ``make check`` exited
+balance figures above, signoff passed the first four faults. ``make check`` exited
 non-zero on each faulted copy and printed the expected text. Under
 ``no_guard_ring`` and ``no_guard_ring_pplus`` the guard-ring check failed
 ``isolated_pwell`` and ``cc_pair``. Under ``fingers_halved`` the finger check
 failed the one halved cell, and under ``no_dummy`` the dummy check failed all
-five pairs.
+five pairs. ``signoff run signoff/primitives.toml --only faults`` passed
+``floating_well`` too, after the stage pair's pockets were closed.
 
 Known limits
 ~~~~~~~~~~~~

@@ -11,7 +11,7 @@ from .spice import NetlistError
 JUNCTIONS = ("ad", "as", "pd", "ps")
 REVERSED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SIZES = ("w", "l")
-SUMMED = ("w", *JUNCTIONS)
+COUNTS = ("ng", "m")
 
 
 @dataclass
@@ -25,7 +25,7 @@ class Statement:
 
 @dataclass
 class Finger:
-    """A kit MOS line: nets and words as written, numbers in SI units."""
+    """A kit MOS line: nets and words as written, numbers in SI units, and its m as the finger count."""
 
     name: str
     model: str
@@ -46,7 +46,11 @@ class Finger:
 
 @dataclass
 class Device:
-    """One merged instance: the first finger's name, nets and orientation, with the totals of all its fingers."""
+    """One merged instance: the first finger's name, nets and orientation, with the totals of all its fingers.
+
+    W and the diffusion totals are summed over the fingers, each finger's diffusion taken in the
+    first finger's orientation.
+    """
 
     first: Finger
     members: list = field(default_factory=list)
@@ -64,9 +68,11 @@ class Device:
         self.members.append(finger)
 
     def total(self):
-        for key in SUMMED:
+        self.totals["w"] = math.fsum(member.fingers * member.values["w"] for member in self.members)
+        for key in JUNCTIONS:
             self.totals[key] = math.fsum(
-                member.values[REVERSED.get(key, key) if self.reversed(member) else key] for member in self.members)
+                member.fingers * member.values[REVERSED[key] if self.reversed(member) else key]
+                for member in self.members)
         return self
 
 
@@ -128,9 +134,10 @@ def read_finger(words, model, nets, params, statement, where):
         if key not in params:
             raise NetlistError(f"{where}: {model} {name} has no {key}")
         values[key] = number(params[key], key, name, where, positive=key in SIZES)
-    fingers = whole(params["ng"], "ng", name, where) if "ng" in params else 1
-    if "m" in params and whole(params["m"], "m", name, where) != 1:
-        raise NetlistError(f"{where}: {name} has m={params['m']}; only single devices are merged")
+    if "ng" in params and whole(params["ng"], "ng", name, where) != 1:
+        raise NetlistError(f"{where}: {name} has ng={params['ng']}; only single fingers are merged, because the "
+                           f"kit's models divide the gate fringe capacitance by ng")
+    fingers = whole(params["m"], "m", name, where) if "m" in params else 1
     return Finger(name, model, tuple(nets), params, values, fingers, statement)
 
 
@@ -138,20 +145,26 @@ def key_of(finger, scope):
     """Fingers with equal keys merge. Lengths are compared on a picometre grid, so that 0.5u and 500n are equal."""
     drain, gate, source, body = (net.lower() for net in finger.nets)
     others = tuple(sorted((key, value.lower()) for key, value in finger.params.items()
-                          if key not in (*SUMMED, "l", "ng", "m")))
+                          if key not in (*SIZES, *JUNCTIONS, *COUNTS)))
     return (scope, finger.model.lower(), gate, body, frozenset((drain, source)),
-            picometres(finger.values["l"]), picometres(finger.values["w"] / finger.fingers), others)
+            picometres(finger.values["l"]), picometres(finger.values["w"]), others)
 
 
 def merged_line(device):
+    """One finger's W with m equal to the finger count, and the mean diffusion of a finger.
+
+    The model multiplies by m, so the diffusion totals stay those of the fingers, and every finger
+    keeps its own gate fringe. A merge into ng fingers would not, since the kit divides cfrw by ng.
+    """
     first = device.first
+    count = device.fingers
     words = [first.name, *first.nets, first.model]
     for key, value in first.params.items():
-        if key in SUMMED:
-            words.append(f"{key}={si(device.totals[key])}")
-        elif key != "ng":
+        if key in JUNCTIONS:
+            words.append(f"{key}={si(device.totals[key] / count)}")
+        elif key not in COUNTS:
             words.append(f"{key}={value}")
-    words.append(f"ng={device.fingers}")
+    words.append(f"m={count}")
     raw = first.statement.lines[0]
     ending = raw[len(raw.rstrip("\r\n")):]
     return " ".join(words) + ending
@@ -171,10 +184,6 @@ def reduce_text(text, source="netlist"):
     Fingers merge when model, gate, body, L, finger width and every other parameter are equal and
     their drain and source are the same two nets in either order. The merged instance keeps the
     first finger's name, place and orientation. Every other line is passed on unchanged.
-
-    The merge is not neutral for the gate fringe. The kit's model cards divide cfrw by ng, so a
-    merged instance keeps the gate-drain and gate-source fringe of one finger only, about 0.2 fF
-    (lv nMOS) or 0.1 fF (lv pMOS) less per um of finger width for every other finger.
     """
     items = statements(text, source)
 

@@ -25,13 +25,18 @@ def value(device, key):
     return spice.number(device.params[key])
 
 
+def count(device):
+    return int(device.params.get("m", "1"))
+
+
 def junctions(device):
-    """Diffusion area and perimeter on each of the drain and source nets."""
+    """Diffusion area and perimeter on each of the drain and source nets, over all m fingers."""
     sides = {}
     for terminal, area, perimeter in (("d", "ad", "pd"), ("s", "as", "ps")):
         net = device.terminals[terminal]
         before = sides.get(net, (0.0, 0.0))
-        sides[net] = (before[0] + value(device, area), before[1] + value(device, perimeter))
+        sides[net] = (before[0] + count(device) * value(device, area),
+                      before[1] + count(device) * value(device, perimeter))
     return sides
 
 
@@ -50,12 +55,13 @@ def test_hand_case_sums_fingers_in_both_orientations():
 
     # X1 and X3 as written, X2 with its drain and source values exchanged
     assert device.terminals == {"d": "d", "g": "g", "s": "s", "b": "b"}
-    assert int(device.params["ng"]) == 3
-    assert value(device, "w") == pytest.approx(3e-6, rel=1e-12, abs=0)
-    assert value(device, "ad") == pytest.approx((0.1 + 0.8 + 0.016) * 1e-12, rel=1e-12, abs=0)
-    assert value(device, "as") == pytest.approx((0.2 + 0.4 + 0.032) * 1e-12, rel=1e-12, abs=0)
-    assert value(device, "pd") == pytest.approx((1.1 + 1.8 + 1.016) * 1e-6, rel=1e-12, abs=0)
-    assert value(device, "ps") == pytest.approx((1.2 + 1.4 + 1.032) * 1e-6, rel=1e-12, abs=0)
+    assert int(device.params["m"]) == 3
+    assert "ng" not in device.params
+    assert value(device, "w") == pytest.approx(1e-6, rel=1e-12, abs=0)
+    assert value(device, "ad") == pytest.approx((0.1 + 0.8 + 0.016) / 3 * 1e-12, rel=1e-11, abs=0)
+    assert value(device, "as") == pytest.approx((0.2 + 0.4 + 0.032) / 3 * 1e-12, rel=1e-11, abs=0)
+    assert value(device, "pd") == pytest.approx((1.1 + 1.8 + 1.016) / 3 * 1e-6, rel=1e-11, abs=0)
+    assert value(device, "ps") == pytest.approx((1.2 + 1.4 + 1.032) / 3 * 1e-6, rel=1e-11, abs=0)
     assert spice.number(device.params["l"]) == pytest.approx(0.5e-6, rel=1e-12, abs=0)
     assert device.params["pre_layout"] == "0"
 
@@ -80,8 +86,8 @@ def test_merged_numbers_are_printed_exactly():
     _, result = reduce_case("hand.spice")
     line = next(line for line in result.text.splitlines() if line.startswith("X1 "))
     print(line)
-    assert line == ("X1 D G S B sg13_lv_nmos ad=9.16e-13 pd=3.916e-06 as=6.32e-13 ps=3.632e-06 w=3e-06 l=0.5u "
-                    "pre_layout=0 ng=3")
+    assert line == ("X1 D G S B sg13_lv_nmos ad=3.05333333333e-13 pd=1.30533333333e-06 as=2.10666666667e-13 "
+                    "ps=1.21066666667e-06 w=1u l=0.5u pre_layout=0 m=3")
 
 
 def test_other_lines_pass_unchanged():
@@ -118,21 +124,21 @@ def test_fingers_differing_in_one_thing_stay_apart():
     assert sorted(devices) == ["x1", "x2", "x3", "x4", "x5", "x7", "x8"]
     for name in ("x2", "x3", "x4", "x5", "x7", "x8"):
         print(f"{name} alone: {devices[name].params}")
-        assert "ng" not in devices[name].params
+        assert "m" not in devices[name].params
 
     # X6 is written in nanometres and drawn the other way round
     merged = devices["x1"]
-    assert int(merged.params["ng"]) == 2
-    assert value(merged, "w") == pytest.approx(2e-6, rel=1e-12, abs=0)
-    assert value(merged, "ad") == pytest.approx(0.38e-12, rel=1e-12, abs=0)
-    assert value(merged, "as") == pytest.approx(0.53e-12, rel=1e-12, abs=0)
-    assert value(merged, "pd") == pytest.approx(2.76e-6, rel=1e-12, abs=0)
-    assert value(merged, "ps") == pytest.approx(4.06e-6, rel=1e-12, abs=0)
+    assert int(merged.params["m"]) == 2
+    assert value(merged, "w") == pytest.approx(1e-6, rel=1e-12, abs=0)
+    assert value(merged, "ad") == pytest.approx(0.38e-12 / 2, rel=1e-12, abs=0)
+    assert value(merged, "as") == pytest.approx(0.53e-12 / 2, rel=1e-12, abs=0)
+    assert value(merged, "pd") == pytest.approx(2.76e-6 / 2, rel=1e-12, abs=0)
+    assert value(merged, "ps") == pytest.approx(4.06e-6 / 2, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("second, merged", [
-    ("w=2u ng=2", True),
-    ("w=2.002u ng=2", False),
+    ("w=1u m=2", True),
+    ("w=1.001u m=2", False),
     ("w=1u l=0.501u", False),
     ("w=1u pre_layout=1", False),
 ])
@@ -148,7 +154,7 @@ def test_finger_width_and_parameters_decide(second, merged):
     print(f"{second}: {result.after} instances")
     assert result.after == (1 if merged else 2)
     if merged:
-        assert "ng=3" in result.text
+        assert "m=3" in result.text
 
 
 def test_fingers_of_different_subcircuits_stay_apart():
@@ -172,7 +178,8 @@ GOOD = "X1 D G S B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u\n"
     ("X2 D G S B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=0 l=0.5u", r"two:3: w=0 of X2 must be positive"),
     ("X2 D G S B sg13_lv_nmos ad=-1p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u", r"two:3: ad=-1p of X2 must be at least"),
     ("X2 D G S B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u ng=1.5", r"two:3: ng=1.5 of X2 is not"),
-    ("X2 D G S B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u m=2", r"two:3: X2 has m=2"),
+    ("X2 D G S B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u m=1.5", r"two:3: m=1.5 of X2 is not"),
+    ("X2 D G S B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u ng=2", r"two:3: X2 has ng=2; only single"),
     ("X2", r"two:3: device line 'X2' needs nets and a model"),
     ("M2 D G S B sg13_lv_nmos w=1u l=0.5u", r"two:3: M2 is a MOS primitive"),
     ("X2 D G S B sg13_lv_nfet ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u",
@@ -253,11 +260,11 @@ def test_extracted_stage_pair_reduces_to_four_devices():
         device = named[key]
         source_sum, drain_sum = row_totals(fingers)
         sides = junctions(device)
-        print(f"{key}: ng {device.params['ng']}, W {device.params['w']}, {sides}, "
+        print(f"{key}: m {device.params['m']}, W {device.params['w']}, {sides}, "
               f"hand: {source} {source_sum}, {drain} {drain_sum}")
         assert device.terminals["b"] == source
-        assert int(device.params["ng"]) == fingers
-        assert value(device, "w") == pytest.approx(fingers * 1e-6, rel=1e-12, abs=0)
+        assert count(device) == fingers
+        assert value(device, "w") == pytest.approx(1e-6, rel=1e-12, abs=0)
         assert sides[source] == pytest.approx((source_sum[0] * 1e-12, source_sum[1] * 1e-6), rel=1e-9, abs=0)
         assert sides[drain] == pytest.approx((drain_sum[0] * 1e-12, drain_sum[1] * 1e-6), rel=1e-9, abs=0)
 
@@ -319,11 +326,16 @@ def drain_runs(ngspice, tmp_path):
     merged = reduce.reduce_text(full, "drain.spice").text
 
     # Sum the reversed finger as written, the mistake the swap prevents
-    unswapped = merged.replace("ad=3.6e-12 pd=1.32e-05 as=3e-13 ps=3.6e-06",
-                               "ad=2.5e-12 pd=1e-05 as=1.4e-12 ps=6.8e-06")
+    unswapped = merged.replace("ad=1.2e-12 pd=4.4e-06 as=1e-13 ps=1.2e-06",
+                               "ad=8.33333333333e-13 pd=3.33333333333e-06 as=4.66666666667e-13 ps=2.26666666667e-06")
     assert unswapped != merged
-    return {name: drain_capacitances(ngspice, tmp_path / name, name, text)
-            for name, text in (("full", full), ("merged", merged), ("unswapped", unswapped))}
+
+    # Merge into ng fingers, as the kit's PCell netlists do, with the totals in one instance
+    fingers = merged.replace("ad=1.2e-12 pd=4.4e-06 as=1e-13 ps=1.2e-06 w=1u l=0.5u pre_layout=0 m=3",
+                             "ad=3.6e-12 pd=1.32e-05 as=3e-13 ps=3.6e-06 w=3u l=0.5u pre_layout=0 ng=3")
+    assert fingers != merged
+    cases = (("full", full), ("merged", merged), ("unswapped", unswapped), ("ng", fingers))
+    return {name: drain_capacitances(ngspice, tmp_path / name, name, text) for name, text in cases}
 
 
 @pytest.mark.ngspice
@@ -334,21 +346,21 @@ def test_merged_junctions_match_the_full_netlist(drain_runs):
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="the kit's model cards divide the gate fringe capacitance cfrw by ng, so a "
-                                       "merged instance keeps the fringe of one finger only")
 def test_merged_gate_capacitance_matches_the_full_netlist(drain_runs):
     full, merged = drain_runs["full"], drain_runs["merged"]
-    print(f"drain-gate capacitance lost by merging: {(full['cg'] - merged['cg']) * 1e15:.4f} fF")
-    assert merged["cg"] == pytest.approx(full["cg"], rel=1e-3, abs=0)
+    print(f"drain-gate capacitance lost by merging: {(full['cg'] - merged['cg']) * 1e15:.6f} fF")
+    assert merged["cg"] == pytest.approx(full["cg"], rel=1e-6, abs=0)
+    assert merged["cd"] == pytest.approx(full["cd"], rel=1e-6, abs=0)
 
 
 @pytest.mark.ngspice
-def test_gate_capacitance_lost_matches_the_fringe_of_the_other_fingers(drain_runs):
-    # The lv nMOS card sets cfrw = 2e-16 / ng, about 0.2 fF per um of finger edge, so three merged
-    # fingers of 1 um lose the fringe of two
-    lost = drain_runs["full"]["cg"] - drain_runs["merged"]["cg"]
-    print(f"lost {lost * 1e15:.4f} fF, hand figure 0.4 fF")
+def test_ng_merge_loses_the_fringe_of_the_other_fingers(drain_runs):
+    # The lv nMOS card sets cfrw = 2e-16 / ng, about 0.2 fF per um of finger edge, so three fingers
+    # merged into ng = 3 lose the fringe of two
+    lost = drain_runs["full"]["cg"] - drain_runs["ng"]["cg"]
+    print(f"ng form lost {lost * 1e15:.4f} fF, hand figure 0.4 fF")
     assert lost == pytest.approx(2 * 0.2e-15, rel=0.05, abs=0)
+    assert drain_runs["ng"]["cb"] == pytest.approx(drain_runs["full"]["cb"], rel=1e-6, abs=0)
 
 
 # Command line

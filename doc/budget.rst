@@ -75,20 +75,126 @@ ngspice exits non-zero, prints an error, writes no waveform, stops short of
 with 8 cores (``nproc``), a CPU reported as AMD EPYC, and ngspice 45 with its
 default Sparse 1.3 solver.
 
-Budget of later blocks
-----------------------
+Paths
+-----
 
-The extracted run in the table costs 0.48 s per PSP instance per simulated
-microsecond at this step size (0.013 ms per instance per step), and the
-earlier runs cost 0.67 to 1.0 s. The whole block at about 1,600 unreduced
-instances would then take an estimated 13 to 27 minutes per simulated
-microsecond. Merging fingers with the same four nets, W, L, AS, AD, PS and PD
-leaves 16 of the 60 instances counted in this cell's extracted netlist, and if
-the block reduces in the same ratio it keeps about 430 instances at an
-estimated 3.5 to 7 minutes per simulated microsecond.
-At this cost the 1.5-minute target for one auto point allows about 105
-instance microseconds, so it holds only with a short auto transient, a larger
-step or more reduction than finger merging gives.
+The three rectifier paths were timed by ``benches/path_speed.py``, which
+runs the same transient on each path's extracted netlist, once as Magic
+wrote it and once after ``scirect.reduce`` merged the fingers of every
+device. A floating sine of 0.8 V amplitude at 900 MHz drives VINP against
+VINN, which is 0.4 V per side, VINN returns to GND through 1 GOhm, and OUT
+is loaded by 147 kOhm in parallel with 2 pF. Every node starts at 0 V, and
+the run covers 1 us with a maximum step of 27.8 ps in the typical corner at
+27 C, one ngspice thread per run. The stage pair keeps the drive of the
+stage bench above.
+
+The figures come from this command, run from the repository root on the
+machine above, four runs at a time:
+
+.. code-block:: sh
+
+   build/venv/bin/python benches/path_speed.py --cells cc_pair path_lp path_hp path_ref --jobs 4
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 12 12 16 16
+
+   * - Cell
+     - Netlist
+     - MOS instances
+     - Accepted points
+     - Wall s
+     - s per simulated us
+     - VOUT mean, last 100 ns
+   * - ``cc_pair``
+     - full
+     - 60
+     - 36,008
+     - 27.03
+     - 27.03
+     - 667.71 mV
+   * - ``cc_pair``
+     - merged
+     - 4
+     - 36,008
+     - 2.50
+     - 2.50
+     - 667.71 mV
+   * - ``path_lp``
+     - full
+     - 300
+     - 36,008
+     - 140.66
+     - 140.66
+     - 2197.48 mV
+   * - ``path_lp``
+     - merged
+     - 20
+     - 36,008
+     - 10.51
+     - 10.51
+     - 2197.48 mV
+   * - ``path_hp``
+     - full
+     - 600
+     - 36,008
+     - 294.81
+     - 294.81
+     - 867.72 mV
+   * - ``path_hp``
+     - merged
+     - 20
+     - 36,008
+     - 10.01
+     - 10.01
+     - 867.72 mV
+   * - ``path_ref``
+     - full
+     - 120
+     - 36,008
+     - 56.59
+     - 56.59
+     - 1660.84 mV
+   * - ``path_ref``
+     - merged
+     - 20
+     - 36,008
+     - 10.51
+     - 10.51
+     - 1660.84 mV
+
+On every cell the merged netlist gives the same mean VOUT as the full one to
+within 0.01 mV, far inside the 0.5 % that the bench allows, and it runs 5 to
+29 times as fast. Both cost about 0.5 s per MOS instance per simulated
+microsecond. The runs are from zero and not settled, so the VOUT figures
+compare the netlists and are no operating points.
+
+The merge writes each device as one finger's W with ``m`` equal to the
+finger count and the mean diffusion of a finger, taken in the first
+finger's orientation. A first form, with ``ng`` equal to the finger count
+and W, AS, AD, PS and PD summed, gave mean VOUT higher than the full
+netlist by 3.2 % on ``path_lp``, 15.3 % on ``path_hp`` and 2.4 % on
+``path_ref`` in the same bench. The kit's lv model cards divide the gate
+fringe capacitance ``cfrw`` by ``ng``, so an instance of ``ng`` fingers
+keeps the fringe of one finger only. By the cards' 0.2 fF (nMOS) and
+0.1 fF (pMOS) per um of finger edge, that is about 11 fF less on each A and
+B node of ``path_lp`` and 22 fF of ``path_hp``. ``tests/test_reduce.py`` shows both forms against the full
+netlist on a three-finger case at 100 MHz. The schematic netlists use
+``ng`` as the kit's symbols write it, so a schematic path carries the same
+smaller fringe.
+
+Budget of the block
+-------------------
+
+The block holds about 90 merged instances: three paths of 20, the
+comparator, the switches, the start-up supply and the force devices. At
+0.5 s per instance that is about 45 s per simulated microsecond on one
+core. The 1.5-minute target for one auto point therefore allows 2 simulated
+microseconds. It holds if the auto point settles within 2 us of its
+all-zero start. The schematic LP path settled within 1 us at 0.4 V per
+side, but the block's own start-up is not measured yet. A sweep point of
+about 1 us from the previous point's state costs about 0.75 minutes, inside
+the 1.0 minute per point of the budget table.
 
 Primitives
 ----------

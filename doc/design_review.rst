@@ -7,7 +7,7 @@ documentation, for failures in normal operation, at limits and mode changes,
 and against the budgets. One schematic run and one trial layout of an
 isolated p-well backed two of the findings. Later readings of the plan, the
 first measured stage cell and a scratch schematic run of the paths added
-findings 12 to 23.
+findings 12 to 23, and the first runs of the extracted paths finding 24.
 
 Every finding is kept here with its fix and the test or run that covers it.
 Step numbers refer to the Work order section of *Dual-path rectifier on
@@ -61,10 +61,12 @@ Plan review
        90 core-minutes. Merge identical parallel fingers in the extracted
        netlist, run the sweep as a continuation and take the switch-over
        point from the comparator's DC trip.
-     - ``benches/stage_speed.py`` measures the extracted stage pair (see
-       the simulation budget). The rest is not built yet (step 4, paths,
-       for the HP path's point, and step 6, the dual-path block, for the
-       measured budget table and CI's run time).
+     - ``benches/stage_speed.py`` measures the extracted stage pair, and
+       ``benches/path_speed.py`` one 1 us point of each path, full and
+       merged (see the simulation budget): the merged paths cost 10 to
+       10.5 s per simulated microsecond, about 45 s for the block. Not
+       built yet: step 6, the dual-path block, for the measured budget
+       table and CI's run time.
    * - 4
      - Magic writes about 1,600 PSP instances for the block, one per finger.
        A 20-device schematic path took 28 s for 2 us, which scales to about
@@ -74,14 +76,15 @@ Plan review
        set ``.ic`` on every stage output, coupling node and VREF, and measure
        milliseconds per step on the stage cell and the HP path. The auto
        point target is 1.5 minutes on the reduced netlist.
-     - ``benches/stage_speed.py`` gives 0.8 to 1.4 ms per step for the 60
-       extracted instances of the stage pair, 0.48 to 1.0 s per instance and
-       simulated microsecond. Scaled to the finger-merged block that is an
-       estimated 3.5 to 7 minutes per simulated microsecond, so finger
-       merging alone does not meet the 1.5-minute target (see the simulation
-       budget). Not built yet: step 4, paths, for the finger reduction and
-       its comparison with the full netlist, and step 6, the dual-path
-       block, for the measured budget table.
+     - ``scirect.reduce`` and its tests in ``tests/test_reduce.py``, and
+       ``benches/path_speed.py``. The three extracted paths reduce from 300,
+       600 and 120 MOS instances to 20 each, give the same mean VOUT as the
+       full netlists to 0.01 mV and cost about 0.5 s per instance per
+       simulated microsecond, so the block's 90 merged instances should
+       cost about 45 s per microsecond and an auto point that settles
+       within 2 us meets the 1.5-minute target (see the simulation budget).
+       Not built yet: step 6, the dual-path block, for the measured budget
+       table.
    * - 5
      - The settle test watched only VOUT and accepted a 0.2 % step between
        two windows of 111 ns. VREF and the capacitive-load bench settle with
@@ -261,7 +264,8 @@ Second review and the path work
 A second reading of the plan, without simulation, found the cases numbered
 12 to 15. The stage cell gave the first measured simulation cost (16). A
 review of the selection rows and the path work, with one scratch schematic
-run of the LP and HP paths, added 17 to 23. The selection and start-up
+run of the LP and HP paths, added 17 to 23. The comparison of merged and
+full extracted paths added 24. The selection and start-up
 cases are locked rows of the specification now, so the pending list holds
 them until their benches exist.
 
@@ -324,8 +328,12 @@ them until their benches exist.
      - serious
      - Merge all fingers of one device into one instance with ``ng``, summed
        W and summed AS, AD, PS and PD, aware of each finger's orientation.
-     - Not built yet. Step 4, paths, for the reduction's unit tests and its
-       one comparison with the unreduced netlist.
+     - ``tests/test_reduce.py`` (both orientations, devices that differ in
+       L, finger width, gate or body, the hand case, parasitic lines,
+       garbled lines, unknown models, empty netlists, and the extracted
+       stage pair from 60 instances to 4) and the comparison of the merged
+       with the full netlist of each path in ``benches/path_speed.py``
+       (finding 24 for the merged form).
    * - 17
      - A settled HP point is above the reconnect level by definition, so a
        margin read there cannot go negative. With finding 12's trips and a
@@ -403,3 +411,22 @@ them until their benches exist.
        The falling branch of the sweep shows which state the block reaches.
      - Not built yet. Step 4, paths, for the path study's table, and
        step 6, the dual-path block, for the sweep bench.
+   * - 24
+     - The planned merge writes each device with ``ng`` equal to the finger
+       count and W, AS, AD, PS and PD summed. The kit's lv model cards
+       divide the gate fringe capacitance ``cfrw`` by ``ng``, so the merged
+       instance keeps the fringe of one finger only. In a 1 us run at tt and
+       0.4 V per side, mean VOUT of the merged paths was higher than the
+       full netlists' by 3.2 % (LP), 15.3 % (HP) and 2.4 % (REF), beyond the
+       0.5 % comparison limit. The stage pair, driven directly on A and B,
+       hid it (0.006 %).
+     - serious
+     - Write each merged device as one finger's W with ``m`` equal to the
+       finger count and the mean diffusion of a finger, in the first
+       finger's orientation. The model multiplies every finger by ``m``,
+       fringe included. Lines with ``ng`` above 1 are refused.
+     - ``test_merged_gate_capacitance_matches_the_full_netlist`` and
+       ``test_ng_merge_loses_the_fringe_of_the_other_fingers`` in
+       ``tests/test_reduce.py`` (a three-finger case at 100 MHz), and
+       ``benches/path_speed.py`` (merged against full within 0.01 mV on all
+       three paths).

@@ -177,16 +177,20 @@ def cmim_schematic(entry, source="scirect.schematic"):
     lines.append(f"C {{iopin.sym}} {port} {top_row} 0 0 {{name=p1 lab=PLUS}}")
     lines.append(f"C {{iopin.sym}} {port} {bottom_row} 0 0 {{name=p2 lab=MINUS}}")
     for number, x in enumerate(positions, start=1):
-        lines += [
-            f"C {{sg13g2_pr/cap_cmim.sym}} {x} 0 0 0 {{name=C{number}",
-            "model=cap_cmim",
-            f"w={size_text(side)}",
-            f"l={size_text(side)}",
-            "m=1",
-            "spiceprefix=X",
-            "}",
-        ]
+        lines += cmim_instance(f"C{number}", x, 0, side)
     return "\n".join(lines) + "\n"
+
+
+def cmim_instance(name, x, y, side):
+    return [
+        f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name}",
+        "model=cap_cmim",
+        f"w={size_text(side)}",
+        f"l={size_text(side)}",
+        "m=1",
+        "spiceprefix=X",
+        "}",
+    ]
 
 
 STAGE_SCHEMATIC = Path(__file__).resolve().parents[1] / "xschem" / "cc_pair.sch"
@@ -257,17 +261,10 @@ def path_schematic(path, source="scirect.schematic"):
         lines.append(f"C {{iopin.sym}} 0 {number * 40} 0 1 {{name=p{number} lab={port}}}")
 
     def capacitor(name, x, y, top, bottom, value_ff):
-        side = paths.cap_side_um(value_ff)
         return [
             f"C {{lab_pin.sym}} {x + CMIM_TOP[0]} {y + CMIM_TOP[1]} 0 1 {{name=l_{name}_t lab={top}}}",
             f"C {{lab_pin.sym}} {x + CMIM_BOTTOM[0]} {y + CMIM_BOTTOM[1]} 0 1 {{name=l_{name}_b lab={bottom}}}",
-            f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name}",
-            "model=cap_cmim",
-            f"w={size_text(side)}",
-            f"l={size_text(side)}",
-            "m=1",
-            "spiceprefix=X",
-            "}",
+            *cmim_instance(name, x, y, paths.cap_side_um(value_ff)),
         ]
 
     # Draw one column per stage

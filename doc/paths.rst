@@ -117,9 +117,11 @@ via was not studied. Every TopMetal1 shape keeps at least 1.2 um from a MIM
 that it does not belong to.
 
 Adjacent stage wells are on different nets, so the kit's nBuLay and NWell
-spacing rules (NBL.c, NW.b1) hold between them. At the band pitch they are
-about 10 um apart, and the generator refuses a stage pair that would come
-closer. A stage pair must also fit under its band's A and B lines, which
+spacing rules (NBL.c, 3.2 um, and NW.b1, 1.8 um) hold between them. At the
+band pitch the nBuLay of neighbouring stages is 14.1 um apart and their
+NWell 12.8 um, as ``test_stage_wells_keep_the_kit_spacing`` in
+``tests/test_paths.py`` measures on all three paths, and the generator
+refuses a stage pair that would come closer than the rules. A stage pair must also fit under its band's A and B lines, which
 limits the finger width to about 6 um.
 
 .. list-table::
@@ -236,6 +238,3 @@ Known limits
   cards divide the gate fringe capacitance by ``ng``. By the cards'
   figures a schematic path therefore has about 11 fF (LP) or 22 fF (HP)
   less on each A and B node than its extracted netlist. Compare schematic and extracted results with this in mind.
-* The spacing between stage wells is judged by the kit's DRC. The project's
-  tests check only that the generator refuses a stage pair that would break
-  it.

@@ -132,6 +132,32 @@ def test_buried_layer_leaves_no_pocket(tmp_path, name):
     assert pockets.is_empty()
 
 
+def nearest_um(region, reach_um):
+    """Smallest distance between two different polygons of `region`, within `reach_um`."""
+    pairs = region.isolated_check(int(reach_um * 1000))
+    return min((pair.distance() / 1000 for pair in pairs.each()), default=None)
+
+
+@pytest.mark.parametrize("name", list(paths.PATHS))
+def test_stage_wells_keep_the_kit_spacing(tmp_path, name):
+    layout, top = write_path(tmp_path, paths.path(name))
+    for layer, rule in (("nBuLay", "NBL_c"), ("NWell", "NW_b1")):
+        region = inspect.layer_region(layout, top, layer)
+        nearest = nearest_um(region, 50.0)
+        print(f"{name}: {region.count()} {layer} shapes, nearest two {nearest} um apart, {rule} {kit.rule(rule)} um")
+        assert region.count() == 5
+        assert nearest is not None and nearest >= kit.rule(rule)
+
+
+def test_nearest_distance_sees_two_boxes_just_inside_the_rule():
+    rule = kit.rule("NBL_c")
+    gap = int(round(rule * 1000)) - 5
+    region = db.Region([db.Box(0, 0, 2000, 2000), db.Box(2000 + gap, 0, 4000 + gap, 2000)])
+    print(f"two boxes {gap / 1000} um apart against {rule} um")
+    assert nearest_um(region, 50.0) == pytest.approx(gap / 1000)
+    assert nearest_um(region, 50.0) < rule
+
+
 # Capacitor units
 @pytest.mark.parametrize("name", list(paths.PATHS))
 def test_fifteen_units_of_the_schematic_sides(tmp_path, name):

@@ -237,4 +237,7 @@ Known limits
 * The schematic netlists write each device with ``ng``, and the kit's model
   cards divide the gate fringe capacitance by ``ng``. By the cards'
   figures a schematic path therefore has about 11 fF (LP) or 22 fF (HP)
-  less on each A and B node than its extracted netlist. Compare schematic and extracted results with this in mind.
+  less on each A and B node than its extracted netlist. Compare schematic
+  and extracted results with this in mind.
+* The subcircuit labels are left out on purpose, so a bench that probes a
+  stage's inner net must go through the top-cell labels.

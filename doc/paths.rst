@@ -239,5 +239,3 @@ Known limits
   figures a schematic path therefore has about 11 fF (LP) or 22 fF (HP)
   less on each A and B node than its extracted netlist. Compare schematic
   and extracted results with this in mind.
-* The subcircuit labels are left out on purpose, so a bench that probes a
-  stage's inner net must go through the top-cell labels.

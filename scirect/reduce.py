@@ -13,6 +13,11 @@ REVERSED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SIZES = ("w", "l")
 COUNTS = ("ng", "m")
 
+# The kit's junction model is linear in the diffusion area above about 5e-16 m2 and in the
+# perimeter above about the finger width, where it clamps; fingers below these bounds merge apart
+SMALL_AREA = 1e-15
+PERIMETER_MARGIN = 0.1e-6
+
 
 @dataclass
 class Statement:
@@ -141,13 +146,32 @@ def read_finger(words, model, nets, params, statement, where):
     return Finger(name, model, tuple(nets), params, values, fingers, statement)
 
 
+def computed(finger):
+    """The kit's model ignores all four diffusion values of a finger with as = 0 and computes them."""
+    return finger.values["as"] <= 1e-50
+
+
+def diffusion_classes(finger):
+    """Each diffusion net of a finger, with whether its area is small and its perimeter in the model's clamp."""
+    limit = finger.values["w"] + PERIMETER_MARGIN
+    sides = ((finger.drain, "ad", "pd"), (finger.source, "as", "ps"))
+    return frozenset((net, finger.values[area] < SMALL_AREA, finger.values[perimeter] < limit)
+                     for net, area, perimeter in sides)
+
+
 def key_of(finger, scope):
-    """Fingers with equal keys merge. Lengths are compared on a picometre grid, so that 0.5u and 500n are equal."""
+    """Fingers with equal keys merge. Lengths are compared on a picometre grid, so that 0.5u and 500n are equal.
+
+    The mean diffusion of the merged instance is exact only where the model is linear in it, so fingers
+    whose diffusion the model computes, and fingers with a small area or a perimeter in the model's
+    clamp on a net, merge only with their like.
+    """
     drain, gate, source, body = (net.lower() for net in finger.nets)
     others = tuple(sorted((key, value.lower()) for key, value in finger.params.items()
                           if key not in (*SIZES, *JUNCTIONS, *COUNTS)))
+    diffusion = ("computed",) if computed(finger) else ("given", diffusion_classes(finger))
     return (scope, finger.model.lower(), gate, body, frozenset((drain, source)),
-            picometres(finger.values["l"]), picometres(finger.values["w"]), others)
+            picometres(finger.values["l"]), picometres(finger.values["w"]), diffusion, others)
 
 
 def merged_line(device):
@@ -160,7 +184,9 @@ def merged_line(device):
     count = device.fingers
     words = [first.name, *first.nets, first.model]
     for key, value in first.params.items():
-        if key in JUNCTIONS:
+        if key in JUNCTIONS and computed(first):
+            words.append(f"{key}=0")
+        elif key in JUNCTIONS:
             words.append(f"{key}={si(device.totals[key] / count)}")
         elif key not in COUNTS:
             words.append(f"{key}={value}")

@@ -60,8 +60,8 @@ def test_hand_case_sums_fingers_in_both_orientations():
     assert value(device, "w") == pytest.approx(1e-6, rel=1e-12, abs=0)
     assert value(device, "ad") == pytest.approx((0.1 + 0.8 + 0.016) / 3 * 1e-12, rel=1e-11, abs=0)
     assert value(device, "as") == pytest.approx((0.2 + 0.4 + 0.032) / 3 * 1e-12, rel=1e-11, abs=0)
-    assert value(device, "pd") == pytest.approx((1.1 + 1.8 + 1.016) / 3 * 1e-6, rel=1e-11, abs=0)
-    assert value(device, "ps") == pytest.approx((1.2 + 1.4 + 1.032) / 3 * 1e-6, rel=1e-11, abs=0)
+    assert value(device, "pd") == pytest.approx((1.5 + 1.8 + 1.216) / 3 * 1e-6, rel=1e-11, abs=0)
+    assert value(device, "ps") == pytest.approx((1.6 + 1.4 + 1.232) / 3 * 1e-6, rel=1e-11, abs=0)
     assert spice.number(device.params["l"]) == pytest.approx(0.5e-6, rel=1e-12, abs=0)
     assert device.params["pre_layout"] == "0"
 
@@ -86,8 +86,8 @@ def test_merged_numbers_are_printed_exactly():
     _, result = reduce_case("hand.spice")
     line = next(line for line in result.text.splitlines() if line.startswith("X1 "))
     print(line)
-    assert line == ("X1 D G S B sg13_lv_nmos ad=3.05333333333e-13 pd=1.30533333333e-06 as=2.10666666667e-13 "
-                    "ps=1.21066666667e-06 w=1u l=0.5u pre_layout=0 m=3")
+    assert line == ("X1 D G S B sg13_lv_nmos ad=3.05333333333e-13 pd=1.50533333333e-06 as=2.10666666667e-13 "
+                    "ps=1.41066666667e-06 w=1u l=0.5u pre_layout=0 m=3")
 
 
 def test_other_lines_pass_unchanged():
@@ -155,6 +155,38 @@ def test_finger_width_and_parameters_decide(second, merged):
     assert result.after == (1 if merged else 2)
     if merged:
         assert "m=3" in result.text
+
+
+def test_fingers_whose_diffusion_the_model_computes_merge_apart():
+    _, result = reduce_case("computed.spice")
+    print(result.text)
+    devices = merged_devices(result.text, "drain")
+    assert (result.before, result.after) == (3, 2)
+    assert "m" not in devices["x1"].params
+    computed = devices["x2"]
+    assert count(computed) == 2
+    assert all(value(computed, key) == 0 for key in ("ad", "as", "pd", "ps"))
+
+
+@pytest.mark.parametrize("diffusion, merged", [
+    ("as=0.2p ps=1.11u", True),
+    ("as=0.2p ps=1.09u", False),
+    ("as=0.2p ps=0", False),
+    ("ad=0.0011p pd=1.4u as=0.2p ps=1.4u", True),
+    ("ad=0.0009p pd=1.4u as=0.2p ps=1.4u", False),
+    ("ad=0 pd=1.4u as=0.2p ps=1.4u", False),
+])
+def test_small_area_or_clamped_perimeter_merges_apart(diffusion, merged):
+    words = dict(word.split("=") for word in "ad=0.2p pd=1.4u".split())
+    words.update(word.split("=") for word in diffusion.split())
+    params = " ".join(f"{key}={item}" for key, item in words.items())
+    text = (".subckt two D S G B\n"
+            "X1 D G S B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u\n"
+            f"X2 S G D B sg13_lv_nmos {params} w=1u l=0.5u\n"
+            ".ends two\n")
+    result = reduce.reduce_text(text, "two")
+    print(f"{diffusion} on w=1u: {result.after} instances")
+    assert result.after == (1 if merged else 2)
 
 
 def test_fingers_of_different_subcircuits_stay_apart():
@@ -361,6 +393,18 @@ def test_ng_merge_loses_the_fringe_of_the_other_fingers(drain_runs):
     print(f"ng form lost {lost * 1e15:.4f} fF, hand figure 0.4 fF")
     assert lost == pytest.approx(2 * 0.2e-15, rel=0.05, abs=0)
     assert drain_runs["ng"]["cb"] == pytest.approx(drain_runs["full"]["cb"], rel=1e-6, abs=0)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("case", ["computed.spice", "short.spice"])
+def test_fingers_merged_apart_match_the_full_netlist(ngspice, tmp_path, case):
+    full = (CASES / case).read_text()
+    merged = reduce.reduce_text(full, case)
+    assert (merged.before, merged.after) == (3, 2)
+    results = {name: drain_capacitances(ngspice, tmp_path / name, name, text)
+               for name, text in (("full", full), ("merged", merged.text))}
+    for key in ("cd", "cg", "cb"):
+        assert results["merged"][key] == pytest.approx(results["full"][key], rel=1e-6, abs=0)
 
 
 # Command line

@@ -183,6 +183,24 @@ netlist on a three-finger case at 100 MHz. The schematic netlists use
 ``ng`` as the kit's symbols write it, so a schematic path carries the same
 smaller fringe.
 
+The mean diffusion of a finger is exact only where the kit's junction
+model is linear in it. The model computes all four values itself for a
+finger given with ``as`` = 0, it bends below about 5e-16 m2 of area, and it
+clamps the perimeter below about the finger width. Fingers in any of these
+cases merge only with fingers in the same case on the same net. The path
+netlists have none, and ``cc_pair`` and the paths reduce to the counts
+above either way. The common-centroid pairs have dummy fingers with
+``as`` = 0 beside dummies with their diffusion given.
+
+The kit's mismatch library draws one threshold shift per instance, with
+its spread divided by the square root of ``m``. A merged device then has
+the right spread but one draw for all its fingers. In a Monte Carlo run of
+500 seeds of one 20-finger lv nMOS at 0.2 V gate drive, the full netlist's
+mean drain current was 1.5 % above the nominal and the merged one's on
+it, because the sum of 20 independent exponentials is larger. A Monte
+Carlo bench should therefore compare its merged netlist with the full one
+once before it relies on it.
+
 Budget of the block
 -------------------
 

@@ -265,7 +265,7 @@ A second reading of the plan, without simulation, found the cases numbered
 12 to 15. The stage cell gave the first measured simulation cost (16). A
 review of the selection rows and the path work, with one scratch schematic
 run of the LP and HP paths, added 17 to 23. The comparison of merged and
-full extracted paths added 24. The selection and start-up
+full extracted paths added 24, and a review of its fix 25. The selection and start-up
 cases are locked rows of the specification now, so the pending list holds
 them until their benches exist.
 
@@ -430,3 +430,27 @@ them until their benches exist.
        ``tests/test_reduce.py`` (a three-finger case at 100 MHz), and
        ``benches/path_speed.py`` (merged against full within 0.01 mV on all
        three paths).
+   * - 25
+     - A review of the merged form found three cases where a mean
+       diffusion per finger is not exact. A finger with ``as`` = 0 makes the
+       kit's model compute all four values, so merging it with a finger
+       that gives them moved the drain-body capacitance by -28.5 % in a
+       two-finger case and the source-node capacitance of
+       ``centroid_lvn_w4p00_l1p00_nf4`` by -1.08 %. The junction model bends
+       below about 5e-16 m2 of area and clamps the perimeter below about
+       the finger width, which moved a drain-body capacitance by -5.6 %.
+       The mismatch library draws once per merged device, which put the
+       mean drain current of 20 merged fingers 1.5 % below the full
+       netlist's in 500 seeds.
+     - minor
+     - Fingers with ``as`` = 0, with a small area or with a clamped
+       perimeter on a net merge only with their like, and a merged group
+       of computed fingers keeps ``as`` = 0. A Monte Carlo bench compares
+       its merged netlist with the full one once before it relies on it.
+     - ``test_fingers_whose_diffusion_the_model_computes_merge_apart``,
+       ``test_small_area_or_clamped_perimeter_merges_apart`` (just above
+       and below each bound) and
+       ``test_fingers_merged_apart_match_the_full_netlist`` (ngspice, to
+       1e-6) in ``tests/test_reduce.py``. The path netlists have no such
+       finger. Not built yet: the Monte Carlo comparison, with the first
+       Monte Carlo bench.

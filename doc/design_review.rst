@@ -442,7 +442,7 @@ them until their benches exist.
        The mismatch library draws once per merged device, which put the
        mean drain current of 20 merged fingers 1.5 % below the full
        netlist's in 500 seeds.
-     - minor
+     - serious
      - Fingers with ``as`` = 0, with a small area or with a clamped
        perimeter on a net merge only with their like, and a merged group
        of computed fingers keeps ``as`` = 0. A Monte Carlo bench compares

@@ -118,53 +118,67 @@ def split_instance(words, where):
                     where)
 
 
+def walk(lines, source="netlist", skip_control=False):
+    """Logical lines as (line number, text, words, lower-case name of the subcircuit they are in, or None).
+
+    The .subckt and .ends lines come with the name of the subcircuit they open or close. A .subckt
+    inside a .subckt, a .subckt without a name, an .ends without .subckt and a subcircuit without
+    .ends raise NetlistError.
+    """
+    subcircuit = None
+    in_control = False
+    for number, text in lines:
+        where = f"{source}:{number}"
+        words = text.split()
+        head = words[0].lower()
+
+        # Skip control blocks
+        if skip_control and (in_control or head == ".control"):
+            in_control = head != ".endc"
+            continue
+
+        # Open and close subcircuits
+        if head == ".subckt":
+            if subcircuit is not None:
+                raise NetlistError(f"{where}: .subckt inside .subckt {subcircuit}")
+            if len(words) < 2:
+                raise NetlistError(f"{where}: .subckt without a name")
+            subcircuit = words[1].lower()
+        elif head == ".ends" and subcircuit is None:
+            raise NetlistError(f"{where}: .ends without .subckt")
+        yield number, text, words, subcircuit
+        if head == ".ends":
+            subcircuit = None
+    if subcircuit is not None:
+        raise NetlistError(f"{source}: subcircuit {subcircuit} has no .ends")
+
+
 def read_definitions(text, source="netlist"):
     """Subcircuits by lower-case name with their instance lines, and the nets made global by .global."""
     definitions = {}
     global_nets = set()
     current = None
-    in_control = False
-    for number, line in logical_lines(text):
+    for number, _, words, subcircuit in walk(logical_lines(text), source, skip_control=True):
         where = f"{source}:{number}"
-        words = line.split()
         head = words[0].lower()
-
-        # Skip control blocks
-        if in_control:
-            in_control = head != ".endc"
-            continue
-        if head == ".control":
-            in_control = True
-            continue
-
         if head == ".subckt":
-            if current is not None:
-                raise NetlistError(f"{where}: .subckt inside .subckt {current.name}")
-            if len(words) < 2:
-                raise NetlistError(f"{where}: .subckt without a name")
-            name = words[1].lower()
-            if name in definitions:
-                raise NetlistError(f"{where}: subcircuit {name} defined twice")
+            if subcircuit in definitions:
+                raise NetlistError(f"{where}: subcircuit {subcircuit} defined twice")
             ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
-            current = Definition(name, ports, where)
+            current = Definition(subcircuit, ports, where)
         elif head == ".ends":
-            if current is None:
-                raise NetlistError(f"{where}: .ends without .subckt")
-            definitions[current.name] = current
-            current = None
+            definitions[subcircuit] = current
         elif head == ".global":
             global_nets.update(word.lower() for word in words[1:])
-        elif current is None:
+        elif subcircuit is None:
             continue
         elif head.startswith("."):
             if head not in (".param", ".model"):
-                raise NetlistError(f"{where}: {words[0]} inside subcircuit {current.name}")
+                raise NetlistError(f"{where}: {words[0]} inside subcircuit {subcircuit}")
         elif head[0] == "m":
             raise NetlistError(f"{where}: {words[0]} is a MOS primitive, but the kit's devices are subcircuits")
         elif head[0] == "x":
             current.instances.append(split_instance(words, where))
-    if current is not None:
-        raise NetlistError(f"{source}: subcircuit {current.name} has no .ends")
     return definitions, global_nets
 
 

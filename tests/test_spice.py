@@ -192,3 +192,58 @@ def test_kit_devices_keep_every_kit_leaf_with_its_nets():
     # Keep the MOS devices in the same order as mos_devices
     mos = [device.name for device in spice.mos_devices(text, "path_lp", "xdut", PATH_NETS)]
     assert mos == [device.name for device in devices if device.model != "cap_cmim"]
+
+
+# Subcircuit walker
+WALKED = """* walker case
+.global vdd
+.subckt one A
+X0 A
++ B sg13_lv_nmos w=1u
+.ends one
+.control
+.subckt hidden P
+.endc
+.SUBCKT Two P
+R1 P 0 1k
+.ends
+"""
+
+
+def walked(text, skip_control=True):
+    lines = spice.logical_lines(text)
+    return [(number, line, subcircuit) for number, line, _, subcircuit in spice.walk(lines, "case", skip_control)]
+
+
+def test_walker_names_the_subcircuit_of_each_line():
+    lines = walked(WALKED)
+    for line in lines:
+        print(line)
+    assert lines == [
+        (2, ".global vdd", None),
+        (3, ".subckt one A", "one"),
+        (4, "X0 A B sg13_lv_nmos w=1u", "one"),
+        (6, ".ends one", "one"),
+        (10, ".SUBCKT Two P", "two"),
+        (11, "R1 P 0 1k", "two"),
+        (12, ".ends", "two"),
+    ]
+
+
+def test_walker_reads_control_blocks_when_told():
+    print("the .subckt in the control block stays open without skip_control")
+    with pytest.raises(spice.NetlistError, match=r"case:10: \.subckt inside \.subckt hidden"):
+        walked(WALKED, skip_control=False)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt a P\n.subckt b P\n.ends\n.ends\n", r"case:2: \.subckt inside \.subckt a"),
+    (".subckt\n.ends\n", r"case:1: \.subckt without a name"),
+    (".subckt a P\nX1 P b\n", r"case: subcircuit a has no \.ends"),
+    ("X1 P b\n.ends\n", r"case:2: \.ends without \.subckt"),
+    (".control\n.subckt a P\n.endc\n.ends\n", r"case:4: \.ends without \.subckt"),
+])
+def test_walker_refuses_broken_structure(text, message):
+    print(f"{text!r} must fail with {message!r}")
+    with pytest.raises(spice.NetlistError, match=message):
+        walked(text)

@@ -186,47 +186,27 @@ def reduce_text(text, source="netlist"):
     first finger's name, place and orientation. Every other line is passed on unchanged.
     """
     items = statements(text, source)
+    by_number = {statement.numbers[0]: statement for statement in items}
+    joined = [(statement.numbers[0], statement.text) for statement in items if statement.text]
 
     # Collect the subcircuit names that device lines may instantiate
     defined = set()
-    for statement in items:
-        words = statement.text.split()
+    for _, line in joined:
+        words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt":
             defined.add(words[1].lower())
 
     devices = {}
     order = []
-    scope = None
     subcircuits = 0
     others = 0
-    in_control = False
-    for statement in items:
-        words = statement.text.split()
-        if not words:
-            continue
-        where = f"{source}:{statement.numbers[0]}"
+    for number, line, words, scope in spice.walk(joined, source, skip_control=True):
+        where = f"{source}:{number}"
         head = words[0].lower()
 
-        # Pass control blocks and dot lines on
-        if in_control:
-            in_control = head != ".endc"
-            continue
-        if head == ".control":
-            in_control = True
-            continue
+        # Count subcircuits and pass dot lines on
         if head == ".subckt":
-            if scope is not None:
-                raise NetlistError(f"{where}: .subckt inside .subckt {scope}")
-            if len(words) < 2:
-                raise NetlistError(f"{where}: .subckt without a name")
-            scope = words[1].lower()
             subcircuits += 1
-            continue
-        if head == ".ends":
-            if scope is None:
-                raise NetlistError(f"{where}: .ends without .subckt")
-            scope = None
-            continue
         if head.startswith("."):
             continue
         if head[0] == "m":
@@ -237,7 +217,7 @@ def reduce_text(text, source="netlist"):
         # Read the device line
         positional, params = spice.split_words(words, where)
         if len(positional) < 2:
-            raise NetlistError(f"{where}: device line {statement.text!r} needs nets and a model")
+            raise NetlistError(f"{where}: device line {line!r} needs nets and a model")
         model, nets = positional[-1], positional[:-1]
         if model.lower() not in spice.MOS_MODELS:
             if model.lower() not in spice.KIT_LEAVES and model.lower() not in defined:
@@ -245,15 +225,13 @@ def reduce_text(text, source="netlist"):
                                    f"nor a subcircuit of this netlist")
             others += 1
             continue
-        finger = read_finger(words, model, nets, params, statement, where)
+        finger = read_finger(words, model, nets, params, by_number[number], where)
         key = key_of(finger, scope)
         if key not in devices:
             devices[key] = Device(finger)
             order.append(devices[key])
         devices[key].add(finger)
 
-    if scope is not None:
-        raise NetlistError(f"{source}: subcircuit {scope} has no .ends")
     if subcircuits == 0:
         raise NetlistError(f"{source}: no .subckt, nothing to reduce")
     if not order and others == 0:

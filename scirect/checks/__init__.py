@@ -1,6 +1,7 @@
 # Own layout checks
 from dataclasses import dataclass, field
 
+from .. import spice
 from ..layout import inspect
 
 PASS = "PASS"
@@ -66,3 +67,11 @@ def read_layout(path, cell=None):
 def region(layout, top, name):
     """Merged shapes of one kit layer, through the whole hierarchy."""
     return inspect.layer_region(layout, top, name)
+
+
+def walk(path, lines):
+    """The subcircuit walk of a netlist's logical lines, with its structural faults as CheckError."""
+    try:
+        yield from spice.walk(lines, str(path))
+    except spice.NetlistError as error:
+        raise CheckError(str(error)) from None

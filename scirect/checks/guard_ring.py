@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import CheckError, Outcome, place, read_layout, region
+from . import CheckError, Outcome, place, read_layout, region, walk
 from .. import spice
 from ..layout.draw import GRID
 
@@ -144,36 +144,24 @@ def read_extracted(path, cell):
     except (OSError, UnicodeDecodeError, ValueError) as error:
         raise CheckError(f"{cell}: extracted netlist {path} unreadable: {error}") from None
     ports, kinds, ends, spelled = None, {}, {}, {}
-    inside = None
-    for number, text in lines:
+    for number, text, words, subcircuit in walk(path, lines):
         where = f"{path}:{number}"
-        words = text.split()
         head = words[0].lower()
 
         # Follow the subcircuit of the cell
         if head == ".subckt":
-            if inside is not None:
-                raise CheckError(f"{where}: .subckt inside .subckt {inside}")
-            if len(words) < 2:
-                raise CheckError(f"{where}: .subckt without a name")
-            inside = words[1]
-            if inside.lower() == cell.lower():
+            if subcircuit == cell.lower():
                 if ports is not None:
                     raise CheckError(f"{where}: .subckt {cell} defined twice")
                 ports = {word.lower() for word in words[2:] if "=" not in word}
             continue
-        if head == ".ends":
-            if inside is None:
-                raise CheckError(f"{where}: .ends without .subckt")
-            inside = None
-            continue
-        if head == ".end":
+        if head in (".ends", ".end"):
             continue
         if head.startswith("."):
             raise CheckError(f"{where}: unexpected control line {words[0]}")
-        if inside is None:
+        if subcircuit is None:
             raise CheckError(f"{where}: element outside any .subckt")
-        if inside.lower() != cell.lower():
+        if subcircuit != cell.lower():
             continue
 
         # Sort the element's nodes by what ties them
@@ -203,8 +191,6 @@ def read_extracted(path, cell):
         for node in nodes:
             spelled.setdefault(node.lower(), node)
             kinds.setdefault(node.lower(), set()).add(kind)
-    if inside is not None:
-        raise CheckError(f"{path}: .subckt {inside} has no .ends")
     if ports is None:
         raise CheckError(f"{cell}: extracted netlist {path} has no .subckt {cell}")
     return ports, kinds, ends, spelled

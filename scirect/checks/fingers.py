@@ -3,7 +3,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import CheckError, Outcome
+from . import CheckError, Outcome, walk
 from .. import kit, spice
 
 MOS_MODELS = set(kit.DEVICE_KEYS)
@@ -53,30 +53,16 @@ def check_lines(path, lines, cell, extracted):
         words = text.split()
         if words[0].lower() == ".subckt" and len(words) > 1:
             subcircuits.add(words[1].lower())
-    inside = None
-    for number, text in lines:
+    for number, text, words, subcircuit in walk(path, lines):
         where = f"{path}:{number}"
-        words = text.split()
         head = words[0].lower()
 
         # Follow the subcircuits
-        if head == ".subckt":
-            if inside is not None:
-                raise CheckError(f"{where}: .subckt inside .subckt {inside}")
-            if len(words) < 2:
-                raise CheckError(f"{where}: .subckt without a name")
-            inside = words[1]
-            continue
-        if head == ".ends":
-            if inside is None:
-                raise CheckError(f"{where}: .ends without .subckt")
-            inside = None
-            continue
-        if head == ".end" or (head == ".global" and inside is None):
+        if head in (".subckt", ".ends", ".end") or (head == ".global" and subcircuit is None):
             continue
         if head.startswith("."):
             raise CheckError(f"{where}: unexpected control line {words[0]}")
-        if inside is None:
+        if subcircuit is None:
             raise CheckError(f"{where}: element outside any .subckt")
 
         # Check the element
@@ -96,8 +82,6 @@ def check_lines(path, lines, cell, extracted):
         model = positional[-1]
         if model.lower() not in MOS_MODELS | CAP_MODELS | subcircuits:
             raise CheckError(f"{where}: model {model} is not a kit device the finger check knows")
-    if inside is not None:
-        raise CheckError(f"{path}: .subckt {inside} has no .ends")
     if cell.lower() not in subcircuits:
         raise CheckError(f"{path}: no .subckt {cell}")
 

@@ -69,9 +69,10 @@ def parse_value(text, where):
         raise BalanceError(f"{where}: cannot read the value {text!r}") from None
 
 
-def logical_lines(text):
+def walk(path, text):
+    """The subcircuit walk of a netlist, with its faults as BalanceError."""
     try:
-        return spice.logical_lines(text)
+        yield from spice.walk(spice.logical_lines(text), str(path))
     except ValueError as error:
         raise BalanceError(str(error)) from None
 
@@ -85,24 +86,14 @@ def read_subcircuits(path):
         raise BalanceError(f"netlist {path} is empty")
     subcircuits = {}
     current = None
-    for number, line in logical_lines(text):
-        words = line.split()
+    for number, _, words, subcircuit in walk(path, text):
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if current is not None:
-                raise BalanceError(f"{path}:{number}: .subckt inside {current.name}")
-            if len(words) < 2:
-                raise BalanceError(f"{path}:{number}: .subckt without a name")
             current = Subcircuit(words[1], [word for word in words[2:] if "=" not in word])
         elif keyword == ".ends":
-            if current is None:
-                raise BalanceError(f"{path}:{number}: .ends without .subckt")
-            subcircuits[current.name.lower()] = current
-            current = None
-        elif current is not None:
+            subcircuits[subcircuit] = current
+        elif subcircuit is not None:
             current.lines.append((number, words))
-    if current is not None:
-        raise BalanceError(f"{path}: subcircuit {current.name} has no .ends")
     return subcircuits
 
 

@@ -123,18 +123,18 @@ def walk(lines, source="netlist", skip_control=False):
 
     The .subckt and .ends lines come with the name of the subcircuit they open or close. A .subckt
     inside a .subckt, a .subckt without a name, an .ends without .subckt and a subcircuit without
-    .ends raise NetlistError.
+    .ends raise NetlistError, and so does a skipped .control block without .endc.
     """
     subcircuit = None
-    in_control = False
+    control = None
     for number, text in lines:
         where = f"{source}:{number}"
         words = text.split()
         head = words[0].lower()
 
         # Skip control blocks
-        if skip_control and (in_control or head == ".control"):
-            in_control = head != ".endc"
+        if skip_control and (control is not None or head == ".control"):
+            control = None if head == ".endc" else (control or number)
             continue
 
         # Open and close subcircuits
@@ -151,6 +151,8 @@ def walk(lines, source="netlist", skip_control=False):
             subcircuit = None
     if subcircuit is not None:
         raise NetlistError(f"{source}: subcircuit {subcircuit} has no .ends")
+    if control is not None:
+        raise NetlistError(f"{source}:{control}: .control block has no .endc")
 
 
 def read_definitions(text, source="netlist"):

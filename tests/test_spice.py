@@ -247,3 +247,10 @@ def test_walker_refuses_broken_structure(text, message):
     print(f"{text!r} must fail with {message!r}")
     with pytest.raises(spice.NetlistError, match=message):
         walked(text)
+
+
+def test_walker_refuses_a_skipped_control_block_without_endc():
+    text = ".subckt a P\nX1 P b\n.ends\n.control\ntran 1n 1u\n"
+    print(f"{text!r} must fail on its open .control block")
+    with pytest.raises(spice.NetlistError, match=r"case:4: \.control block has no \.endc"):
+        walked(text, skip_control=True)

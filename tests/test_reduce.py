@@ -136,6 +136,23 @@ def test_fingers_differing_in_one_thing_stay_apart():
     assert value(merged, "ps") == pytest.approx(4.06e-6 / 2, rel=1e-12, abs=0)
 
 
+FIRST = "ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u pre_layout=0"
+
+
+def reduce_pair(second):
+    """X1 as FIRST and X2, drawn the other way round, with FIRST's parameters changed by `second`."""
+    words = dict(word.split("=") for word in FIRST.split())
+    words.update(word.split("=") for word in second.split())
+    params = " ".join(f"{key}={item}" for key, item in words.items())
+    text = (".subckt two D S G B\n"
+            f"X1 D G S B sg13_lv_nmos {FIRST}\n"
+            f"X2 S G D B sg13_lv_nmos {params}\n"
+            ".ends two\n")
+    result = reduce.reduce_text(text, "two")
+    print(f"{second}: {result.after} instances")
+    return result
+
+
 @pytest.mark.parametrize("second, merged", [
     ("w=1u m=2", True),
     ("w=1.001u m=2", False),
@@ -143,15 +160,7 @@ def test_fingers_differing_in_one_thing_stay_apart():
     ("w=1u pre_layout=1", False),
 ])
 def test_finger_width_and_parameters_decide(second, merged):
-    words = dict(word.split("=") for word in "w=1u l=0.5u pre_layout=0".split())
-    words.update(word.split("=") for word in second.split())
-    params = " ".join(f"{key}={item}" for key, item in words.items())
-    text = (".subckt two D S G B\n"
-            "X1 D G S B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u pre_layout=0\n"
-            f"X2 S G D B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u {params}\n"
-            ".ends two\n")
-    result = reduce.reduce_text(text, "two")
-    print(f"{second}: {result.after} instances")
+    result = reduce_pair(second)
     assert result.after == (1 if merged else 2)
     if merged:
         assert "m=3" in result.text
@@ -169,24 +178,15 @@ def test_fingers_whose_diffusion_the_model_computes_merge_apart():
 
 
 @pytest.mark.parametrize("diffusion, merged", [
-    ("as=0.2p ps=1.11u", True),
-    ("as=0.2p ps=1.09u", False),
-    ("as=0.2p ps=0", False),
-    ("ad=0.0011p pd=1.4u as=0.2p ps=1.4u", True),
-    ("ad=0.0009p pd=1.4u as=0.2p ps=1.4u", False),
-    ("ad=0 pd=1.4u as=0.2p ps=1.4u", False),
+    ("ps=1.11u", True),
+    ("ps=1.09u", False),
+    ("ps=0", False),
+    ("ad=0.0011p", True),
+    ("ad=0.0009p", False),
+    ("ad=0", False),
 ])
 def test_small_area_or_clamped_perimeter_merges_apart(diffusion, merged):
-    words = dict(word.split("=") for word in "ad=0.2p pd=1.4u".split())
-    words.update(word.split("=") for word in diffusion.split())
-    params = " ".join(f"{key}={item}" for key, item in words.items())
-    text = (".subckt two D S G B\n"
-            "X1 D G S B sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u\n"
-            f"X2 S G D B sg13_lv_nmos {params} w=1u l=0.5u\n"
-            ".ends two\n")
-    result = reduce.reduce_text(text, "two")
-    print(f"{diffusion} on w=1u: {result.after} instances")
-    assert result.after == (1 if merged else 2)
+    assert reduce_pair(diffusion).after == (1 if merged else 2)
 
 
 def test_fingers_of_different_subcircuits_stay_apart():

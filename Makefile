@@ -3,7 +3,7 @@
 PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(wildcard signoff/*.toml)

@@ -139,12 +139,13 @@ def test_segment_shorter_than_three_windows_fails():
     print(error.value)
 
 
-@pytest.mark.xfail(strict=True, reason="deck_text refuses 300 periods, exactly three windows, as shorter than 3 "
-                                        "windows, because its start time is 0 (or -5e-23 s after rounding) and "
-                                        "the test is start <= 0")
 def test_segment_of_exactly_three_windows_is_written():
     deck = pathbench.deck_text(bench_point(segment_periods=300), 300 * PERIOD, {})
     print(element(deck, "tran"))
+    marks = next(line for line in deck.splitlines() if line.startswith("Vmark"))
+    times = [float(word) for word in marks.split("(")[1].rstrip(")").split()[0::2]]
+    print(f"Vmark corners at {times}")
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
 def test_start_state_on_an_unknown_net_fails(tmp_path):
@@ -167,9 +168,6 @@ def test_amplitude_out_of_range_fails(text):
     print(error.value)
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="amplitude_of lets the ValueError of spice.number through, so benches/path.py ends "
-                          "with a traceback instead of its FAIL line on a garbled $SIGNOFF_VDD")
 def test_garbled_amplitude_fails_as_a_bench_error():
     with pytest.raises(PathBenchError):
         pathbench.amplitude_of("0.4x")

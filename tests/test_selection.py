@@ -117,3 +117,59 @@ def test_garbled_connection_input_fails(kwargs):
     with pytest.raises(ValueError) as error:
         connected(**kwargs)
     print(f"refused: {error.value}")
+
+
+# Crossover of two PCE curves and the drop there
+def db_points(values):
+    return [(sweep_amplitude(k), value) for k, value in values.items()]
+
+
+def test_crossover_interpolates_in_db():
+    # Gap -2 pp at k = 6 and +2 pp at k = 5, so the crossing is half a dB below k = 5
+    both = db_points({7: 60.0, 6: 60.0, 5: 58.0, 4: 55.0})
+    alone = db_points({7: 50.0, 6: 58.0, 5: 60.0, 4: 62.0})
+    amplitude = selection.crossover_v(both, alone)
+    print(f"crossover at {amplitude:.5f} V, k = 5.5 is {sweep_amplitude(5.5):.5f} V")
+    assert amplitude == pytest.approx(sweep_amplitude(5.5), rel=1e-9)
+
+
+def test_crossover_takes_the_last_crossing_and_either_order():
+    both = db_points({7: 60.0, 6: 50.0, 5: 58.0, 4: 55.0})
+    alone = db_points({7: 50.0, 6: 55.0, 5: 57.0, 4: 60.0})
+    forward = selection.crossover_v(both, alone)
+    backward = selection.crossover_v(both[::-1], alone[::-1])
+    print(f"crossings between k = 7 and 6 and between 5 and 4; picked {forward:.5f} V")
+    assert sweep_amplitude(5) < forward < sweep_amplitude(4)
+    assert backward == pytest.approx(forward)
+
+
+def test_crossover_is_none_when_alone_is_below_at_the_top():
+    both = db_points({6: 60.0, 5: 58.0})
+    alone = db_points({6: 61.0, 5: 57.999})
+    assert selection.crossover_v(both, alone) is None
+
+
+def test_crossover_below_the_sweep_fails():
+    both = db_points({6: 60.0, 5: 58.0})
+    alone = db_points({6: 60.001, 5: 59.0})
+    with pytest.raises(ValueError, match="below"):
+        selection.crossover_v(both, alone)
+
+
+def test_crossover_refuses_garbled_curves():
+    both = db_points({6: 60.0, 5: 58.0})
+    with pytest.raises(ValueError, match="different amplitudes"):
+        selection.crossover_v(both, db_points({6: 60.0, 4: 58.0}))
+    with pytest.raises(ValueError):
+        selection.crossover_v(both, [(0.3, float("nan")), (0.35, 1.0)])
+    with pytest.raises(ValueError, match="at least two"):
+        selection.crossover_v(both[:1], both[:1])
+
+
+def test_drop_is_both_minus_alone():
+    both = db_points({6: 2.0, 5: 2.4})
+    alone = db_points({6: 1.5, 5: 2.1})
+    drop = selection.drop_v(sweep_amplitude(5.5), both, alone)
+    print(f"drop half way in dB: {drop:.4f} V, by hand (0.5 + 0.3) / 2 = 0.4 V")
+    assert drop == pytest.approx(0.4, abs=1e-12)
+    assert selection.drop_v(sweep_amplitude(5.5), alone, both) == pytest.approx(-0.4, abs=1e-12)

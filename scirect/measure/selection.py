@@ -52,3 +52,44 @@ def selection_margin_mv(trip_amplitude_v, forced_hp_points, reconnect_vout_v):
     reconnect = finite(reconnect_vout_v, "reconnect_vout_v", positive=True)
     hp_alone = interpolate_db(trip_amplitude_v, forced_hp_points)
     return (hp_alone - reconnect) * 1e3
+
+
+def crossover_v(first_points, second_points):
+    """Amplitude above which second stays above first, interpolated linear in dB, or None.
+
+    Both are (amplitude, value) lists on the same amplitudes. None means second is not above first at the
+    highest amplitude; a ValueError means it is above at every amplitude, so the crossing lies below the sweep.
+    """
+    first = dict(check_curve(first_points, "first"))
+    second = dict(check_curve(second_points, "second"))
+    if sorted(first) != sorted(second):
+        raise ValueError(f"the curves have different amplitudes: {sorted(first)} and {sorted(second)}")
+    amplitudes = sorted(first)
+    above = [second[a] > first[a] for a in amplitudes]
+    if not above[-1]:
+        return None
+    if all(above):
+        raise ValueError(f"second is above first at every amplitude from {amplitudes[0]} V, the crossing is below")
+
+    # Interpolate the sign change after the last point where second is not above
+    last = max(index for index, value in enumerate(above) if not value)
+    low, high = amplitudes[last], amplitudes[last + 1]
+    below_gap = first[low] - second[low]
+    above_gap = second[high] - first[high]
+    fraction = below_gap / (below_gap + above_gap)
+    return low * (high / low) ** fraction
+
+
+def check_curve(points, label):
+    if not points or len(points) < 2:
+        raise ValueError(f"{label} curve needs at least two points, got {points!r}")
+    curve = [(finite(a, f"{label} amplitude", positive=True), finite(v, f"{label} value")) for a, v in points]
+    amplitudes = [a for a, _ in curve]
+    if len(set(amplitudes)) != len(amplitudes):
+        raise ValueError(f"{label} curve has duplicate amplitudes {amplitudes}")
+    return curve
+
+
+def drop_v(amplitude_v, both_points, alone_points):
+    """VOUT of both paths minus VOUT of one path alone at an amplitude, each linear in dB between points."""
+    return interpolate_db(amplitude_v, both_points) - interpolate_db(amplitude_v, alone_points)

@@ -396,16 +396,18 @@ def reference(corner):
     except PathBenchError as error:
         if "not settled" not in str(error):
             raise CheckError(str(error)) from None
-        vout, residual, limit, _ = last_progress(lines)
-        print(f"  ref {corner.name}: not settled, last VOUT {vout:.5f} V, residual {residual * 1e3:.4g} mV",
+        # Keep the last line's own verdict, because the bench checks its limit before the settle test
+        vout, residual, limit, settled = last_progress(lines)
+        state = "settled past the step limit" if settled else "not settled at the step limit"
+        print(f"  ref {corner.name}: {state}, last VOUT {vout:.5f} V, residual {residual * 1e3:.4g} mV",
               flush=True)
-        return {"corner": corner, "vref": vout, "residual": residual, "limit": limit, "settled": False,
+        return {"corner": corner, "vref": vout, "residual": residual, "limit": limit, "state": state,
                 "simulated": len(lines) * point.segment_periods * PERIOD}
 
     vout, residual, limit, settled = last_progress(lines)
     if not settled or abs(vout - result.vout) > 1e-5:
         raise CheckError(f"ref {corner.name}: the last segment line does not match the settled result")
-    return {"corner": corner, "vref": result.vout, "residual": residual, "limit": limit, "settled": True,
+    return {"corner": corner, "vref": result.vout, "residual": residual, "limit": limit, "state": "settled",
             "simulated": result.simulated}
 
 
@@ -444,7 +446,7 @@ def ref_table(rows):
             row["corner"].label,
             f"{row['vref']:.4f}",
             f"{row['residual'] * 1e3:.3g} (limit {row['limit'] * 1e3:.3g})",
-            "settled" if row["settled"] else "not settled at the step limit",
+            row["state"],
             f"{row['simulated'] * 1e6:.1f}",
         ])
     header = ["Corner", "VREF V", "Residual mV", "State", "Simulated us"]
@@ -515,10 +517,10 @@ def document(refs, pmos, nmos, rails):
         "10 nA sink, from all-zero until its VOUT settled or reached the path bench's step limit. Its VREF\n"
         "is the gate drive that the switch driver can give S1, S2 and S3 at that input.\n")
     parts.append(ref_table(refs))
-    unsettled = [row for row in refs if not row["settled"]]
-    for row in unsettled:
-        parts.append(f"At {row['corner'].label} the REF path did not settle within the step limit, so VREF is\n"
-                     f"the last window mean and not a settled figure.\n")
+    for row in refs:
+        if row["state"] != "settled":
+            parts.append(f"At {row['corner'].label} the REF path stopped at the step limit, so its VREF is the "
+                         f"last window mean\nwith the residual shown, and not a settled figure.\n")
     parts.append(
         "S3 on the high side was solved as a DC operating point. The source and body sit at V_LP, the gate at\n"
         "0 V, and a current sink of V_LP / 147 kOhm pulls the drain. A second device with its drain at 0 V\n"

@@ -28,12 +28,12 @@ Ports
      - Function
    * - VINP
      - Metal5
-     - RF input, positive side. The rail along the left edge, which is also
-       the bottom plate of every A coupling capacitor.
+     - RF input, positive side. The rail along the left edge, joined to the
+       bottom plate of every A coupling capacitor.
    * - VINN
      - Metal5
-     - RF input, negative side. The rail along the right edge, the bottom
-       plate of every B coupling capacitor.
+     - RF input, negative side. The rail along the right edge, joined to the
+       bottom plate of every B coupling capacitor.
    * - OUT
      - Metal5
      - Output of stage 5, a strip along the top edge.
@@ -52,8 +52,9 @@ equal labels in the stage cells would name different nets alike.
 Sizes
 -----
 
-These are the starting sizes of the architecture. The path study may change
-them.
+``path_lp`` has the sizes that the path study chose for it. ``path_hp`` and
+``path_ref`` keep the starting sizes of the architecture, and the path study
+may still change them.
 
 .. list-table::
    :header-rows: 1
@@ -68,9 +69,9 @@ them.
    * - ``path_lp``
      - 10 um, 10
      - 20 um, 20
-     - 0.5 um
-     - 500 fF
-     - 5 x 600 fF, 10 x 500 fF
+     - 0.35 um
+     - 1200 fF
+     - 5 x 600 fF, 10 x 2 x 600 fF
    * - ``path_hp``
      - 20 um, 20
      - 40 um, 40
@@ -84,31 +85,66 @@ them.
      - 500 fF
      - 5 x 600 fF, 10 x 500 fF
 
-Every capacitor is one square ``cap_cmim`` unit, 19.945 um on a side for
-600 fF and 18.205 um for 500 fF by the kit's area and edge coefficients. C_S
-has its top plate on the stage output. A coupling capacitor has its top
-plate on the stage node and its bottom plate on the rail, so that the bottom
-plate's parasitic capacitance loads the driven rail and not the node.
+C_S is one square ``cap_cmim`` unit of 19.945 um, which gives 600 fF by the
+kit's area and edge coefficients. A coupling capacitor is a row of equal
+square units, as few as fit the band (see `Floorplan`_). One unit of
+18.205 um holds 500 fF, and the 1200 fF of ``path_lp`` takes two units of
+600 fF. The units of a row share one bottom plate, and TopMetal1 bridges
+join their top plates, as in the ``cap_cmim`` arrays of *Layout
+primitives*. The schematic draws every unit as its own instance, with no
+``m`` above 1, named ``CA2_1``, ``CA2_2`` and so on for node A2. C_S has its
+top plate on the stage output. A coupling capacitor has its top plate on the
+stage node and its bottom plate on the rail, so that the bottom plate's
+parasitic capacitance loads the driven rail and not the node.
+
+``scirect.layout.path.coupling_units`` gives the count and side of the
+coupling units of a path, and the layout and the schematic both take them
+from it.
 
 A ``Path`` with ``dc_stage1`` puts A1 and B1 straight on the rails and draws
-no coupling capacitors for stage 1, which leaves 13 units. The generator
-refuses a stage count other than five, a coupling below the smallest
-``cap_cmim`` unit of the project (54.96 fF at 6 um) and a kit other than
-``ihp-sg13g2``.
+no coupling capacitors for stage 1, which leaves eight. The generator
+refuses a stage count other than five, a coupling that is no finite number
+or lies below the smallest ``cap_cmim`` unit of the project (54.96 fF at
+6 um), a coupling whose units would have to be smaller than 6 um to fit the
+band, and a kit other than ``ihp-sg13g2``.
 
 Floorplan
 ---------
 
 Each path is five bands of 23.385 um, stage 1 at the bottom. A band holds
 the stage pair along its bottom, the stage capacitor centred over the pair
-and the two coupling capacitors to its left (A) and right (B). The
-capacitors lie over the devices. The A and B trunks of the pair rise in
-Metal3 and turn outwards in Metal4 to the top plates of their coupling
-capacitors. Each stage capacitor's top plate reaches through a TopVia1 into
-the bottom-plate strip of the next band's stage capacitor, so the stage
-capacitors form one chain from GND to the OUT strip. Metal4 via stacks on
-the centre line tie the chain to the p-well ring and the NWell ring of each
-stage. The substrate rings of neighbouring stages are joined on both sides.
+and the two coupling rows to its left (A) and right (B). The capacitors lie
+over the devices, and the top edges of their plates are level. Each stage
+capacitor's top plate reaches through a TopVia1 into the bottom-plate strip
+of the next band's stage capacitor, so the stage capacitors form one chain
+from GND to the OUT strip. Metal4 via stacks on the centre line tie the
+chain to the p-well ring and the NWell ring of each stage. The substrate
+rings of neighbouring stages are joined on both sides.
+
+A coupling row is drawn as a column of units and turned by 90 degrees. Its
+bottom plate's port strip then lies under the rail on the outer side, and
+its top plate's port reaches inwards from the unit next to the stage
+capacitor. There a TopVia1 lands the top plate on a Metal5 island between
+the row and the stage capacitor, with a Via4 down to Metal4. The A and B
+trunks of the pair rise in Metal3 to the island's height and turn outwards
+in Metal4 to the island. In ``path_lp`` the trunks rise 1.8 um above their
+tops in the pair and the Metal4 lines are 4.0 um long, and the A and B lines
+run outwards on opposite sides of the stage capacitor, at least 15.9 um
+apart.
+
+Two limits set the count of units. A unit's plate can be no taller than
+the stage capacitor's, 21.145 um, and the A and B lines, level with the
+middle of the row, must clear the stage pair by half a Metal4 line and the
+Metal4 spacing (0.355 um). Over the 11.725 um stage pair of 1 um fingers
+that all three paths have, the second limit binds, and a unit holds up to
+616 fF (20.21 um). Above that the generator takes the least count of equal
+units that meets both limits.
+
+Turning the row keeps its port strip and island out of the band's height.
+A row drawn upright would leave room for units of 505 fF only, so
+``path_lp`` would need three units of 400 fF per node and would be
+128.8 um wide (15271 um2), above its area goal. Two upright rows of smaller
+units would be wider still.
 
 The kit's MIM rules (MIM.a to MIM.h and the slit rule) refer to no device,
 well or lower metal layer, and DRC passes with the capacitors over the
@@ -121,8 +157,10 @@ spacing rules (NBL.c, 3.2 um, and NW.b1, 1.8 um) hold between them. At the
 band pitch the nBuLay of neighbouring stages is 14.1 um apart and their
 NWell 12.8 um, as ``test_stage_wells_keep_the_kit_spacing`` in
 ``tests/test_paths.py`` measures on all three paths, and the generator
-refuses a stage pair that would come closer than the rules. A stage pair must also fit under its band's A and B lines, which
-limits the finger width to about 6 um.
+refuses a stage pair that would come closer than the rules. A taller stage
+pair needs smaller coupling units, because the A and B lines must pass
+above it. With 4 um fingers a coupling of 500 fF takes five units, and with
+5 um fingers no unit of 6 um fits, so the generator refuses the path.
 
 .. list-table::
    :header-rows: 0
@@ -148,11 +186,17 @@ from the repository root after ``make gds``:
 Sign-off and area
 -----------------
 
-``signoff run signoff/paths.toml`` ends ``SIGNOFF OPEN`` in the run of
-``make`` that closed this work. DRC, LVS and extraction pass on all three
-paths, the area goals pass, and both faults are caught. The five rows of
-the path specification stay open in ``signoff/pending`` until the path
-benches at 900 MHz exist.
+``signoff run signoff/paths.toml --only drc,lvs,pex,goals,faults`` passes
+LVS and extraction on all three paths, the area goals pass, and both faults
+are caught. DRC passes on ``path_hp`` and ``path_ref`` and fails on
+``path_lp`` with 30 M1.b markers, six in each stage pair. The Metal1 rise
+of each cross link in the stage pair primitive ``cc_pair`` starts 30 nm
+below its gate strap. At every channel length drawn other than 0.5 um and
+1.0 um (0.30, 0.35, 0.40 and 0.45 um), the corner of that rise comes 0.150
+to 0.157 um from the Metal1 of the device's first contact column, against
+0.18 um. ``path_lp`` at 0.35 um cannot pass DRC until the primitive is
+mended. The rows of the path specification come from the path benches,
+which this command leaves out.
 
 Each path's budget is its line of the architecture's area budget plus its
 share of the block's coupling capacitors, 9000 um2 over 28 coupling
@@ -169,25 +213,74 @@ capacitors, or 321 um2 each. ``scirect.paths.budget_um2`` computes it and
      - Budget
      - Wiring capacitance
    * - ``path_lp``
-     - 65.16 x 118.565 um
-     - 7725.7 um2
+     - 113.01 x 118.565 um
+     - 13399.0 um2
      - 11000 + 10 x 321 = 14214 um2
-     - 421.7 fF
+     - 415.3 fF
    * - ``path_hp``
      - 114.72 x 118.565 um
      - 13601.8 um2
      - 14000 + 10 x 321 = 17214 um2
-     - 863.4 fF
+     - 857.5 fF
    * - ``path_ref``
-     - 65.16 x 118.565 um
-     - 7725.7 um2
+     - 68.44 x 118.565 um
+     - 8114.6 um2
      - 6000 + 10 x 321 = 9214 um2
-     - 329.2 fF
+     - 297.5 fF
 
 The area and wiring capacitance are signoff's figures ``CELL.area_um2`` and
-``CELL.wiring_fF`` from ``signoff run signoff/paths.toml``. The capacitors
-set the height and the reference path's width, so ``path_ref`` is as large
-as ``path_lp``.
+``CELL.wiring_fF`` from ``signoff run signoff/paths.toml --only
+drc,lvs,pex,goals``. The capacitors set the height of every path and the
+width of ``path_lp`` and ``path_ref``. The stage pair of ``path_hp`` is
+wider than its capacitors.
+
+Wiring on the RF nodes
+----------------------
+
+The extracted wiring capacitance on the A and B nodes costs efficiency at
+the slow corner, so the A and B lines are kept short. The table gives the
+wiring capacitors on A2 and B2 of ``path_lp``, each the sum of the ``Cw``
+lines between the two nets in ``build/extracted/path_lp.spice``, written by
+``signoff extract signoff/paths.toml path_lp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Capacitance to
+     - On A2, fF
+     - On B2, fF
+   * - The other RF node of stage 2 (B2, A2)
+     - 12.30
+     - 12.30
+   * - S2, the stage output
+     - 7.36
+     - 7.24
+   * - S1, the stage input
+     - 5.70
+     - 5.85
+   * - GND
+     - 4.12
+     - 4.11
+   * - Own rail (VINP, VINN)
+     - 1.12
+     - 1.12
+   * - Same node of stages 1 and 3, each
+     - 0.66
+     - 0.66
+   * - Other rail
+     - 0.10
+     - 0.10
+   * - Sum
+     - 32.02
+     - 32.04
+
+Nearly all of the capacitance between A2 and B2 lies inside the stage pair,
+where the cross-coupled gates and drains of A and B run side by side, and
+no line of the path runs near both nodes. Most of the capacitance to GND
+belongs to the top plates themselves. The array ``cmim_1x1_600f`` of
+*Layout primitives* alone has 2.5 fF from its top plate to the substrate in
+``signoff extract signoff/primitives.toml cmim_1x1_600f``.
 
 Faults
 ------
@@ -215,9 +308,15 @@ Own checks
 ``make check`` runs the project's own checks on the paths too. The
 guard-ring check finds the five isolated p-wells of each path with closed
 NWell and p+ rings, and no floating well node in the extracted netlists.
-The finger check flattens the hierarchical schematic and counts 315, 615
+The finger check flattens the hierarchical schematic and counts 325, 615
 and 135 fingers in ``path_lp``, ``path_hp`` and ``path_ref``, as the
-extracted netlists have them.
+extracted netlists have them. Each capacitor unit counts as one finger.
+
+The finger check also compares the coupling units by count and size.
+Signoff's LVS merges parallel units and compares their total area only, so
+it passes a schematic with one 1200 fF unit of 28.23 um, or three of
+16.275 um, against the two units of 19.945 um that ``path_lp`` draws. The
+finger check fails both.
 
 Simulation
 ----------
@@ -228,6 +327,8 @@ A path then has 20 MOS instances instead of 300 (LP), 600 (HP) or 120
 (REF). On one 1 us run at tt and 0.4 V per side the merged and the full
 netlist gave the same mean VOUT to 0.01 mV, and the merged one ran in 10 to
 10.5 s per simulated microsecond against 57 to 295 s for the full one.
+These runs were made on the earlier ``path_lp`` (L 0.5 um, 500 fF per
+node).
 *Simulation budget* gives the table, the command and what the figures mean
 for the block.
 

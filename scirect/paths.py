@@ -1,4 +1,5 @@
 # Rectifier paths
+import math
 from dataclasses import dataclass
 
 from . import kit
@@ -67,7 +68,8 @@ class Path:
 
 
 def cap_side_um(value_ff):
-    """Side of the one square cap_cmim unit that draws `value_ff`, as layout and schematic both use it."""
+    """Side of the one square cap_cmim unit that draws `value_ff`, as layout and schematic both use it
+    for the stage capacitor."""
     return cmim.unit_side_um(value_ff, 1)
 
 
@@ -95,6 +97,8 @@ def check(path):
     if path.stages != STAGES:
         raise PathError(f"{path.name}: a path has {STAGES} stages, got {path.stages}")
     smallest = smallest_cmim_ff()
+    if not math.isfinite(path.coupling_ff):
+        raise PathError(f"{path.name}: coupling of {path.coupling_ff} fF is not a finite number")
     if not path.coupling_ff >= smallest - 1e-9:
         raise PathError(f"{path.name}: coupling of {path.coupling_ff} fF is below the smallest "
                         f"cap_cmim of {smallest:.2f} fF")
@@ -112,7 +116,7 @@ def budget_um2(path):
 
 
 PATHS = {
-    "path_lp": Path("path_lp", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 20), coupling_ff=500.0),
+    "path_lp": Path("path_lp", nmos=(10.0, 0.35, 10), pmos=(20.0, 0.35, 20), coupling_ff=1200.0),
     "path_hp": Path("path_hp", nmos=(20.0, 1.0, 20), pmos=(40.0, 1.0, 40), coupling_ff=500.0),
     "path_ref": Path("path_ref", nmos=(4.0, 1.0, 4), pmos=(8.0, 1.0, 8), coupling_ff=500.0),
 }

@@ -7,6 +7,7 @@ import re
 
 from . import grid, kit, paths
 from .layout import cmim
+from .layout import path as path_layout
 
 XSCHEM_VERSION = "3.4.7"
 PORTS = ("D", "G", "S", "B")
@@ -253,19 +254,24 @@ def path_schematic(path, source="scirect.schematic"):
     """Return the xschem text of a five-stage path: stage pairs x1 to x5, C_S and coupling cap_cmim units.
 
     Each C_S has its top plate on the stage output, each coupling capacitor its top plate on the stage node
-    and its bottom plate on the rail, as the layout draws them.
+    and its bottom plate on the rail, as the layout draws them. A coupling capacitor has as many equal
+    units in parallel as its row in the layout (CA1_1, CA1_2 and so on).
     """
     paths.check(path)
     lines = header(path.name, source)
     for number, port in enumerate(("VINP", "VINN", "OUT", "GND"), start=1):
         lines.append(f"C {{iopin.sym}} 0 {number * 40} 0 1 {{name=p{number} lab={port}}}")
 
-    def capacitor(name, x, y, top, bottom, value_ff):
+    def capacitor(name, x, y, top, bottom, side):
         return [
             f"C {{lab_pin.sym}} {x + CMIM_TOP[0]} {y + CMIM_TOP[1]} 0 1 {{name=l_{name}_t lab={top}}}",
             f"C {{lab_pin.sym}} {x + CMIM_BOTTOM[0]} {y + CMIM_BOTTOM[1]} 0 1 {{name=l_{name}_b lab={bottom}}}",
-            *cmim_instance(name, x, y, paths.cap_side_um(value_ff)),
+            *cmim_instance(name, x, y, side),
         ]
+
+    # Draw the coupling units of the layout, one instance each, in a column under their stage
+    count, coupling_side = path_layout.coupling_units(path)
+    stage_side = paths.cap_side_um(paths.STAGE_CAP_FF)
 
     # Draw one column per stage
     pin_points = {"IN": (-80, 40), "OUT": (80, -40), "A": (-80, -40), "B": (-80, 0), "GND": (80, 40)}
@@ -277,10 +283,12 @@ def path_schematic(path, source="scirect.schematic"):
             lines.append(f"C {{lab_pin.sym}} {x + dx} {200 + dy} 0 {flip} "
                          f"{{name=l_x{stage.number}_{port.lower()} lab={nets[port]}}}")
         lines.append(f"C {{{path.stage_cell}.sym}} {x} 200 0 0 {{name=x{stage.number}}}")
-        lines += capacitor(f"CS{stage.number}", x, 400, stage.output, stage.input, paths.STAGE_CAP_FF)
+        lines += capacitor(f"CS{stage.number}", x, 400, stage.output, stage.input, stage_side)
         if stage.coupled:
-            lines += capacitor(f"CA{stage.number}", x + 100, 400, stage.a, "VINP", path.coupling_ff)
-            lines += capacitor(f"CB{stage.number}", x + 200, 400, stage.b, "VINN", path.coupling_ff)
+            for unit in range(1, count + 1):
+                y = 400 + CMIM_PITCH * 2 * (unit - 1)
+                lines += capacitor(f"CA{stage.number}_{unit}", x + 100, y, stage.a, "VINP", coupling_side)
+                lines += capacitor(f"CB{stage.number}_{unit}", x + 200, y, stage.b, "VINN", coupling_side)
     return "\n".join(lines) + "\n"
 
 

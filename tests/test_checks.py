@@ -561,6 +561,21 @@ def test_mim_units_are_counted_by_size(tmp_path):
     assert "cap_cmim between BOT and TOP, W 5 um, L 5 um: layout has 1 fingers, schematic 2" in outcome.line()
 
 
+# Signoff's LVS merges parallel MIM units and compares their total area only, so the unit count is checked here
+@pytest.mark.parametrize("count, side", [(1, "28.23u"), (3, "16.275u")])
+def test_coupling_units_of_equal_area_but_another_count_fail(tmp_path, count, side):
+    extracted = write_netlist(tmp_path, "coupling_extracted.spice", [
+        ".subckt coupling A VINP", "X0 A VINP cap_cmim w=19.945u l=19.945u", "X1 A VINP cap_cmim w=19.945u l=19.945u",
+        "Cw0 A VINP 1.1e-15", ".ends"])
+    units = [f"XCA1_{unit} A VINP cap_cmim w={side} l={side} m=1" for unit in range(1, count + 1)]
+    schematic = write_netlist(tmp_path, "coupling_schematic.spice", [".subckt coupling A VINP", *units, ".ends"])
+    outcome = run_fingers(extracted, schematic, cell="coupling")
+    print(f"{count} units of {side} against 2 of 19.945u: {outcome.line()}")
+    assert outcome.failed
+    assert "W 19.945 um, L 19.945 um: layout has 2 fingers, schematic has no such device" in outcome.line()
+    assert f"schematic has {count} fingers, layout has no such device" in outcome.line()
+
+
 # Right count and total W, unequal fingers
 @pytest.mark.parametrize("narrow, wide", [("X1 ", "X2 "), ("X2 ", "X1 ")])
 def test_unequal_finger_widths_fail(tmp_path, narrow, wide):
@@ -717,7 +732,7 @@ def test_garbled_hierarchical_schematic_fails(tmp_path, old, new, message):
         run_path(schematic=schematic)
 
 
-@pytest.mark.parametrize("cell, fingers_total", [("path_lp", 315), ("path_hp", 615), ("path_ref", 135)])
+@pytest.mark.parametrize("cell, fingers_total", [("path_lp", 325), ("path_hp", 615), ("path_ref", 135)])
 def test_built_path_schematics_are_flattened(extracted_cc_pair, cell, fingers_total):
     schematic = ROOT / "build" / "netlist" / f"{cell}.spice"
     devices, spelled = fingers.read_netlist(schematic, cell, extracted=False)

@@ -1,6 +1,8 @@
 # Rectifier path layout tests
 import dataclasses
+import math
 import subprocess
+from collections import Counter
 import sys
 from pathlib import Path
 
@@ -75,7 +77,25 @@ def test_coupling_at_smallest_cap_cmim_draws(tmp_path):
     layout, top = write_path(tmp_path, path)
     sides = mim_sides(layout, top)
     print(f"coupling of {smallest:.2f} fF: MIM sides {sorted(set(sides))} um")
+    assert path_layout.coupling_units(path) == (1, paths.cap_side_um(smallest))
     assert sides.count(paths.cap_side_um(smallest)) == 10
+
+
+@pytest.mark.parametrize("value", [math.inf, -math.inf, math.nan])
+def test_coupling_that_is_no_finite_number_is_refused(value):
+    path = dataclasses.replace(paths.PATHS["path_lp"], coupling_ff=value)
+    print(f"checking a coupling of {value} fF is refused")
+    with pytest.raises(paths.PathError):
+        path_layout.path_cell(new_layout(), path)
+
+
+def test_coupling_that_cannot_be_drawn_is_refused():
+    path = dataclasses.replace(paths.PATHS["path_ref"], nmos=(20.0, 1.0, 4), pmos=(40.0, 1.0, 8))
+    print("checking a coupling over a stage pair of 5 um fingers is refused")
+    with pytest.raises(path_layout.LayoutError, match="cannot be drawn in a stage band of path_ref"):
+        path_layout.path_cell(new_layout(), path)
+    with pytest.raises(path_layout.LayoutError, match="cannot be drawn in a stage band of path_ref"):
+        path_layout.coupling_units(path)
 
 
 def test_wrong_kit_is_refused():
@@ -159,17 +179,66 @@ def test_nearest_distance_sees_two_boxes_just_inside_the_rule():
 
 
 # Capacitor units
+def expected_sides(path, coupling_nodes):
+    count, side = path_layout.coupling_units(path)
+    return Counter({paths.cap_side_um(paths.STAGE_CAP_FF): 5}) + Counter({side: coupling_nodes * count})
+
+
 @pytest.mark.parametrize("name", list(paths.PATHS))
-def test_fifteen_units_of_the_schematic_sides(tmp_path, name):
+def test_units_of_the_schematic_sides(tmp_path, name):
     path = paths.path(name)
     layout, top = write_path(tmp_path, path)
     sides = mim_sides(layout, top)
-    stage_side = paths.cap_side_um(paths.STAGE_CAP_FF)
-    coupling_side = paths.cap_side_um(path.coupling_ff)
-    print(f"{name}: {len(sides)} MIM units, sides {sorted(set(sides))} um")
-    assert len(sides) == 15
-    assert sides.count(stage_side) == 5
-    assert sides.count(coupling_side) == 10
+    print(f"{name}: {len(sides)} MIM units, sides {sorted(set(sides))} um, "
+          f"{path_layout.coupling_units(path)} per coupling node")
+    assert Counter(sides) == expected_sides(path, 10)
+
+
+@pytest.mark.parametrize("name, count, side", [("path_lp", 2, 19.945), ("path_hp", 1, 18.205), ("path_ref", 1, 18.205)])
+def test_coupling_units_of_each_path(name, count, side):
+    units = path_layout.coupling_units(paths.path(name))
+    print(f"{name}: {units[0]} units of {units[1]} um per coupling node")
+    assert units == (count, side)
+
+
+def fits(path, count):
+    layout = new_layout()
+    band = path_layout.draw_band(layout, path)
+    cell = path_layout.coupling_cap_cell(layout, "trial", path.coupling_ff, count)
+    return path_layout.coupling_misfit(path, band, cell)
+
+
+@pytest.mark.parametrize("coupling_ff", [54.96, 500.0, 616.0, 617.0, 1200.0, 1240.0, 2500.0])
+def test_coupling_count_is_the_least_that_fits(coupling_ff):
+    path = dataclasses.replace(paths.PATHS["path_lp"], coupling_ff=coupling_ff)
+    count, side = path_layout.coupling_units(path)
+    print(f"{coupling_ff} fF: {count} units of {side} um")
+    assert fits(path, count) is None
+    if count > 1:
+        assert fits(path, count - 1) is not None
+
+
+def test_single_unit_limit_lies_between_616_and_617_ff():
+    lp = paths.PATHS["path_lp"]
+    below = path_layout.coupling_units(dataclasses.replace(lp, coupling_ff=616.0))
+    above = path_layout.coupling_units(dataclasses.replace(lp, coupling_ff=617.0))
+    print(f"616 fF: {below}, 617 fF: {above}")
+    assert below[0] == 1 and above[0] == 2
+
+
+def test_unit_taller_than_the_band_misfits():
+    path = dataclasses.replace(paths.PATHS["path_lp"], coupling_ff=1200.0)
+    reason = fits(path, 1)
+    print(f"one unit of 1200 fF: {reason}")
+    assert reason == "coupling capacitor of 1200.0 fF is taller than a stage band"
+
+
+def test_unit_landing_on_the_stage_pair_misfits():
+    path = dataclasses.replace(paths.PATHS["path_ref"], nmos=(16.0, 1.0, 4), pmos=(32.0, 1.0, 8), coupling_ff=500.0)
+    reason = fits(path, 1)
+    print(f"one unit over a pair of 4 um fingers: {reason}")
+    assert "more than its band leaves below the coupling lines" in reason
+    assert fits(path, path_layout.coupling_units(path)[0]) is None
 
 
 @pytest.mark.parametrize("name", list(paths.PATHS))
@@ -180,9 +249,7 @@ def test_dc_stage1_draws_without_stage_1_coupling(tmp_path, name):
     gates = inspect.layer_region(layout, top, "Activ") & inspect.layer_region(layout, top, "GatPoly")
     print(f"{name} with dc_stage1: {len(sides)} MIM units, {gates.count()} gates")
     assert path.coupling_count == 8
-    assert len(sides) == 13
-    assert sides.count(paths.cap_side_um(paths.STAGE_CAP_FF)) == 5
-    assert sides.count(paths.cap_side_um(path.coupling_ff)) == 8
+    assert Counter(sides) == expected_sides(path, 8)
     assert gates.count() == 5 * 2 * (path.nmos[2] + path.pmos[2])
 
 

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from scirect import grid, paths, schematic, spice
+from scirect.layout import path as path_layout
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = ROOT / "tests" / "cases" / "mos_grid.csv"
@@ -333,7 +334,7 @@ def test_path_netlist(path_netlists, name):
     # Stages chain from GND to OUT, capacitors sit on the nets the layout draws
     by_name = {instance.name: instance for instance in top.instances}
     stage_side = paths.cap_side_um(paths.STAGE_CAP_FF) * 1e-6
-    coupling_side = paths.cap_side_um(path.coupling_ff) * 1e-6
+    count, coupling_side = path_layout.coupling_units(path)
     for stage_nets in path.stage_nets():
         number = stage_nets.number
         expected = tuple(net.lower() for net in (stage_nets.input, stage_nets.output, stage_nets.a, stage_nets.b, "GND"))
@@ -342,12 +343,17 @@ def test_path_netlist(path_netlists, name):
         cs = by_name[f"xcs{number}"]
         assert cs.nets == (stage_nets.output.lower(), stage_nets.input.lower())
         assert math.isclose(spice_number(cs.params["w"]), stage_side, rel_tol=1e-9)
+
+        # Coupling units in parallel, one instance each
         for rail, node in (("vinp", stage_nets.a), ("vinn", stage_nets.b)):
-            cap = by_name[f"xc{'a' if rail == 'vinp' else 'b'}{number}"]
-            assert cap.nets == (node.lower(), rail)
-            assert math.isclose(spice_number(cap.params["l"]), coupling_side, rel_tol=1e-9)
-        print(f"{name} stage {number}: {' '.join(expected)}, C_S and coupling ok")
-    assert len(top.instances) == 5 + 15
+            for unit in range(1, count + 1):
+                cap = by_name[f"xc{'a' if rail == 'vinp' else 'b'}{number}_{unit}"]
+                assert cap.nets == (node.lower(), rail)
+                assert math.isclose(spice_number(cap.params["w"]), coupling_side * 1e-6, rel_tol=1e-9)
+                assert math.isclose(spice_number(cap.params["l"]), coupling_side * 1e-6, rel_tol=1e-9)
+                assert spice_number(cap.params["m"]) == 1
+        print(f"{name} stage {number}: {' '.join(expected)}, C_S and {count} coupling units per node ok")
+    assert len(top.instances) == 5 + 5 + 10 * count
     assert all(instance.model == "cap_cmim" for instance in top.instances if instance.name.startswith("xc"))
 
 
@@ -360,9 +366,20 @@ def test_dc_coupled_path_has_no_first_coupling(xschem, tmp_path):
     top = path_definitions(tmp_path / "spice" / "path_dc.spice")["path_dc"]
     by_name = {instance.name: instance for instance in top.instances}
     assert by_name["x1"].nets == ("gnd", "s1", "vinp", "vinn", "gnd")
-    assert "xca1" not in by_name and "xcb1" not in by_name
+    assert not any(name.startswith(("xca1_", "xcb1_")) for name in by_name)
+    assert "xca2_1" in by_name and "xcb2_1" in by_name
     assert sum(instance.model == "cap_cmim" for instance in top.instances) == 13
     print(f"DC-coupled stage 1: x1 {' '.join(by_name['x1'].nets)}, 13 capacitors")
+
+
+def test_lp_path_draws_two_coupling_units_per_node():
+    text = schematic.path_schematic(paths.path("path_lp"))
+    names = [line.split("name=")[1] for line in text.splitlines() if "cap_cmim.sym" in line]
+    print(f"path_lp: {len(names)} cap_cmim instances, {sorted(name for name in names if name.startswith('CA2'))}")
+    assert len(names) == 25
+    assert sorted(name for name in names if name.startswith("CA2")) == ["CA2_1", "CA2_2"]
+    assert text.count("w=19.945u") == 25
+    assert all(line == "m=1" for line in text.splitlines() if line.startswith("m="))
 
 
 def test_stage_schematic_follows_cc_pair_drawing():
@@ -391,10 +408,12 @@ def test_missing_symbol_fails(xschem, tmp_path):
 @pytest.mark.parametrize("change, message", [
     ({"stages": 4}, "5 stages"),
     ({"coupling_ff": 54.9}, "below the smallest cap_cmim"),
+    ({"coupling_ff": math.inf}, "not a finite number"),
+    ({"nmos": (20.0, 1.0, 4), "pmos": (40.0, 1.0, 8)}, "cannot be drawn in a stage band"),
     ({"kit": "nokit"}, "unknown kit 'nokit'"),
 ])
 def test_path_schematic_refuses(change, message):
-    values = dict(nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 20), coupling_ff=500.0) | change
+    values = dict(nmos=(10.0, 0.35, 10), pmos=(20.0, 0.35, 20), coupling_ff=1200.0) | change
     path = paths.Path("path_bad", **values)
     with pytest.raises(ValueError, match=message) as error:
         schematic.path_schematic(path)
@@ -403,7 +422,7 @@ def test_path_schematic_refuses(change, message):
 
 def test_path_at_smallest_coupling():
     smallest = paths.smallest_cmim_ff()
-    path = paths.Path("path_small", nmos=(10.0, 0.5, 10), pmos=(20.0, 0.5, 20), coupling_ff=smallest)
+    path = paths.Path("path_small", nmos=(10.0, 0.35, 10), pmos=(20.0, 0.35, 20), coupling_ff=smallest)
     text = schematic.path_schematic(path)
     assert text.count("model=cap_cmim") == 15
     assert f"w={paths.cap_side_um(smallest):.10g}u" in text

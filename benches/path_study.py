@@ -9,12 +9,16 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from scirect import kit, paths, reduce, schematic, spice
-from scirect.pathbench import Instance, Load, PathBenchError, Point, run
+from scirect.measure import selection
+from scirect.pathbench import STEP_LIMIT, Instance, Load, PathBenchError, Point, run
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "runs" / "path_study"
 LIMITS = ROOT / "signoff" / "paths.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
+
+# About 40 us, because points at 0.19 V per side and below at ss settle slowly from all-zero
+STUDY_STEP_LIMIT = 1_500_000
 
 # 0.60 V per side down to 0.12 V in 1 dB steps
 AMPLITUDES = tuple(round(0.6 * 10 ** (-k / 20), 5) for k in range(15))
@@ -119,6 +123,7 @@ class Job:
     load: Load = field(default_factory=Load)
     start: dict = field(default_factory=dict)
     nets: dict = field(default_factory=dict)
+    step_limit: int = STUDY_STEP_LIMIT
 
     @property
     def label(self):
@@ -139,19 +144,21 @@ def run_job(job):
     state = dict(job.start)
     rows = []
     folder = RUNS / "jobs" / job.name
+    peak = job.amplitudes.index(max(job.amplitudes))
     for order, amplitude in enumerate(job.amplitudes):
+        branch = "falling" if job.branch == "rising" and order > peak else job.branch
         point = Point(f"{job.name} {amplitude:g} V", file, header(job.corner), instances(job), amplitude,
-                      load=job.load, start=state)
+                      load=job.load, start=state, step_limit=job.step_limit)
         try:
             result = run(point, folder / f"{order:02d}", lambda line: print(line, flush=True))
         except PathBenchError as error:
             print(f"FAIL {job.name} {amplitude:g} V: {error}", flush=True)
-            rows.append({"job": job.name, "design": job.label, "corner": job.corner, "branch": job.branch,
+            rows.append({"job": job.name, "design": job.label, "corner": job.corner, "branch": branch,
                          "order": order, "amplitude": amplitude, "settle": f"failed: {error}"})
             break
         state = result.state
         rows.append({
-            "job": job.name, "design": job.label, "corner": job.corner, "branch": job.branch, "order": order,
+            "job": job.name, "design": job.label, "corner": job.corner, "branch": branch, "order": order,
             "amplitude": amplitude, "vout": f"{result.vout:.6g}", "pin_uw": f"{result.pin * 1e6:.6g}",
             "pout_uw": f"{result.pout * 1e6:.6g}", "pce": f"{result.pce_meas:.5g}",
             "pce_numpy": f"{result.pce_numpy:.5g}", "check_pp": f"{result.pce_check_pp:.3g}",
@@ -195,6 +202,45 @@ PRUNE = (
     design("hp_w20_l1_c1000_dc", (20.0, 1.0, 20), (40.0, 1.0, 40), 1000.0, True),
 )
 RISING = tuple(reversed(AMPLITUDES))
+
+# Single points at 0.25 V per side, ss and tt, run before and after the prune to choose among couplings
+EXPLORE = (
+    design("w10l0.5c500", (10.0, 0.5, 10), (20.0, 0.5, 20), 500.0),
+    design("w10l0.5c1000", (10.0, 0.5, 10), (20.0, 0.5, 20), 1000.0),
+    design("w20l0.5c1000", (20.0, 0.5, 20), (40.0, 0.5, 40), 1000.0),
+    design("w10l1c1000", (10.0, 1.0, 10), (20.0, 1.0, 20), 1000.0),
+    design("w20l1c1000", (20.0, 1.0, 20), (40.0, 1.0, 40), 1000.0),
+    design("w10l2c1000", (10.0, 2.0, 10), (20.0, 2.0, 20), 1000.0),
+    design("w20l2c1000", (20.0, 2.0, 20), (40.0, 2.0, 40), 1000.0),
+    design("w40l2c1000", (40.0, 2.0, 40), (80.0, 2.0, 80), 1000.0),
+    design("w10l0.5c1500", (10.0, 0.5, 10), (20.0, 0.5, 20), 1500.0),
+    design("w10l0.5c2000", (10.0, 0.5, 10), (20.0, 0.5, 20), 2000.0),
+    design("w5l0.5c1000", (5.0, 0.5, 5), (10.0, 0.5, 10), 1000.0),
+    design("w10l0.35c1000", (10.0, 0.35, 10), (20.0, 0.35, 20), 1000.0),
+    design("w10l0.5p10c1000", (10.0, 0.5, 10), (10.0, 0.5, 10), 1000.0),
+    design("w20l0.5c2000", (20.0, 0.5, 20), (40.0, 0.5, 40), 2000.0),
+    design("w10l0.5c1000dc", (10.0, 0.5, 10), (20.0, 0.5, 20), 1000.0, True),
+    design("w5l0.5c500", (5.0, 0.5, 5), (10.0, 0.5, 10), 500.0),
+    design("w10l0.35c1200", (10.0, 0.35, 10), (20.0, 0.35, 20), 1200.0),
+    design("w20l0.35c1200", (20.0, 0.35, 20), (40.0, 0.35, 40), 1200.0),
+    design("w10l0.5c1200", (10.0, 0.5, 10), (20.0, 0.5, 20), 1200.0),
+    design("w15l0.35c1200", (15.0, 0.35, 15), (30.0, 0.35, 30), 1200.0),
+    design("w10l0.25c1200", (10.0, 0.25, 10), (20.0, 0.25, 20), 1200.0),
+    design("w10l0.35p10c1200", (10.0, 0.35, 10), (10.0, 0.35, 10), 1200.0),
+    design("w20l0.35p20c1200", (20.0, 0.35, 20), (20.0, 0.35, 20), 1200.0),
+)
+
+# The LP sizing chosen from the prune and the HP candidates run beside it
+LP_CHOICE = design("lp_w10_l0.35_c1200", (10.0, 0.35, 10), (20.0, 0.35, 20), 1200.0)
+HP_CANDIDATES = (
+    design("hp_w20_l1_c500", (20.0, 1.0, 20), (40.0, 1.0, 40), 500.0),
+    design("hp_w20_l1_c1000", (20.0, 1.0, 20), (40.0, 1.0, 40), 1000.0),
+    design("hp_w40_l0.5_c500", (40.0, 0.5, 40), (80.0, 0.5, 80), 500.0),
+    design("hp_w5_l0.5_c500", (5.0, 0.5, 5), (10.0, 0.5, 10), 500.0),
+    design("hp_w5_l0.35_c600", (5.0, 0.35, 5), (10.0, 0.35, 10), 600.0),
+    design("hp_w10_l0.35_c1200", (10.0, 0.35, 10), (20.0, 0.35, 20), 1200.0),
+)
+PAIR_AMPLITUDES = tuple(reversed(AMPLITUDES[:11])) + AMPLITUDES[1:11]
 
 # Prune from 0.19 V up, because the points below take up to 10 us each to settle
 PRUNE_RISING = tuple(reversed(AMPLITUDES[:11]))
@@ -262,6 +308,9 @@ def tenth_jobs(lp, hp):
 REF_CURRENTS = (50e-9, 40e-9, 30e-9, 20e-9, 10e-9, 5e-9, 0.0)
 REF_CAPACITANCE = 0.2e-12
 
+# About 80 us, because VREF's only DC load is the nanoamp sink
+REF_STEP_LIMIT = 3_000_000
+
 
 def ref_jobs(amplitudes):
     """REF path against a DC load current, highest first, at the amplitude each corner names."""
@@ -269,26 +318,55 @@ def ref_jobs(amplitudes):
     for corner, amplitude in amplitudes.items():
         for current in REF_CURRENTS:
             jobs.append(Job(f"ref_{corner}_{current * 1e9:g}na", [extracted("path_ref")], corner, "load",
-                            (amplitude,), load=Load(resistance=None, capacitance=REF_CAPACITANCE, current=current)))
+                            (amplitude,), load=Load(resistance=None, capacitance=REF_CAPACITANCE, current=current),
+                            step_limit=REF_STEP_LIMIT))
     for amplitude in (0.2, 0.4):
         jobs.append(Job(f"ref_tau_ss_{amplitude:g}", [extracted("path_ref")], "ss", "tau", (amplitude,),
-                        load=Load(resistance=None, capacitance=REF_CAPACITANCE, current=10e-9)))
+                        load=Load(resistance=None, capacitance=REF_CAPACITANCE, current=10e-9),
+                        step_limit=REF_STEP_LIMIT))
     return jobs
+
+
+def stress_check(item=None, corner="tt", amplitude=0.4):
+    """The stress figure against the two terminal voltages read off the raw file at the reported instant."""
+    import numpy as np
+    from scirect.measure import raw
+
+    item = item or extracted("path_lp")
+    point = Point(f"stress check {item.label} {corner} {amplitude:g} V", netlist(item, force=True), header(corner),
+                  [Instance("p0", item.cell, PATH_NETS)], amplitude)
+    folder = RUNS / "stress_check"
+    result = run(point, folder, lambda line: print(line, flush=True))
+    worst = result.stress["lv"]
+    plot = raw.read_plot(folder / f"segment{result.segments}" / "bench.raw")
+    values = []
+    for net in worst.nets:
+        trace = np.zeros(len(plot.scale)) if net in ("0", "gnd") else plot.vector(f"v({net})")
+        values.append(float(np.interp(worst.time, plot.scale, trace)))
+    print(f"{worst.describe()}", flush=True)
+    print(f"read off the raw file at {worst.time * 1e9:.4f} ns: v({worst.nets[0]}) = {values[0]:.6f} V, "
+          f"v({worst.nets[1]}) = {values[1]:.6f} V, difference {abs(values[0] - values[1]):.6f} V against the "
+          f"reported {worst.volts:.6f} V", flush=True)
+    return worst, values
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Path study runs, outside CI")
-    parser.add_argument("stage", choices=["prune", "floor", "confirm", "together", "tenth", "ref", "pairs"],
+    parser.add_argument("stage", choices=["explore", "prune", "floor", "stress", "confirm", "together", "tenth", "ref", "pairs"],
                         help="which runs")
     parser.add_argument("--jobs", type=int, default=6, help="ngspice runs at a time, one thread each")
     parser.add_argument("--corners", nargs="+", default=None)
+    parser.add_argument("--candidates", nargs="+", help="HP candidate labels for pairs (default every one)")
     parser.add_argument("--lp", help="LP design label for pairs and tenth (schematic, from PRUNE)")
     parser.add_argument("--hp", nargs="+", help="HP design labels for pairs (schematic, from PRUNE)")
     parser.add_argument("--ref", nargs="+", help="corner=amplitude for the REF characteristic")
     args = parser.parse_args(argv)
-    chosen = {item.label: item for item in PRUNE}
+    chosen = {item.label: item for item in PRUNE + HP_CANDIDATES + (LP_CHOICE,)}
     if args.stage == "floor":
         floor_runs()
+        return 0
+    if args.stage == "stress":
+        stress_check(LP_CHOICE, "tt", 0.6)
         return 0
     if args.stage == "prune":
         jobs = prune_jobs(args.corners or ("tt", "ss"))
@@ -296,9 +374,18 @@ def main(argv=None):
         jobs = confirm_jobs(args.corners or ("tt", "ss", "ff"))
     elif args.stage == "together":
         jobs = together_jobs(args.corners or ("tt", "ss", "ff"))
+    elif args.stage == "explore":
+        jobs = [Job(f"explore_{item.label}_{corner}", [item], corner, "single", (0.25,))
+                for corner in ("ss", "tt") for item in EXPLORE]
     elif args.stage == "pairs":
-        jobs = [job for label in args.hp for job in together_jobs(args.corners or ("tt",),
-                                                                  [chosen[args.lp], chosen[label]])]
+        jobs = []
+        for corner in args.corners or ("tt",):
+            for item in HP_CANDIDATES:
+                if args.candidates and item.label not in args.candidates:
+                    continue
+                jobs.append(Job(f"pair_{item.label}_{corner}", [LP_CHOICE, item], corner, "rising",
+                                PAIR_AMPLITUDES))
+                jobs.append(Job(f"alone_{item.label}_{corner}", [item], corner, "rising", PRUNE_RISING))
     elif args.stage == "tenth":
         lp = chosen[args.lp] if args.lp else extracted("path_lp")
         hp = chosen[args.hp[0]] if args.hp else extracted("path_hp")

@@ -52,9 +52,9 @@ equal labels in the stage cells would name different nets alike.
 Sizes
 -----
 
-``path_lp`` has the sizes that the path study chose for it. ``path_hp`` and
-``path_ref`` keep the starting sizes of the architecture, and the path study
-may still change them.
+``path_lp`` and ``path_hp`` have the sizes that the path study chose for
+them (see *Path study*), which are the same. ``path_ref`` keeps the starting
+size of the architecture, and the comparator's design may change it.
 
 .. list-table::
    :header-rows: 1
@@ -73,11 +73,11 @@ may still change them.
      - 1200 fF
      - 5 x 600 fF, 10 x 2 x 600 fF
    * - ``path_hp``
+     - 10 um, 10
      - 20 um, 20
-     - 40 um, 40
-     - 1.0 um
-     - 500 fF
-     - 5 x 600 fF, 10 x 500 fF
+     - 0.35 um
+     - 1200 fF
+     - 5 x 600 fF, 10 x 2 x 600 fF
    * - ``path_ref``
      - 4 um, 4
      - 8 um, 8
@@ -88,8 +88,8 @@ may still change them.
 C_S is one square ``cap_cmim`` unit of 19.945 um, which gives 600 fF by the
 kit's area and edge coefficients. A coupling capacitor is a row of equal
 square units, as few as fit the band (see `Floorplan`_). One unit of
-18.205 um holds 500 fF, and the 1200 fF of ``path_lp`` takes two units of
-600 fF. The units of a row share one bottom plate, and TopMetal1 bridges
+18.205 um holds 500 fF, and the 1200 fF of ``path_lp`` and ``path_hp``
+takes two units of 600 fF. The units of a row share one bottom plate, and TopMetal1 bridges
 join their top plates, as in the ``cap_cmim`` arrays of *Layout
 primitives*. The schematic draws every unit as its own instance, with no
 ``m`` above 1, named ``CA2_1``, ``CA2_2`` and so on for node A2. C_S has its
@@ -186,17 +186,16 @@ from the repository root after ``make gds``:
 Sign-off and area
 -----------------
 
-``signoff run signoff/paths.toml --only drc,lvs,pex,goals,faults`` passes
-LVS and extraction on all three paths, the area goals pass, and both faults
-are caught. DRC passes on ``path_hp`` and ``path_ref`` and fails on
-``path_lp`` with 30 M1.b markers, six in each stage pair. The Metal1 rise
-of each cross link in the stage pair primitive ``cc_pair`` starts 30 nm
-below its gate strap. At every channel length drawn other than 0.5 um and
-1.0 um (0.30, 0.35, 0.40 and 0.45 um), the corner of that rise comes 0.150
-to 0.157 um from the Metal1 of the device's first contact column, against
-0.18 um. ``path_lp`` at 0.35 um cannot pass DRC until the primitive is
-mended. The rows of the path specification come from the path benches,
-which this command leaves out.
+``signoff run signoff/paths.toml --only drc,lvs,pex,goals`` passes DRC,
+LVS and extraction on all three paths, and the area goals pass. The
+specification rows come from the path benches of *Path study*.
+
+At 0.35 um the stage pair first failed M1.b in six places. The Metal1 rise
+of each cross link started 30 nm below its gate strap, and at 0.30 to
+0.45 um its corner came 0.150 to 0.157 um from the Metal1 of the first
+contact column, against 0.18 um. The rise now starts no lower than the
+strap, and ``signoff run signoff/primitives.toml`` passes DRC and LVS on
+every primitive with it.
 
 Each path's budget is its line of the architecture's area budget plus its
 share of the block's coupling capacitors, 9000 um2 over 28 coupling
@@ -216,23 +215,22 @@ capacitors, or 321 um2 each. ``scirect.paths.budget_um2`` computes it and
      - 113.01 x 118.565 um
      - 13399.0 um2
      - 11000 + 10 x 321 = 14214 um2
-     - 415.3 fF
+     - 415.2 fF
    * - ``path_hp``
-     - 114.72 x 118.565 um
-     - 13601.8 um2
+     - 113.01 x 118.565 um
+     - 13399.0 um2
      - 14000 + 10 x 321 = 17214 um2
-     - 857.5 fF
+     - 415.2 fF
    * - ``path_ref``
      - 68.44 x 118.565 um
      - 8114.6 um2
      - 6000 + 10 x 321 = 9214 um2
-     - 297.5 fF
+     - 297.4 fF
 
 The area and wiring capacitance are signoff's figures ``CELL.area_um2`` and
 ``CELL.wiring_fF`` from ``signoff run signoff/paths.toml --only
-drc,lvs,pex,goals``. The capacitors set the height of every path and the
-width of ``path_lp`` and ``path_ref``. The stage pair of ``path_hp`` is
-wider than its capacitors.
+drc,lvs,pex,goals``. The capacitors set the height and the width of every
+path.
 
 Wiring on the RF nodes
 ----------------------
@@ -251,8 +249,8 @@ lines between the two nets in ``build/extracted/path_lp.spice``, written by
      - On A2, fF
      - On B2, fF
    * - The other RF node of stage 2 (B2, A2)
-     - 12.30
-     - 12.30
+     - 12.29
+     - 12.29
    * - S2, the stage output
      - 7.36
      - 7.24
@@ -308,7 +306,7 @@ Own checks
 ``make check`` runs the project's own checks on the paths too. The
 guard-ring check finds the five isolated p-wells of each path with closed
 NWell and p+ rings, and no floating well node in the extracted netlists.
-The finger check flattens the hierarchical schematic and counts 325, 615
+The finger check flattens the hierarchical schematic and counts 325, 325
 and 135 fingers in ``path_lp``, ``path_hp`` and ``path_ref``, as the
 extracted netlists have them. Each capacitor unit counts as one finger.
 
@@ -328,7 +326,7 @@ A path then has 20 MOS instances instead of 300 (LP), 600 (HP) or 120
 netlist gave the same mean VOUT to 0.01 mV, and the merged one ran in 10 to
 10.5 s per simulated microsecond against 57 to 295 s for the full one.
 These runs were made on the earlier ``path_lp`` (L 0.5 um, 500 fF per
-node).
+node) and ``path_hp`` (20 um, 1.0 um, 500 fF per node).
 *Simulation budget* gives the table, the command and what the figures mean
 for the block.
 
@@ -337,6 +335,6 @@ Known limits
 
 * The schematic netlists write each device with ``ng``, and the kit's model
   cards divide the gate fringe capacitance by ``ng``. By the cards'
-  figures a schematic path therefore has about 11 fF (LP) or 22 fF (HP)
-  less on each A and B node than its extracted netlist. Compare schematic
+  figures a schematic path at the starting sizes had about 11 fF (LP) or
+  22 fF (HP) less on each A and B node than its extracted netlist. Compare schematic
   and extracted results with this in mind.

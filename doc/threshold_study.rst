@@ -95,9 +95,13 @@ lv nMOS at 0.5 um and 50 mV ranges from 0.160 V (ff, 85 C) to 0.368 V (ss,
 Lengths of the LP and HP paths
 ------------------------------
 
-The LP path uses 0.5 um and the HP path 1.0 um, the starting point of the
-sizing table of the architecture ("Dual-path rectifier on SG13G2", section
-Sizing). The path study of a later release may change them.
+The starting point of the sizing table of the architecture ("Dual-path
+rectifier on SG13G2", section Sizing) was 0.5 um for the LP path and 1.0 um
+for the HP path, and this section gives the reasons for it. The path study
+then chose 0.35 um for both paths, because on the extracted paths the gate
+capacitance of a longer device costs more amplitude on the coupled nodes than
+its lower threshold gains (see *Path study*). With equal lengths the
+comparator offset below is zero.
 
 The LP path uses 0.5 um because that is where the lv nMOS leaves the steep part
 of its threshold curve. From 0.13 um to 0.5 um the threshold at 50 mV falls by

@@ -732,7 +732,7 @@ def test_garbled_hierarchical_schematic_fails(tmp_path, old, new, message):
         run_path(schematic=schematic)
 
 
-@pytest.mark.parametrize("cell, fingers_total", [("path_lp", 325), ("path_hp", 615), ("path_ref", 135)])
+@pytest.mark.parametrize("cell, fingers_total", [("path_lp", 325), ("path_hp", 325), ("path_ref", 135)])
 def test_built_path_schematics_are_flattened(extracted_cc_pair, cell, fingers_total):
     schematic = ROOT / "build" / "netlist" / f"{cell}.spice"
     devices, spelled = fingers.read_netlist(schematic, cell, extracted=False)

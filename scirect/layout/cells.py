@@ -149,8 +149,10 @@ def cross_links(canvas, left, right, trunk_for_left, trunk_for_right, centre, ov
         ("left", left_strap, trunk_for_left, left_strap.left + half),
         ("right", right_strap, trunk_for_right, right_strap.right - half),
     ):
-        # Rise from the gate strap to the lower line
-        wire(canvas, "Metal1", stub_x, strap.top - half, stub_x, lower)
+        # Rise from the gate strap to the lower line, never reaching below the strap, whose
+        # bottom keeps the Metal1 space to the contact columns under it
+        start = max(strap.top - half, strap.bottom + pad_half("Metal1"))
+        wire(canvas, "Metal1", stub_x, start, stub_x, lower)
         via(canvas, stub_x, lower, "Metal1", "Metal2")
 
         # Cross on the centre line, in Metal2 over or in Metal1 under

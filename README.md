@@ -20,13 +20,15 @@ Run the tests:
 
 `.ci/run` does both, prints `signoff/pending` and fails when `signoff run` fails.
 
+The path study runs outside `make` and CI too. `doc/path_study.rst` says how to run its parts with `benches/path_study.py` and how `benches/path_study_report.py` rewrites its tables.
+
 The threshold study runs outside `make` and CI. `make threshold` installs matplotlib into `build/venv` for its plot, runs the study and rewrites the tables and the plot of `doc/threshold_study.rst`.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the design machines and is not part of this repository. `make` runs `signoff run` on every configuration in `signoff/` (`primitives.toml` for the layout primitives, `paths.toml` for the three rectifier paths, `dualpath.toml` for the block). It runs the kit's DRC, LVS and extraction on every listed cell, judges the benches against the rows of the specification and runs the faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell, fault and view that is not built or met yet, with its reason.
 
-The specification is locked. `signoff/primitives.limits.toml` and `signoff/dualpath.limits.toml` are copies of the locked files and must not be edited, and `signoff run` compares them with the lock.
+The specification is locked. `signoff/primitives.limits.toml`, `signoff/paths.limits.toml` and `signoff/dualpath.limits.toml` are copies of the locked files and must not be edited, and `signoff run` compares them with the lock.
 
 Note that signoff's LVS merges parallel devices before it compares sizes and does not compare finger counts. A layout drawn with 5 fingers of 2 um passes LVS against a schematic of 10 fingers of 1 um. An NWell ring with a gap around an isolated p-well also passes the kit's DRC and LVS, and so does a well pocket that nothing ties. The project's own checks in `scirect.checks` cover finger counts, closed guard rings, floating well nodes in the extracted netlists and the dummy gates of the common-centroid pairs, and `make check` runs them on every laid-out cell of the configurations in `signoff/`. The checks, their faults and their known limits are described in `doc/primitives.rst`.
 
@@ -45,11 +47,12 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 | `scirect/rf.py` | antenna, matching and sensitivity equations of the dual-path paper |
 | `scirect/measure/` | ngspice raw-file reader and the bench measurements: PCE, settle test, PCE range, device stress, path selection, constant-current threshold |
 | `scirect/spice.py` | SPICE numbers and lines, and the kit MOS devices of a netlist flattened as ngspice names them |
+| `scirect/pathbench.py` | the 900 MHz path bench: deck, segments from a start state, settle test, PCE from meas lines and from the raw file, device stress |
 | `scirect/reduce.py` | merges the extracted fingers of each device into one instance of one finger's W and `m` fingers (`python -m scirect.reduce IN OUT`) |
 | `scripts/floorplan.py` | floorplan pictures of the paths in `doc/path_*.png`, drawn by KLayout from `build/gds` |
 | `scirect/pcell.py`, `scripts/pcell_draw.py` | comparison of the grid devices with the kit's SG13_dev PCells, which `make pcell` draws into `build/pcell` |
 | `xschem/` | hand-drawn schematics |
-| `benches/` | the balance bench that sign-off runs, and benches run outside sign-off, such as the simulation speed of the stage pair and of full and merged extracted netlists, and the threshold study |
+| `benches/` | the balance bench and the 900 MHz path bench (`path.py`) that sign-off runs, and benches run outside sign-off: the path study, the switch check, the simulation speed of the stage pair and of full and merged extracted netlists, and the threshold study |
 | `tests/cases/` | parameter grid and other test inputs written by the project |
 | `tests/fixtures/` | files written by other tools, such as ngspice raw files with the decks that wrote them |
 | `tests/faults/` | deliberate test bugs, applied to copies only |
@@ -58,6 +61,7 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 | `doc/equations.rst` | the RF equations with worked figures, and the mismatch of the paper's quoted input impedance |
 | `doc/measure.rst` | user guide of the raw reader and the measurements, with their hand checks |
 | `doc/paths.rst` | the three rectifier paths: ports, sizes, floorplan, area, faults and simulation cost |
+| `doc/path_study.rst` | the path bench, the sizing study of the LP and HP paths, both paths together, the LP-nMOS-tenth table, the REF path's output characteristic and the switch check |
 | `doc/budget.rst` | simulation cost of the stage pair and the paths, full and merged, and the budget of the block |
 | `doc/threshold_study.rst` | threshold against channel length of the four kit MOS devices at tt, ss and ff, the LP and HP path lengths and the comparator offset, rewritten by `make threshold` |
 | `doc/` | design review table and the PCell comparison table that `doc/primitives.rst` includes, generated by `python -m scirect.pcell --table` |

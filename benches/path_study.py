@@ -312,7 +312,7 @@ REF_CAPACITANCE = 0.2e-12
 REF_STEP_LIMIT = 3_000_000
 
 
-def ref_jobs(amplitudes):
+def ref_jobs(amplitudes, taus=(0.2, 0.4)):
     """REF path against a DC load current, highest first, at the amplitude each corner names."""
     jobs = []
     for corner, amplitude in amplitudes.items():
@@ -320,7 +320,7 @@ def ref_jobs(amplitudes):
             jobs.append(Job(f"ref_{corner}_{current * 1e9:g}na", [extracted("path_ref")], corner, "load",
                             (amplitude,), load=Load(resistance=None, capacitance=REF_CAPACITANCE, current=current),
                             step_limit=REF_STEP_LIMIT))
-    for amplitude in (0.2, 0.4):
+    for amplitude in taus:
         jobs.append(Job(f"ref_tau_ss_{amplitude:g}", [extracted("path_ref")], "ss", "tau", (amplitude,),
                         load=Load(resistance=None, capacitance=REF_CAPACITANCE, current=10e-9),
                         step_limit=REF_STEP_LIMIT))
@@ -360,6 +360,7 @@ def main(argv=None):
     parser.add_argument("--lp", help="LP design label for pairs and tenth (schematic, from PRUNE)")
     parser.add_argument("--hp", nargs="+", help="HP design labels for pairs (schematic, from PRUNE)")
     parser.add_argument("--ref", nargs="+", help="corner=amplitude for the REF characteristic")
+    parser.add_argument("--no-tau", action="store_true", help="leave out VREF's time constant runs")
     args = parser.parse_args(argv)
     chosen = {item.label: item for item in PRUNE + HP_CANDIDATES + (LP_CHOICE,)}
     if args.stage == "floor":
@@ -395,7 +396,7 @@ def main(argv=None):
         for text in args.ref:
             corner, _, value = text.partition("=")
             amplitudes[corner] = float(value)
-        jobs = ref_jobs(amplitudes)
+        jobs = ref_jobs(amplitudes, () if args.no_tau else (0.2, 0.4))
     for item in {item.cell: item for job in jobs for item in job.designs}.values():
         netlist(item, force=True)
     run_jobs(jobs, args.jobs)

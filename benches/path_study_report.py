@@ -307,6 +307,35 @@ HP_LABELS = ("hp_w20_l1_c500", "hp_w20_l1_c1000", "hp_w40_l0.5_c500", "hp_w5_l0.
              "hp_w10_l0.35_c1200")
 
 
+def last_segment(job):
+    folder = ROOT / "build" / "runs" / "path_study" / "jobs" / job / "00"
+    segments = sorted(folder.glob("segment*/bench.raw"), key=lambda path: int(path.parent.name[7:]))
+    if not segments:
+        raise ReportError(f"no segment raw file under {folder}")
+    return segments[-1]
+
+
+def tau_table(amplitudes=(0.2, 0.4)):
+    """VREF's time constant with 10 nA at ss, from the window means of the last segment of each run."""
+    from scirect.measure import raw, settle
+    from scirect.pathbench import FLOOR, WINDOW
+
+    body = []
+    for amplitude in amplitudes:
+        job = f"ref_tau_ss_{amplitude:g}"
+        path = last_segment(job)
+        plot = raw.read_plot(path)
+        verdict = settle.settle(plot.scale, plot.vector("v(out)"), WINDOW, FLOOR)
+        rows = read(job)
+        state = "settled" if rows and rows[0].get("vout") else "not settled at the step limit"
+        segments = int(path.parent.name[7:])
+        tau = "none" if verdict.tau is None else f"{verdict.tau * 1e6:.2f}"
+        final = "none" if verdict.final is None else f"{verdict.final:.3f}"
+        body.append([f"{amplitude:g}", f"{verdict.means[-1]:.3f}", tau, final, f"{segments * 0.5:.1f}", state])
+    return table("VREF with a 10 nA sink and 0.2 pF at ss, from all-zero",
+                 ["A V", "Last window V", "tau us", "Extrapolated final V", "Simulated us", "State"], body)
+
+
 def main(argv=None):
     parts = (argv if argv is not None else sys.argv[1:]) or PARTS
     try:
@@ -332,7 +361,7 @@ def main(argv=None):
             elif part == "tenth":
                 write("tenth", tenth_table())
             elif part == "ref":
-                write("ref", ref_table(("tt", "ss", "ff"), (50, 40, 30, 20, 10, 5, 0)))
+                write("ref", ref_table(("tt", "ss", "ff"), (50, 40, 30, 20, 10, 5, 0)) + "\n" + tau_table())
             elif part == "handcheck":
                 write("handcheck", handcheck_table())
             else:

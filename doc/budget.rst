@@ -201,6 +201,22 @@ it, because the sum of 20 independent exponentials is larger. A Monte
 Carlo bench should therefore compare its merged netlist with the full one
 once before it relies on it.
 
+These timings were taken on the starting sizes of the paths. The path study
+then made ``path_lp`` and ``path_hp`` equal (10 um / 0.35 um, 1200 fF per
+node), and both still merge to 20 MOS instances.
+
+Path benches
+------------
+
+``signoff run signoff/paths.toml`` runs the ``lp`` bench at 0.25 and
+0.4 V per side and the ``hp`` bench at 0.4, 0.5 and 0.6 V per side, each
+at tt, ss and ff, 15 runs from all-zero on the merged extracted paths. On
+the machine above the whole spec check took 45 s of wall time. The
+longest run was LP at ss and 0.25 V per side, six segments of 0.5 us in
+38.7 s, so both benches have ``minutes = 1.3``, twice that. The other runs
+took 6.6 to 27.1 s, and the 15 runs add up to about 3 core-minutes, inside
+the 10 core-minutes that the plan gives the paths.
+
 Budget of the block
 -------------------
 

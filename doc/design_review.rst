@@ -35,9 +35,12 @@ Plan review
      - Drive with one floating source of 2A between VINP and VINN and
        1 GOhm from VINN to GND, as in the paper's floating-ground
        measurement. P_in is the mean of v x i delivered by that source.
-     - Not built yet. Step 4, paths, for a pin common mode of about +A in the
-       path runs, and step 6, the dual-path block, for the auto bench's hand
-       check of VOUT against 2N(A - dV).
+     - The path bench (``scirect/pathbench.py``) drives the paths this way
+       and prints the pins' common mode of every run. Both paths now have
+       coupled first stages, so the common mode stays near 0 V (213 mV at
+       ss and 0.25 V per side on the starting LP path). VOUT of the
+       extracted LP path agrees with 2N(A - dV) within 3 % (*Path study*,
+       Hand checks). Not built yet: the auto bench's own hand check, step 6.
    * - 2
      - The HP path is never disconnected and its short devices get up to 2A
        of gate drive, so at 0.4 V per side it holds VOUT near 2.9 V alone. A
@@ -49,8 +52,9 @@ Plan review
        it stays in pending as a listed miss with its measured VOUT, and
        ``lp_nmos_tenth_range`` applies the same patch against
        ``pce_range``.
-     - Not built yet. Step 4, paths, for the path study's table, and step 6,
-       the dual-path block, for the two fault entries.
+     - The LP-nMOS-tenth table of *Path study*
+       (``benches/path_study.py tenth``). Not built yet: the two fault
+       entries, step 6.
    * - 3
      - At 3 minutes per point, auto, sweep, capload and the LP-tenth fault
        alone take 108 core-minutes, which is 54 minutes on 2 cores before
@@ -99,7 +103,9 @@ Plan review
        (0.19 % and 0.21 %, rising and falling),
        ``test_tau_of_an_rc_step_matches_rc`` and
        ``test_tau_of_a_simulated_rc_step_matches_rc`` (tau against RC, within
-       1 %). Not built yet: the capload bench, step 6.
+       1 %). The path bench judges VOUT this way on every point of
+       *Path study* and under sign-off. Not built yet: the capload bench,
+       step 6.
    * - 6
      - From an all-zero start VREF is 0 V, so an inverter supplied from VREF
        holds S1 and S2 open, and FORCE_LP has the same supply. At 0.12 V per
@@ -319,7 +325,9 @@ them until their benches exist.
        changes are below a stated floor.
      - ``test_accelerating_node_has_not_settled`` in
        ``tests/test_settle.py`` (exactly this case) and
-       ``test_changes_of_opposite_sign``.
+       ``test_changes_of_opposite_sign``, and the path bench's
+       ``test_growing_change_has_not_settled`` in
+       ``tests/test_pathbench.py``.
    * - 16
      - The extracted stage pair ran 10 times slower than its schematic.
        Merging only fingers with equal AS and AD left 16 of its 60
@@ -355,9 +363,13 @@ them until their benches exist.
        the DC voltage across S3 give 1, 0 or 0.5. The path study checks an
        hv pMOS switch at 0.2 V per side before the comparator is designed.
      - ``lp_connected`` in ``scirect.measure.selection``, tested at each
-       bound and just past it in ``tests/test_selection.py``. Not built yet:
-       step 4, paths, for the switch check, and steps 5 and 6 for the
-       start-up and sweep benches.
+       bound and just past it in ``tests/test_selection.py``. The switch
+       check of *Path study* (``benches/switch_check.py``): an hv pMOS with
+       its gate at 0 V cannot carry the load current at 0.36 to 0.48 V at
+       any width up to 200 um, a low-side hv nMOS drops at most 1.2 % of
+       VOUT, and no series hv nMOS of 40 or 100 um passed 90 % of the pin
+       amplitude into the approximate rail load. Not built yet: steps 5 and
+       6 for the start-up and sweep benches.
    * - 19
      - VREF's only DC load is the nanoamp stack, so settling it to 0.2 % from
        zero would take tens of simulated microseconds, and the paths had no
@@ -367,8 +379,9 @@ them until their benches exist.
        change the selection. The start-up bench runs a fixed 4 us window.
        The budget gained a paths line and judges the stage faults once, on
        the paths.
-     - Not built yet. Step 4, paths, for VREF's time constant, and step 6,
-       the dual-path block, for the measured budget table.
+     - VREF's time constant with a 10 nA load at ss, in *Path study*, REF
+       path output characteristic. Not built yet: the measured budget table
+       of the block, step 6.
    * - 20
      - The falling branch ended at the last LP point of the rising branch,
        so a good block still in HP mode there counted one change, while a
@@ -388,8 +401,9 @@ them until their benches exist.
      - ``test_absolute_floor``, ``test_relative_limit_wins_above_the_floor``
        and the selection tests (``test_selection_node_against_the_level``,
        ``test_selection_margin_against_the_residual``) in
-       ``tests/test_settle.py``. Not built yet: the floor measured on a
-       settled run, with the first path bench in step 4.
+       ``tests/test_settle.py``. The floor of 10 uV was measured on settled
+       points restarted from their own state (*Path study*, Bench), and
+       ``tests/test_pathbench.py`` holds cases just inside and outside it.
    * - 22
      - With the starting HP path, disconnecting the LP path near 0.4 V per
        side drops VOUT by about 0.9 V, eighteen times the 50 mV hysteresis
@@ -399,7 +413,9 @@ them until their benches exist.
        the switch point and states the drop and hysteresis the comparator
        must meet. HP alone must give 1.0 V at 0.4 V per side at every
        corner.
-     - Not built yet. Step 4, paths, for the path study's LP-and-HP table.
+     - The HP candidates and the LP-and-HP tables of *Path study*
+       (``benches/path_study.py pairs`` and ``together``), which print the
+       drop at every corner.
    * - 23
      - LP and HP in parallel have two steady states at 0.4 V per side
        (2.221 V at 56.9 % and 2.357 V at 42.0 % in a schematic run), and
@@ -409,8 +425,9 @@ them until their benches exist.
      - ``.ic`` values come from a state reached physically, and an estimate
        may seed a run only after one comparison with the all-zero start.
        The falling branch of the sweep shows which state the block reaches.
-     - Not built yet. Step 4, paths, for the path study's table, and
-       step 6, the dual-path block, for the sweep bench.
+     - The rising and falling continuations of *Path study*. With the
+       chosen paths the two branches agree within a few millivolts. Not
+       built yet: the sweep bench, step 6.
    * - 24
      - The planned merge writes each device with ``ng`` equal to the finger
        count and W, AS, AD, PS and PD summed. The kit's lv model cards

@@ -1,0 +1,253 @@
+Path study
+==========
+
+The path study fixes the sizes of the LP and HP paths that the dual-path
+block rests on. It measures each five-stage path alone and both paths in
+parallel at 900 MHz, chooses the sizes, and hands the comparator its targets:
+the switch point, the VOUT drop there and the REF path's output
+characteristic. The LP and HP paths are now both nMOS 10 um / 0.35 um in
+10 fingers, pMOS 20 um / 0.35 um in 20 fingers, with 1200 fF of coupling
+per RF node. The REF path is unchanged (4 um / 1.0 um, 8 um / 1.0 um,
+500 fF), since the comparator issue sizes it.
+
+Bench
+-----
+
+Every figure comes from the path bench, ``scirect/pathbench.py``. Sign-off
+runs it through ``benches/path.py`` as the ``lp`` and ``hp`` benches of
+``signoff/paths.toml``, and the study through ``benches/path_study.py``.
+
+.. list-table:: Path bench
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Item
+     - Setting
+   * - Drive
+     - One floating sine of amplitude 2A between VINP and VINN at 900 MHz,
+       1 GOhm from VINN to GND. A is the corner's ``vdd`` under sign-off.
+   * - Load
+     - 147 kOhm with 2 pF behind a 0 V source that senses the output current
+   * - Netlist
+     - The extracted netlist with the fingers of each device merged
+       (``scirect.reduce``). A schematic netlist, whose devices carry ``ng``,
+       is simulated as it is.
+   * - Start
+     - ``.ic`` on VINP, VINN, OUT and every inner net of the path (every stage
+       output and A/B node). Sign-off starts from all-zero, the study from the
+       final state of the previous point of a continuation. No estimate seeds
+       a run.
+   * - Step
+     - 27.78 ps, 1/40 of the RF period, as the maximum step
+   * - Segments
+     - 450 RF periods each. The next segment starts from the last one's final
+       node voltages at a whole period, so the sine continues in phase.
+   * - Settled
+     - The settle test of *Measurement library* on VOUT, windows of 100 RF
+       periods, residual at most 0.2 % of VOUT or 10 uV, whichever is larger
+   * - Limit
+     - 400,000 accepted time points under sign-off (about 11 us), 1,500,000 in
+       the study. A point that has not settled within it fails.
+   * - PCE
+     - The deck's ``meas`` lines average v x i at the source and at the load
+       over the last window, with breakpoints on its edges. numpy computes it
+       again from the raw file, and ``pce_check_pp`` is the difference.
+   * - Stress
+     - ``lv_stress_v``, the largest voltage between two terminals of any lv
+       device over the last three windows
+
+A run prints its progress per segment and ends with ``vout_v``,
+``pce_pct``, ``pce_check_pp`` and ``lv_stress_v``. The pins' common mode is
+printed too. With coupled first stages it sits a little above 0 V (213 mV on
+the old LP path at ss, 0.25 V per side), because only 1 GOhm ties it.
+
+The floor of 10 uV was measured on settled points restarted from their own
+final state (``build/venv/bin/python benches/path_study.py floor``, LP path at
+the old size, schematic). At tt and 0.4 V per side each restart moved the
+first window mean by 7.5 uV and the next by 0.57 uV, the same on every
+restart. At ss and 0.25 V per side the changes fell from 20 uV to 0.06 uV over
+six restarts. The floor therefore counts only under 5 mV of VOUT. Note that
+it admits a slow drift there: at ss and 0.12 V per side VOUT was 0.18 mV and
+passed with changes of 2 uV per window, then fell to 0.08 mV over the next
+5 us. Such points give a PCE below 0.1 %.
+
+Hand checks
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Check
+   * - Mean v x i
+     - A 0.5 V sine into 1 kOhm gives 124.98 uW against V\ :sup:`2` / 2R =
+       125 uW (``test_resistor_power_matches_hand_value``, *Measurement
+       library*). The bench's meas lines and numpy agree within 0.007 pp on
+       every point of the extracted sweeps below, and within 0.005 pp under
+       sign-off.
+   * - VOUT
+     - The table below, against 2N(A - dV) of the image-sensor harvester
+       paper (Zhang et al., "On-Chip RF Energy Harvesting Circuit for Image
+       Sensor", Section III)
+   * - Stress
+     - ``build/venv/bin/python benches/path_study.py stress`` ran the chosen
+       path at tt and 0.6 V per side. It reported 1.0489 V on the pMOS of
+       stage 3 between drain (A3) and gate (B3) at 167.4861 ns. The raw file
+       gives v(A3) = 1.614609 V and v(B3) = 2.663509 V at that instant, a
+       difference of 1.048899 V.
+
+.. include:: path_study_handcheck.rst
+
+Choosing the sizes
+------------------
+
+Twelve sizings were pruned at schematic level, each alone from all-zero at
+0.19 V per side and then up to 0.6 V per side in 1 dB steps, at tt and ss
+(``benches/path_study.py prune``). The points below 0.19 V were left out,
+because there each point takes up to 10 us to settle and no sizing reaches
+2 % at ss. Twenty-three single points at 0.25 V per side explored the
+coupling (``benches/path_study.py explore``).
+
+.. include:: path_study_prune.rst
+
+.. include:: path_study_explore.rst
+
+The LP path is limited by the slow corner. At ss and -40 C the starting LP
+path (10 um / 0.5 um, 500 fF) reached only 14.0 % at 0.25 V per side as a
+schematic and 7.6 % when extracted. Removing the extracted wiring capacitors
+from that netlist brought it back to 14.4 %, so the loss is the wiring
+capacitance on the A and B nodes, which divides the RF amplitude with the
+coupling capacitor. The stage pair's own A-to-B capacitance is 12.2 fF of
+the 32 fF on each node (see *Rectifier paths*). Two things raise the
+amplitude at the gates: a larger coupling capacitor and a shorter channel,
+whose gate capacitance is smaller. Longer channels, which have the lower
+threshold, lost in every run, because their gate capacitance loads the
+coupled nodes. 1200 fF is the largest coupling that fits the LP path's area
+goal, as two units of 600 fF per node, and 0.35 um gave 29.8 % against
+27.3 % at 0.5 um at ss in the single points.
+
+The HP path was then chosen beside this LP path. Six HP candidates ran with
+the LP path on one output, rising from all-zero at 0.19 V per side to 0.6 V
+per side and falling back, and alone (``benches/path_study.py pairs``). The
+crossover is the amplitude above which HP alone gives more PCE than both
+together, interpolated in dB. The drop is VOUT of both minus VOUT of HP
+alone there, and sets the hysteresis the comparator needs.
+
+.. include:: path_study_pairs.rst
+
+The drop falls as the HP path approaches the LP path, and the PCE of HP alone
+at the top of the range falls with it. The starting HP path (20 um / 1.0 um,
+500 fF) gives 68.5 % at 0.6 V per side but a drop of 1.58 V, and both paths
+together show two steady states there. The HP path is therefore the LP path
+again, with a drop of about 0.2 V at every corner that was run. It still
+gives 31 % at 0.6 V per side (tt), so the two path rows and the block's
+range rows are met with room, and its stress at 0.6 V per side is 1.05 V. Its
+VOUT at 0.4 V per side is 2.9 V (tt) and 3.1 V (ss), far above the 1.0 V that
+``vout_0v4`` needs in HP mode.
+
+Note what this costs. With two equal paths the block gains nothing at the top
+of the range from its HP path. What the selection still does is to halve the
+input loading above the switch point. The comparator's built-in offset, the
+threshold difference of one lv device at each path's length, is zero with
+equal lengths. The switch level is set by the REF path's open-circuit
+voltage instead (design review, finding 27).
+
+The chosen paths
+----------------
+
+Both paths were laid out at the chosen size, extracted, merged and swept
+from all-zero at 0.12 V per side up to 0.6 V per side at tt, ss and ff
+(``benches/path_study.py confirm``). The LP and HP paths are the same
+circuit, so their columns agree to within the extraction.
+
+.. include:: path_study_sweeps.rst
+
+The locked rows ``lp_pce_low`` (LP at 0.25 V per side) and ``hp_pce_high``
+(HP at 0.5 V per side) span 6 dB of amplitude between them. Under sign-off
+(``signoff run signoff/paths.toml``) the LP path gave 24.7 % at 0.25 V per
+side at ss, its worst corner, and 58.3 % (tt) and 66.4 % (ff). The HP path
+gave 34.5 % at 0.5 V per side at ff, its worst corner, and its largest
+terminal voltage at 0.6 V per side was 1.047 V (ss), against 1.32 V. The
+last table gives the span in input power with PCE at or above 20 %. Either
+path alone keeps 20 % over 17.4 dB at ss, 19.7 dB at tt and 23.1 dB at ff,
+from its lower crossing up to the top of the sweep, so the pair reaches 11
+to 17 dB beyond the 6 dB of the two rows. The slow corner sets the low end
+(20 % at about 0.243 V per side) with little margin.
+
+LP and HP together
+------------------
+
+Both extracted paths ran on one output without switches, rising from
+all-zero at 0.12 V per side to 0.6 V per side and falling back to 0.12 V per
+side, each point from the state the one before left (``benches/path_study.py
+together``).
+
+.. include:: path_study_together.rst
+
+LP-nMOS-tenth table
+-------------------
+
+The fault ``lp_nmos_tenth`` cuts the LP path's nMOS to a tenth of its width.
+The table runs it at schematic level at tt with the chosen sizes, the tenth
+drawn as one finger of 1 um (``benches/path_study.py tenth``).
+
+.. include:: path_study_tenth.rst
+
+At 0.4 V per side the HP path alone gives 2.92 V, so the fault cannot fail
+``vout_0v4`` (at least 1.0 V). The LP path at a tenth still gives 35.8 %
+at 0.2 V per side, against 43.8 % with the full LP path and 28.4 % with HP
+alone, so it moves the low end of the range by a fraction of a dB and is
+unlikely to fail ``pce_range`` either. Both fault entries are expected to
+survive and stay listed misses with these figures, as the architecture
+foresees. The HP path is not weakened to expose them.
+
+REF path output characteristic
+------------------------------
+
+The REF path ran alone into a DC sink and 0.2 pF, from all-zero, at the
+amplitude where both paths together give 1.0 V at each corner
+(``benches/path_study.py ref``).
+
+.. include:: path_study_ref.rst
+
+Switch check
+------------
+
+.. include:: path_study_switch.rst
+
+The comparator issue can use a low-side ``sg13_hv_nmos`` for S3, as the
+architecture now plans, but not an ``sg13_hv_pmos`` with its gate at 0 V.
+With its source at the 0.36 to 0.48 V of the LP output at 0.2 V per side,
+the pMOS passes at most 10.3 nA at ss and -40 C (200 um) against the 2.45
+to 3.27 uA that the load draws. The low-side nMOS drops at most 12.1 mV,
+1.2 % of VOUT, with 10 um and its gate at the unsettled ss VREF of 0.889 V,
+and under 0.3 % with 40 um, inside the 5 % that ``lp_connected`` allows.
+
+No series ``sg13_hv_nmos`` in these runs passed the 90 % of the pin
+amplitude that ``lp_connected`` needs on each LP rail. The best was 81.8 %
+(100 um, ss, 0.2 V per side, 1.6 V on the gate). At the ss VREF a 100 um
+switch passed 13 to 36 %. The rail load here is five 1 pF capacitors to
+GND, about 35 Ohm at 900 MHz, so 90 % needs an on-resistance below about
+17 Ohm. That load overstates the real one, because the coupled stage nodes
+are not grounded, so these shares are a lower bound. A series switch in the
+RF path would still need a far wider device and a gate drive well above
+what the REF path gives at ss. This favours the architecture's second
+start-up direction, a topology that leaves the LP path connected when
+unpowered and needs its switches only at high input.
+
+Running the study
+-----------------
+
+The study runs outside CI. Build and extract the paths first (``make gds
+netlists`` and ``signoff extract signoff/paths.toml path_lp``, and likewise
+for ``path_hp`` and ``path_ref``), then run the parts::
+
+    build/venv/bin/python benches/path_study.py prune --jobs 6
+    build/venv/bin/python benches/path_study.py confirm --jobs 6
+    build/venv/bin/python benches/path_study.py together --jobs 3
+    build/venv/bin/python benches/path_study_report.py
+
+Each point writes its segments under ``build/runs/path_study/jobs`` and each
+job its rows to ``build/runs/path_study/results``. ``path_study_report.py``
+rewrites the ``doc/path_study_*.rst`` tables from those rows.

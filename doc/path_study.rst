@@ -123,9 +123,9 @@ the 32 fF on each node (see *Rectifier paths*). Two things raise the
 amplitude at the gates: a larger coupling capacitor and a shorter channel,
 whose gate capacitance is smaller. Longer channels, which have the lower
 threshold, lost in every run, because their gate capacitance loads the
-coupled nodes. 1200 fF is the largest coupling that fits the LP path's area
-goal, as two units of 600 fF per node, and 0.35 um gave 29.8 % against
-27.3 % at 0.5 um at ss in the single points.
+coupled nodes. A coupling of 1200 fF, drawn as two units of 600 fF per node,
+keeps the LP path inside its area goal (13399 um2 against 14214 um2), and
+0.35 um gave 29.8 % against 27.3 % at 0.5 um at ss in the single points.
 
 The HP path was then chosen beside this LP path. Six HP candidates ran with
 the LP path on one output, rising from all-zero at 0.19 V per side to 0.6 V
@@ -210,6 +210,22 @@ amplitude where both paths together give 1.0 V at each corner
 (``benches/path_study.py ref``).
 
 .. include:: path_study_ref.rst
+
+The amplitudes were 0.2153 V (tt), 0.2544 V (ss) and 0.1766 V (ff) per side,
+interpolated in dB on the rising branch of the LP-and-HP runs below. The REF
+path is stiff at these inputs. Its output falls by 24 to 48 mV from open
+circuit to 50 nA, an output resistance of 0.5 to 1 MOhm, and its open-circuit
+VREF lies 0.21 V (ff) to 1.05 V (ss) above the 1.0 V that both paths give
+there. With the REF path at its starting size the comparator would
+therefore never see VOUT above VREF near 1 V, and the REF path must be
+resized for the switch point below, as the architecture plans (design
+review, finding 27).
+
+VREF is slow at the bottom of the range. With 10 nA at ss and 0.2 V per
+side it reached 1.188 V after 83.5 us and had not settled, with a time
+constant of 44 us in its last windows. At 0.4 V per side it settled within
+1 us. A start-up scheme that waits for VREF at 0.2 V per side and ss cannot
+act within the 4 us window of ``startup_vout``.
 
 Switch check
 ------------

@@ -378,6 +378,9 @@ def main(argv=None):
     elif args.stage == "explore":
         jobs = [Job(f"explore_{item.label}_{corner}", [item], corner, "single", (0.25,))
                 for corner in ("ss", "tt") for item in EXPLORE]
+
+        # Resume: keep the single points already written
+        jobs = [job for job in jobs if not (RUNS / "results" / f"{job.name}.csv").is_file()]
     elif args.stage == "pairs":
         jobs = []
         for corner in args.corners or ("tt",):

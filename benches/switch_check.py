@@ -9,7 +9,7 @@ import numpy as np
 
 from scirect import kit, ngspice
 from scirect.ngspice import BenchError
-from scirect.pathbench import Instance, Load, PathBenchError, Point
+from scirect.pathbench import Instance, Load, PathBenchError, Point, print_value
 from scirect.pathbench import run as run_path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,19 +78,10 @@ class CheckError(RuntimeError):
 
 def printed_values(text, names):
     """Values that an ngspice print line wrote as 'name = number', exactly one of each."""
-    found = {}
-    for name in names:
-        matches = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M | re.I)
-        if len(matches) != 1:
-            raise CheckError(f"{len(matches)} lines '{name} = number' in the ngspice output, expected 1")
-        try:
-            value = float(matches[0])
-        except ValueError:
-            raise CheckError(f"garbled line '{name} = {matches[0]}'") from None
-        if not math.isfinite(value):
-            raise CheckError(f"{name} is {value}")
-        found[name] = value
-    return found
+    try:
+        return {name: print_value(text, re.escape(name), "switch check") for name in names}
+    except PathBenchError as error:
+        raise CheckError(str(error)) from None
 
 
 @dataclass(frozen=True)

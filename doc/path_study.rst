@@ -185,6 +185,34 @@ together``).
 
 .. include:: path_study_together.rst
 
+The two branches agree within a few millivolts at every amplitude and
+corner, so with equal paths there is one steady state, unlike the starting
+pair, whose branches parted by up to 0.16 V (HP candidates table). Both
+paths together give the better PCE below the crossover and HP alone above
+it. At the top of the range both together fall to 19.8 % (tt) and 15.2 %
+(ff), below the 20 % of the range rows, so the block must switch to HP
+there.
+
+For the comparator issue the study fixes these targets:
+
+* The switch point is the rising crossover of the table above, at every
+  corner, within about 0.5 dB. Across it the PCE of both together and of HP
+  alone differ by a few percentage points only, so a trip that misses it
+  by 0.5 dB costs little.
+* The REF path must give an unloaded VREF equal to VOUT of both paths at
+  that crossover, at every corner.
+* The hysteresis must exceed the drop at the crossover by 25 mV, that is
+  at least 0.23 V at tt and the drop plus 25 mV at ss and ff.
+
+A hysteresis of that size is about 8 to 9 times n x UT, with n x UT about
+26 mV at -40 C and 34 mV at 27 C for a slope factor of 1.3. This is a hand
+estimate, not a run. A common-gate comparator in weak inversion moves its
+trip by n x UT x ln K per stacked device whose current density the
+hysteresis devices change by K, so spreading it over the four devices of a
+stack needs K of about 5 to 9 each. That can be drawn at 10 nA, because
+the ratio only sets device widths. The comparator issue must show it at
+every corner and over the 30 samples.
+
 LP-nMOS-tenth table
 -------------------
 

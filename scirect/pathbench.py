@@ -258,10 +258,10 @@ def print_value(text, name, label):
 
 def final_state(plot, point):
     """The last value of every net that the next segment starts from."""
+    # Take the load node from OUT, across the 0 V sense source
     state = {}
     for net in ic_nets(point):
-        name = "v(load)" if net == "load" else f"v({net})"
-        source = "v(out)" if net == "load" else name
+        source = "v(out)" if net == "load" else f"v({net})"
         state[net] = float(plot.vector(source)[-1])
     return state
 

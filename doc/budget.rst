@@ -203,7 +203,10 @@ once before it relies on it.
 
 These timings were taken on the starting sizes of the paths. The path study
 then made ``path_lp`` and ``path_hp`` equal (10 um / 0.35 um, 1200 fF per
-node), and both still merge to 20 MOS instances.
+node). The same command with ``--cells path_lp path_hp`` gave 300 instances
+in 140.2 and 142.7 s per simulated microsecond, merged to 20 in 10.0 and
+10.5 s, and the same mean VOUT of 2851.17 mV from the full and the merged
+netlists of both.
 
 Path benches
 ------------

@@ -30,8 +30,10 @@ runs it through ``benches/path.py`` as the ``lp`` and ``hp`` benches of
      - 147 kOhm with 2 pF behind a 0 V source that senses the output current
    * - Netlist
      - The extracted netlist with the fingers of each device merged
-       (``scirect.reduce``). A schematic netlist, whose devices carry ``ng``,
-       is simulated as it is.
+       (``scirect.reduce``). On the chosen paths the merged and the full
+       netlists gave the same mean VOUT, 2851.17 mV at tt and 0.4 V per side
+       (*Simulation budget*). A schematic netlist, whose devices carry
+       ``ng``, is simulated as it is.
    * - Start
      - ``.ic`` on VINP, VINN, OUT and every inner net of the path (every stage
        output and A/B node). Sign-off starts from all-zero, the study from the

@@ -145,6 +145,16 @@ def single(rows, name):
             for row in settled(rows)]
 
 
+def same_sweeps(first, second):
+    """True when two sweeps hold the same settled figures at every corner."""
+    for corner in ("tt", "ss", "ff"):
+        one, other = read(f"{first}_{corner}"), read(f"{second}_{corner}")
+        keys = ("amplitude", "vout", "pce")
+        if [[row.get(key) for key in keys] for row in one] != [[row.get(key) for key in keys] for row in other]:
+            return False
+    return True
+
+
 def range_table():
     body = []
     for corner in ("tt", "ss", "ff"):
@@ -210,14 +220,19 @@ def together_table(corner):
     rows = read(f"together_lp_hp_{corner}")
     lp = {float(row["amplitude"]): row for row in settled(read(f"confirm_path_lp_{corner}"))}
     hp = {float(row["amplitude"]): row for row in settled(read(f"confirm_path_hp_{corner}"))}
-    rising = {float(row["amplitude"]): row for row in settled(rows) if row["branch"] == "rising"}
-    falling = {float(row["amplitude"]): row for row in settled(rows) if row["branch"] == "falling"}
+    rising = {float(row["amplitude"]): row for row in rows if row["branch"] == "rising"}
+    falling = {float(row["amplitude"]): row for row in rows if row["branch"] == "falling"}
     body = []
-    for amplitude in sorted(set(rising) | set(falling)):
+    for amplitude in sorted(set(rising) | set(falling) | set(lp)):
         cells = [f"{amplitude:.4f}"]
         for source in (rising, falling, lp, hp):
             row = source.get(amplitude)
-            cells.append("" if row is None else f"{float(row['vout']):.3f} / {float(row['pce']):.1f}")
+            if row is None:
+                cells.append("not run")
+            elif not row.get("vout"):
+                cells.append("not settled")
+            else:
+                cells.append(f"{float(row['vout']):.3f} / {float(row['pce']):.1f}")
         body.append(cells)
     return table(f"LP and HP together and alone, extracted, {corner}: VOUT V / PCE %",
                  ["A V", "Together, rising", "Together, falling", "LP alone", "HP alone"], body)
@@ -237,10 +252,11 @@ def switch_point(corner):
             crossing = selection.crossover_v(both, alone)
         except ValueError:
             crossing = None
-        drop = None
+        drop = vout = None
         if crossing is not None:
             drop = selection.drop_v(crossing, curve(rows, "vout", branch), curve(hp, "vout"))
-        result[branch] = (crossing, drop)
+            vout = at(curve(rows, "vout", branch), crossing)
+        result[branch] = (crossing, drop, vout)
     return result
 
 
@@ -249,10 +265,11 @@ def switch_table():
     for corner in ("tt", "ss", "ff"):
         point = switch_point(corner)
         rising, falling = point["rising"], point["falling"]
-        body.append([corner, number(rising[0], 4), number(rising[1], 3), number(falling[0], 4),
-                     number(falling[1], 3)])
+        body.append([corner, number(rising[0], 4), number(rising[2], 3), number(rising[1], 3),
+                     number(falling[0], 4), number(falling[1], 3)])
     return table("Switch point: amplitude above which HP alone gives more PCE than both, and the VOUT drop there",
-                 ["Corner", "Rising: crossover V", "Rising: drop V", "Falling: crossover V", "Falling: drop V"], body)
+                 ["Corner", "Rising: crossover V", "Rising: VOUT of both V", "Rising: drop V",
+                  "Falling: crossover V", "Falling: drop V"], body)
 
 
 # LP-nMOS-tenth table
@@ -352,9 +369,10 @@ def main(argv=None):
                     text += pairs_table(("hp_w5_l0.35_c600", "hp_w10_l0.35_c1200"), corner) + "\n"
                 write("pairs", text)
             elif part == "sweeps":
-                write("sweeps", sweep_table("confirm_path_lp", "LP path alone, extracted and merged") + "\n"
-                      + sweep_table("confirm_path_hp", "HP path alone, extracted and merged") + "\n"
-                      + range_table())
+                if not same_sweeps("confirm_path_lp", "confirm_path_hp"):
+                    raise ReportError("the LP and HP sweeps differ, so one table cannot stand for both")
+                write("sweeps", sweep_table("confirm_path_lp", "LP path alone, extracted and merged; the HP "
+                                            "path gave the same figures") + "\n" + range_table())
             elif part == "together":
                 write("together", "\n".join(together_table(corner) for corner in ("tt", "ss", "ff")) + "\n"
                       + switch_table())

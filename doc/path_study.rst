@@ -45,7 +45,7 @@ runs it through ``benches/path.py`` as the ``lp`` and ``hp`` benches of
      - 450 RF periods each. The next segment starts from the last one's final
        node voltages at a whole period, so the sine continues in phase.
    * - Settled
-     - The settle test of *Measurement library* on VOUT, windows of 100 RF
+     - The settle test of *Bench measurements* on VOUT, windows of 100 RF
        periods, residual at most 0.2 % of VOUT or 10 uV, whichever is larger
    * - Limit
      - 400,000 accepted time points under sign-off (about 11 us), 1,500,000 in
@@ -84,8 +84,8 @@ Hand checks
      - Check
    * - Mean v x i
      - A 0.5 V sine into 1 kOhm gives 124.98 uW against V\ :sup:`2` / 2R =
-       125 uW (``test_resistor_power_matches_hand_value``, *Measurement
-       library*). The bench's meas lines and numpy agree within 0.007 pp on
+       125 uW (``test_resistor_power_matches_hand_value``, *Bench
+       measurements*). The bench's meas lines and numpy agree within 0.007 pp on
        every point of the extracted sweeps below, and within 0.005 pp under
        sign-off.
    * - VOUT
@@ -107,8 +107,8 @@ Choosing the sizes
 Twelve sizings were pruned at schematic level, each alone from all-zero at
 0.19 V per side and then up to 0.6 V per side in 1 dB steps, at tt and ss
 (``benches/path_study.py prune``). The points below 0.19 V were left out,
-because there each point takes up to 10 us to settle and no sizing reaches
-2 % at ss. Twenty-three single points at 0.25 V per side explored the
+because there each point takes up to 10 us to settle, and at 0.19 V per side
+no sizing reached 2.2 % at ss. Twenty-three single points at 0.25 V per side explored the
 coupling (``benches/path_study.py explore``).
 
 .. include:: path_study_prune.rst
@@ -117,8 +117,10 @@ coupling (``benches/path_study.py explore``).
 
 The LP path is limited by the slow corner. At ss and -40 C the starting LP
 path (10 um / 0.5 um, 500 fF) reached only 14.0 % at 0.25 V per side as a
-schematic and 7.6 % when extracted. Removing the extracted wiring capacitors
-from that netlist brought it back to 14.4 %, so the loss is the wiring
+schematic and 7.6 % when extracted (``benches/path.py`` on its merged
+extracted netlist with the ss header of signoff). Removing the extracted
+wiring capacitors (the ``Cw`` lines) from that netlist brought it back to
+14.4 %, so the loss is the wiring
 capacitance on the A and B nodes, which divides the RF amplitude with the
 coupling capacitor. The stage pair's own A-to-B capacitance is 12.2 fF of
 the 32 fF on each node (see *Rectifier paths*). Two things raise the
@@ -148,9 +150,11 @@ range rows are met with room, and its stress at 0.6 V per side is 1.05 V. Its
 VOUT at 0.4 V per side is 2.9 V (tt) and 3.1 V (ss), far above the 1.0 V that
 ``vout_0v4`` needs in HP mode.
 
-Note what this costs. With two equal paths the block gains nothing at the top
-of the range from its HP path. What the selection still does is to halve the
-input loading above the switch point. The comparator's built-in offset, the
+Note what this costs. With two equal paths the HP path is no better at the
+top of the range than the LP path would be alone. What the selection still
+does is to remove the second path's losses above the switch point, where
+both together fall to 19.8 % at 0.6 V per side against 32.7 % for one path
+alone (tt, extracted). The comparator's built-in offset, the
 threshold difference of one lv device at each path's length, is zero with
 equal lengths. The switch level is set by the REF path's open-circuit
 voltage instead (design review, finding 27).
@@ -161,7 +165,8 @@ The chosen paths
 Both paths were laid out at the chosen size, extracted, merged and swept
 from all-zero at 0.12 V per side up to 0.6 V per side at tt, ss and ff
 (``benches/path_study.py confirm``). The LP and HP paths are the same
-circuit, so their columns agree to within the extraction.
+circuit, and their extracted netlists gave the same figures to the last
+digit, so one table stands for both.
 
 .. include:: path_study_sweeps.rst
 
@@ -187,8 +192,10 @@ together``).
 
 .. include:: path_study_together.rst
 
-The two branches agree within a few millivolts at every amplitude and
-corner, so with equal paths there is one steady state, unlike the starting
+At ss the falling branch stopped at 0.1507 V per side, where VOUT (2.1 mV)
+still moved by 23 uV of residual after 1,500,000 time points, so the two
+points below it were not run. The two branches agree within 4.7 mV at every
+amplitude and corner, so with equal paths there is one steady state, unlike the starting
 pair, whose branches parted by up to 0.16 V (HP candidates table). Both
 paths together give the better PCE below the crossover and HP alone above
 it. At the top of the range both together fall to 19.8 % (tt) and 15.2 %
@@ -202,9 +209,10 @@ For the comparator issue the study fixes these targets:
   alone differ by a few percentage points only, so a trip that misses it
   by 0.5 dB costs little.
 * The REF path must give an unloaded VREF equal to VOUT of both paths at
-  that crossover, at every corner.
-* The hysteresis must exceed the drop at the crossover by 25 mV, that is
-  at least 0.23 V at tt and the drop plus 25 mV at ss and ff.
+  that crossover: 2.128 V (tt), 2.655 V (ss) and 1.473 V (ff), at
+  0.2919 V, 0.3453 V and 0.2198 V per side.
+* The hysteresis must exceed the drop at the crossover by 25 mV: at least
+  0.230 V (tt), 0.227 V (ss) and 0.211 V (ff).
 
 A hysteresis of that size is about 8 to 9 times n x UT, with n x UT about
 26 mV at -40 C and 34 mV at 27 C for a slope factor of 1.3. This is a hand

@@ -81,3 +81,17 @@ def test_missing_results_fail(tmp_path, monkeypatch):
     with pytest.raises(report.ReportError, match="missing"):
         report.handcheck_table()
     assert report.main(["handcheck"]) == 1
+
+
+# One sweep table for two equal paths
+def test_sweeps_that_differ_in_one_figure_are_not_the_same(tmp_path, monkeypatch):
+    monkeypatch.setattr(report, "RESULTS", tmp_path)
+    points = [(0.3, 2.0), (0.4, 2.8)]
+    for corner in ("tt", "ss", "ff"):
+        write_rows(tmp_path, f"first_{corner}", rows(points))
+        write_rows(tmp_path, f"second_{corner}", rows(points if corner != "ff" else [(0.3, 2.0), (0.4, 2.81)]))
+    print("ff differs at 0.4 V by 10 mV")
+    assert not report.same_sweeps("first", "second")
+    for corner in ("tt", "ss", "ff"):
+        write_rows(tmp_path, f"second_{corner}", rows(points))
+    assert report.same_sweeps("first", "second")

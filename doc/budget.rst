@@ -231,7 +231,11 @@ microseconds. It holds if the auto point settles within 2 us of its
 all-zero start. The schematic LP path settled within 1 us at 0.4 V per
 side, but the block's own start-up is not measured yet. A sweep point of
 about 1 us from the previous point's state costs about 0.75 minutes, inside
-the 1.0 minute per point of the budget table.
+the 1.0 minute per point of the budget table. The path study's continuations
+of both paths show that this holds above about 0.25 V per side only. Their
+rising branches took 48 us (tt), 47.5 us (ss) and 17 us (ff) of simulated
+time in all, mostly at the low points, and their first points up to 595,000
+time points (*Design review*, finding 36).
 
 Primitives
 ----------

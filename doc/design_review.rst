@@ -37,10 +37,10 @@ Plan review
        measurement. P_in is the mean of v x i delivered by that source.
      - The path bench (``scirect/pathbench.py``) drives the paths this way
        and prints the pins' common mode of every run. Both paths now have
-       coupled first stages, so the common mode stays near 0 V (213 mV at
-       ss and 0.25 V per side on the starting LP path). VOUT of the
-       extracted LP path agrees with 2N(A - dV) within 3 % (*Path study*,
-       Hand checks). Not built yet: the auto bench's own hand check, step 6.
+       coupled first stages, and the common mode settles near half of VOUT
+       (finding 35). VOUT of the extracted LP path agrees with 2N(A - dV)
+       within 3 % (*Path study*, Hand checks). Not built yet: the auto
+       bench's own hand check, step 6.
    * - 2
      - The HP path is never disconnected and its short devices get up to 2A
        of gate drive, so at 0.4 V per side it holds VOUT near 2.9 V alone. A
@@ -471,3 +471,90 @@ them until their benches exist.
        1e-6) in ``tests/test_reduce.py``. The path netlists have no such
        finger. Not built yet: the Monte Carlo comparison, with the first
        Monte Carlo bench.
+
+Review of the path study
+------------------------
+
+The path study made the LP and HP paths equal (10 um / 0.35 um, 1200 fF per
+node) and handed the comparator its switch point, drop and REF targets. A
+fresh review read the requirements, the plan and *Path study* and ran short
+scratch decks on the study's merged extracted netlists. The numbers follow
+those of the plan's own design review, whose findings 26 to 31 belong to the
+comparator and switch steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The LP path's input is a high-Q capacitance (53.8 - j501 Ohm
+       differential at 0.30 V per side, tt) carrying about 1.2 mA, so each
+       ohm in series with its rails dissipates 1.2 to 1.4 uW. With 25 Ohm
+       per rail, both paths gave 41.0 % at the tt crossover against 71 %
+       for HP alone, and 9.1 % at ss and 0.239 V per side. A 100 um hv nMOS
+       measured 13 to 27 Ohm, so there is no crossover left with series
+       S1 and S2.
+     - serious
+     - Choose the disconnection topology first, with no series switch in
+       the RF rails (the plan's second start-up direction), then measure
+       the crossover, drop and REF targets again with it in the netlist.
+     - *Path study*, Known limits. Not built yet: the switches and start-up
+       issue, step 5.
+   * - 33
+     - The drop rises steeply below the crossover. With hysteresis sized
+       at the crossover, a trip 0.25 dB low leaves -2 mV (tt) and -5 mV
+       (ss) of margin, and 0.5 dB low -29 and -67 mV. REF corner error,
+       the stack's load and mismatch all move the trip.
+     - serious
+     - Give the comparator a trip window and size the hysteresis for the
+       drop at its lower edge plus 25 mV (0.284, 0.319 and 0.236 V for
+       0.5 dB). Specify VREF as loaded by the stack.
+     - The switch point table of *Path study* prints the drop 0.5 dB below
+       the crossover (``benches/path_study_report.py``). Not built yet: the
+       comparator, step 5.
+   * - 34
+     - In HP mode VOUT reaches 4.12 V (tt), 4.33 V (ss) and 3.90 V (ff) at
+       0.6 V per side, above the 3.63 V of ``hv_stress_sweep``. The
+       starting HP path gave 2.27 V. An ideal 3.5 V shunt clamp cut PCE at
+       0.6 V per side to 8.7 % (tt) and 10.8 % (ff).
+     - serious
+     - Stack every hv device that sees VOUT (S3, the comparator's VOUT
+       branch, the driver, the force devices) for about 4.4 V. Use no shunt
+       clamp.
+     - *Path study*, Known limits. Not built yet: ``hv_stress_sweep`` on the
+       block, step 6.
+   * - 35
+     - Only 1 GOhm ties the pins, so their common mode settles near half of
+       VOUT (1.18 V at 0.337 V per side, tt), not near 0 V as the switch
+       check assumed. A 100 um hv nMOS with 2.1 V on its gate measured
+       19.5 Ohm with its source at 0 V and 201 Ohm at 1.1 V.
+     - serious
+     - No path is DC-coupled now, so the block benches can give the drive a
+       defined common mode. Rerun the switch check at the common mode that
+       the block bench uses.
+     - The path bench prints the common mode of every run. Not built yet:
+       the block benches, step 6.
+   * - 36
+     - The continuations of both paths took 48 us (tt) and 47.5 us (ss) of
+       simulated time on the rising branch, and their first points up to
+       595,000 time points, above the sign-off limit of 400,000. At 45 s per
+       microsecond for the block that is about 85 core-minutes against 39
+       budgeted for the sweeps.
+     - serious
+     - Set the sweep's budget and step limit from these costs, and start
+       low points from a settled state reached physically at the same input.
+     - *Path study*, Known limits. Not built yet: the measured budget table
+       of the block, step 6.
+   * - 37
+     - ``path_lp`` has no port for its stage 1 input, which the low-side S3
+       needs, so the measured cell is not the one the block will use.
+     - minor
+     - Add the port, re-extract and rerun the LP and together tables with
+       S3 in place.
+     - Not built yet: the switches and start-up issue, step 5.
+

@@ -60,8 +60,11 @@ runs it through ``benches/path.py`` as the ``lp`` and ``hp`` benches of
 
 A run prints its progress per segment and ends with ``vout_v``,
 ``pce_pct``, ``pce_check_pp`` and ``lv_stress_v``. The pins' common mode is
-printed too. With coupled first stages it sits a little above 0 V (213 mV on
-the old LP path at ss, 0.25 V per side), because only 1 GOhm ties it.
+printed too. Only 1 GOhm ties it, so the coupling capacitors set it by
+charge, and it settles near half of VOUT: 1.18 V at 0.337 V per side with
+VOUT at 2.38 V (LP path, tt), 1.48 V under sign-off at ss and 0.4 V per
+side. No path has a DC-coupled stage now, so the path figures do not depend
+on it, but a series switch on the pins does (see `Known limits`_).
 
 The floor of 10 uV was measured on settled points restarted from their own
 final state (``build/venv/bin/python benches/path_study.py floor``, LP path at
@@ -205,14 +208,17 @@ there.
 For the comparator issue the study fixes these targets:
 
 * The switch point is the rising crossover of the table above, at every
-  corner, within about 0.5 dB. Across it the PCE of both together and of HP
-  alone differ by a few percentage points only, so a trip that misses it
-  by 0.5 dB costs little.
+  corner. Across it the PCE of both together and of HP alone differ by a
+  few percentage points only, so a trip that misses it by 0.5 dB costs
+  little PCE, but it costs hysteresis (next item).
 * The REF path must give an unloaded VREF equal to VOUT of both paths at
   that crossover: 2.128 V (tt), 2.655 V (ss) and 1.473 V (ff), at
   0.2919 V, 0.3453 V and 0.2198 V per side.
-* The hysteresis must exceed the drop at the crossover by 25 mV: at least
-  0.230 V (tt), 0.227 V (ss) and 0.211 V (ff).
+* The hysteresis must exceed the drop at the trip by 25 mV. At the
+  crossover that is 0.230 V (tt), 0.227 V (ss) and 0.211 V (ff). The drop
+  rises steeply below the crossover, so a trip 0.5 dB low needs 0.284 V,
+  0.319 V and 0.236 V. Size the hysteresis for the lower edge of the trip
+  window that REF sizing, stack loading and mismatch leave.
 
 A hysteresis of that size is about 8 to 9 times n x UT, with n x UT about
 26 mV at -40 C and 34 mV at 27 C for a slope factor of 1.3. This is a hand
@@ -289,6 +295,34 @@ RF path would still need a far wider device and a gate drive well above
 what the REF path gives at ss. This favours the architecture's second
 start-up direction, a topology that leaves the LP path connected when
 unpowered and needs its switches only at high input.
+
+Known limits
+------------
+
+A review of this study (*Design review*, findings 32 to 37) found these
+limits. Each is left to the issue that owns the part.
+
+* Every figure here connects the LP path ideally. A series switch in each
+  LP rail costs about 1.2 to 1.4 uW per ohm at the switch point, because the
+  LP path's input is a high-Q capacitance carrying about 1.2 mA. With 25 Ohm
+  per rail, both paths together fell to 41.0 % at the tt crossover, below
+  HP alone. The crossover, the drop and the REF targets must be measured
+  again with the chosen disconnection topology in the netlist.
+* In HP mode VOUT reaches 4.12 V (tt), 4.33 V (ss) and 3.90 V (ff) at
+  0.6 V per side, above the 3.63 V of the hv stress row, while the starting
+  HP path gave 2.27 V. Every hv device that sees VOUT must be stacked for
+  about 4.4 V. A shunt clamp at 3.5 V cut PCE at 0.6 V per side to 8.7 %
+  (tt) in the review's run.
+* The pins' common mode follows VOUT (see `Bench`_), so a series switch on
+  the pins sees a source voltage set by the run's history.
+* ``path_lp`` has no port for its stage 1 input yet, which the low-side S3
+  needs.
+* The continuations of both paths together took 48 us (tt), 47.5 us (ss)
+  and 17 us (ff) of simulated time on the rising branch, and their first
+  points up to 595,000 time points, above the sign-off limit of 400,000.
+  The block's sweep budget must be set from these costs.
+* The prune, the HP candidates and the LP-nMOS-tenth table are schematic
+  runs. Only the chosen paths were run extracted.
 
 Running the study
 -----------------

@@ -23,16 +23,9 @@ def environment(name, given):
 def bench_nets(text, cell, source):
     try:
         definitions, _ = spice.read_definitions(text, source)
+        return tuple(spice.port_nets(definitions, cell, PORT_NETS, source))
     except spice.NetlistError as error:
         raise PathBenchError(str(error)) from None
-    if cell not in definitions:
-        raise PathBenchError(f"{source}: no subcircuit {cell}")
-    ports = definitions[cell].ports
-    unknown = [port for port in ports if port not in PORT_NETS]
-    if unknown or sorted(ports) != sorted(PORT_NETS):
-        raise PathBenchError(f"{source}: {cell} has ports {' '.join(ports)}, the bench drives "
-                             f"{' '.join(PORT_NETS)}")
-    return tuple(PORT_NETS[port] for port in ports)
 
 
 def grouped(text, cell, source):

@@ -58,13 +58,10 @@ def find_cell(name):
 
 def bench_nets(cell, definitions, source):
     """The bench nets in the order of the netlist's own ports."""
-    if cell.name not in definitions:
-        raise BenchError(f"{source}: no subcircuit {cell.name}")
-    ports = definitions[cell.name].ports
-    if sorted(ports) != sorted(cell.nets):
-        raise BenchError(f"{source}: {cell.name} has ports {' '.join(ports)}, the bench drives "
-                         f"{' '.join(cell.nets)}")
-    return [cell.nets[port] for port in ports]
+    try:
+        return spice.port_nets(definitions, cell.name, cell.nets, source)
+    except spice.NetlistError as error:
+        raise BenchError(str(error)) from None
 
 
 def libraries(definitions, source):

@@ -8,9 +8,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from scirect import kit, paths, reduce, schematic, spice
-from scirect.measure import selection
-from scirect.pathbench import STEP_LIMIT, Instance, Load, PathBenchError, Point, run
+import numpy as np
+
+from scirect import kit, paths, reduce, schematic
+from scirect.measure import raw
+from scirect.pathbench import Instance, Load, PathBenchError, Point, run
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "runs" / "path_study"
@@ -329,9 +331,6 @@ def ref_jobs(amplitudes, taus=(0.2, 0.4)):
 
 def stress_check(item=None, corner="tt", amplitude=0.4):
     """The stress figure against the two terminal voltages read off the raw file at the reported instant."""
-    import numpy as np
-    from scirect.measure import raw
-
     item = item or extracted("path_lp")
     point = Point(f"stress check {item.label} {corner} {amplitude:g} V", netlist(item, force=True), header(corner),
                   [Instance("p0", item.cell, PATH_NETS)], amplitude)

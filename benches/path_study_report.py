@@ -176,30 +176,34 @@ def range_table():
 
 
 # Paths together
-def pair_summary(hp_labels, corner="tt", prefix="pair", alone_prefix="alone", lp_label=None):
+def switch(both_rows, alone_rows, branch):
+    """Crossover of one path alone over both on a branch, with VOUT of both, the drop there and the drop
+    BELOW_DB lower, on the amplitudes both runs hold; a note says why there is no crossover."""
+    both = curve(both_rows, "pce", branch)
+    alone = curve(alone_rows, "pce")
+    common = set(a for a, _ in both) & set(a for a, _ in alone)
+    try:
+        crossing = selection.crossover_v([p for p in both if p[0] in common], [p for p in alone if p[0] in common])
+    except ValueError as error:
+        return None, None, None, None, str(error)
+    if crossing is None:
+        return None, None, None, None, "HP alone stays below both at 0.6 V"
+    both_vout, alone_vout = curve(both_rows, "vout", branch), curve(alone_rows, "vout")
+    drop = selection.drop_v(crossing, both_vout, alone_vout)
+    below = selection.drop_v(crossing * 10 ** (-BELOW_DB / 20), both_vout, alone_vout)
+    return crossing, at(both_vout, crossing), drop, below, ""
+
+
+def pair_summary(hp_labels, corner="tt"):
     body = []
     for label in hp_labels:
-        rows = read(f"{prefix}_{label}_{corner}")
-        alone = read(f"{alone_prefix}_{label}_{corner}")
-        both_rising = curve(rows, "pce", "rising")
+        rows = read(f"pair_{label}_{corner}")
+        alone = read(f"alone_{label}_{corner}")
+        crossing, _, drop, _, note = switch(rows, alone, "rising")
         hp_pce = curve(alone, "pce")
-        common = sorted(set(a for a, _ in both_rising) & set(a for a, _ in hp_pce))
-        both_points = [(a, v) for a, v in both_rising if a in common]
-        hp_points = [(a, v) for a, v in hp_pce if a in common]
-        try:
-            crossing = selection.crossover_v(both_points, hp_points)
-        except ValueError as error:
-            crossing, note = None, str(error)
-        else:
-            note = "" if crossing is not None else "HP alone stays below both at 0.6 V"
-        drop = None
-        if crossing is not None:
-            drop = selection.drop_v(crossing, curve(rows, "vout", "rising"), curve(alone, "vout"))
-        split = two_states(rows)
-        top = [v for a, v in hp_pce if a == max(common)] if common else []
-        body.append([label, number(crossing, 3), number(drop, 3), number(split, 3),
-                     number(top[0], 1) if top else "", number(at(curve(alone, "vout"), 0.4), 3),
-                     note or ""])
+        top = max(hp_pce)[1] if hp_pce else None
+        body.append([label, number(crossing, 3), number(drop, 3), number(two_states(rows), 3),
+                     number(top, 1), number(at(curve(alone, "vout"), 0.4), 3), note])
     return body
 
 
@@ -245,25 +249,7 @@ def together_table(corner):
 def switch_point(corner):
     rows = read(f"together_lp_hp_{corner}")
     hp = read(f"confirm_path_hp_{corner}")
-    result = {}
-    for branch in ("rising", "falling"):
-        both = curve(rows, "pce", branch)
-        alone = curve(hp, "pce")
-        common = sorted(set(a for a, _ in both) & set(a for a, _ in alone))
-        both = [(a, v) for a, v in both if a in common]
-        alone = [(a, v) for a, v in alone if a in common]
-        try:
-            crossing = selection.crossover_v(both, alone)
-        except ValueError:
-            crossing = None
-        drop = vout = below = None
-        if crossing is not None:
-            drop = selection.drop_v(crossing, curve(rows, "vout", branch), curve(hp, "vout"))
-            vout = at(curve(rows, "vout", branch), crossing)
-            below = selection.drop_v(crossing * 10 ** (-BELOW_DB / 20), curve(rows, "vout", branch),
-                                     curve(hp, "vout"))
-        result[branch] = (crossing, drop, vout, below)
-    return result
+    return {branch: switch(rows, hp, branch) for branch in ("rising", "falling")}
 
 
 def switch_table():
@@ -271,8 +257,8 @@ def switch_table():
     for corner in ("tt", "ss", "ff"):
         point = switch_point(corner)
         rising, falling = point["rising"], point["falling"]
-        body.append([corner, number(rising[0], 4), number(rising[2], 3), number(rising[1], 3),
-                     number(rising[3], 3), number(falling[0], 4), number(falling[1], 3)])
+        body.append([corner, number(rising[0], 4), number(rising[1], 3), number(rising[2], 3),
+                     number(rising[3], 3), number(falling[0], 4), number(falling[2], 3)])
     return table("Switch point: amplitude above which HP alone gives more PCE than both, and the VOUT drop there",
                  ["Corner", "Rising: crossover V", "Rising: VOUT of both V", "Rising: drop V",
                   f"Rising: drop {BELOW_DB:g} dB below V", "Falling: crossover V", "Falling: drop V"], body)

@@ -7,8 +7,6 @@ from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
 
-import numpy as np
-
 from . import ngspice, spice, values
 from .measure import power, raw, settle, stress
 

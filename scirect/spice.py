@@ -184,6 +184,16 @@ def read_definitions(text, source="netlist"):
     return definitions, global_nets
 
 
+def port_nets(definitions, cell, mapping, source="netlist"):
+    """The bench nets that `mapping` gives each port of cell, in the netlist's own port order."""
+    if cell not in definitions:
+        raise NetlistError(f"{source}: no subcircuit {cell}")
+    ports = definitions[cell].ports
+    if sorted(ports) != sorted(mapping):
+        raise NetlistError(f"{source}: {cell} has ports {' '.join(ports)}, the bench drives {' '.join(mapping)}")
+    return [mapping[port] for port in ports]
+
+
 def kit_devices(text, top, instance="xdut", nets=None, source="netlist"):
     """Kit device instances of top, flattened as ngspice names them when a bench instantiates top as instance.
 

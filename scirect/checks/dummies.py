@@ -34,7 +34,10 @@ def layer_index(layout, name):
 
 
 def connectivity(layout, top):
-    """Nets of the cell from poly and diffusion up through the metal stack, named by the metal labels."""
+    """Nets of the cell from poly and diffusion up through the metal stack, named by the metal labels.
+
+    Returns the extractor and its layers by name, with the source and drain diffusion as "diffusion".
+    """
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     def conductor(name):
@@ -72,7 +75,8 @@ def connectivity(layout, top):
             texts = extractor.make_text_layer(index, f"{metal}_{purpose}_labels")
             extractor.connect(layers[metal], texts)
     extractor.extract_netlist()
-    return extractor, layers["GatPoly"]
+    layers["diffusion"] = diffusion
+    return extractor, layers
 
 
 def net_names(net):
@@ -105,7 +109,8 @@ def check_cell(path, cell=None, port=PORT):
     rows = rows_of(layout, top)
     if not rows:
         raise CheckError(f"{name}: no diffusion row holds a gate (GatPoly over Activ)")
-    extractor, poly = connectivity(layout, top)
+    extractor, layers = connectivity(layout, top)
+    poly = layers["GatPoly"]
     labelled = [net for net in extractor.netlist().top_circuit().each_net() if port in net_names(net)] \
         if extractor.netlist().top_circuit() else []
     if not labelled:

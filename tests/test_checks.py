@@ -66,8 +66,13 @@ def write(layout, tmp_path, name):
     return path
 
 
-def run_ring(path):
-    outcome = guard_ring.check_layout(path)
+# What the schematics of the drawn cases ask: the isolated nMOS on PW, or every nMOS on the substrate
+ISOLATED = guard_ring.Isolation("GND", {"PW": 2})
+ON_SUBSTRATE = guard_ring.Isolation("GND", {})
+
+
+def run_ring(path, needed=ISOLATED):
+    outcome = guard_ring.check_layout(path, needed)
     print(outcome.line())
     return outcome
 
@@ -80,16 +85,16 @@ def built(tmp_path_factory):
     return folder
 
 
-@pytest.mark.parametrize("cell, gates", [("isolated_pwell", 2), ("cc_pair", 20)])
-def test_built_isolated_wells_pass(built, cell, gates):
-    outcome = run_ring(built / f"{cell}.gds")
+@pytest.mark.parametrize("cell, body, gates", [("isolated_pwell", "PW", 2), ("cc_pair", "IN", 20)])
+def test_built_isolated_wells_pass(built, cell, body, gates):
+    outcome = run_ring(built / f"{cell}.gds", guard_ring.Isolation("GND", {body: gates}))
     assert outcome.status == PASS
     assert f"around {gates} gates" in outcome.line()
 
 
 def test_built_cells_without_buried_layer_say_so(built):
     for path in sorted(built.glob("*v[np]_*.gds")):
-        outcome = run_ring(path)
+        outcome = run_ring(path, guard_ring.Isolation("B", {}))
         assert outcome.status == NOTHING
         assert "no nBuLay" in outcome.line()
 
@@ -195,7 +200,7 @@ def test_buried_layer_under_nwell_only_has_nothing_to_check(tmp_path):
                                                                    iso.nwell_ring.activ_outer.bottom,
                                                                    iso.window.left,
                                                                    iso.nwell_ring.activ_outer.top))
-    outcome = run_ring(write(layout, tmp_path, "buried_in_nwell"))
+    outcome = run_ring(write(layout, tmp_path, "buried_in_nwell"), ON_SUBSTRATE)
     assert outcome.status == NOTHING
     assert "under NWell only" in outcome.line()
 
@@ -209,7 +214,8 @@ def test_one_open_ring_of_two_fails_in_both_orders(tmp_path, broken):
         mos = draw_mos(canvas, "sg13_lv_nmos", 2.0, 0.13, 2, x0=index * 20000)
         wells.append(cells.isolation(canvas, cells.keepout(mos)))
     cut(layout, canvas.cell, "NWell", nwell_cut(wells[broken]))
-    outcome = run_ring(write(layout, tmp_path, f"two_wells_{broken}"))
+    two_bodies = guard_ring.Isolation("GND", {"W1": 2, "W2": 2})
+    outcome = run_ring(write(layout, tmp_path, f"two_wells_{broken}"), two_bodies)
     assert outcome.failed
     assert outcome.line().count("not closed") == 1
     assert f"p-well at ({wells[broken].buried.left / 1000:.3f}" in outcome.line()
@@ -222,22 +228,22 @@ def test_open_ring_around_empty_well_fails(tmp_path):
     content = db.Box(0, 0, 2000, 2000)
     iso = cells.isolation(canvas, content)
     cut(layout, canvas.cell, "NWell", nwell_cut(iso))
-    outcome = run_ring(write(layout, tmp_path, "empty_well"))
+    outcome = run_ring(write(layout, tmp_path, "empty_well"), ON_SUBSTRATE)
     assert outcome.failed
     assert "not closed" in outcome.line()
 
 
 def test_missing_garbled_or_empty_layout_fails(tmp_path):
     with pytest.raises(CheckError, match="missing"):
-        guard_ring.check_layout(tmp_path / "absent.gds")
+        guard_ring.check_layout(tmp_path / "absent.gds", ISOLATED)
     garbled = tmp_path / "garbled.gds"
     garbled.write_text("not a layout\n")
     with pytest.raises(CheckError, match="unreadable"):
-        guard_ring.check_layout(garbled)
+        guard_ring.check_layout(garbled, ISOLATED)
     layout = new_layout()
     layout.create_cell("empty")
     with pytest.raises(CheckError, match="empty"):
-        guard_ring.check_layout(write(layout, tmp_path, "empty"))
+        guard_ring.check_layout(write(layout, tmp_path, "empty"), ISOLATED)
 
 
 # Five stage pairs in one cell, as in a path
@@ -268,29 +274,167 @@ def five_stages(tmp_path, name="path_case", broken=None):
     return write(layout, tmp_path, name), pitch, stage_well(layout, stage)
 
 
+# Each of the five stages has its nMOS pair on its own body
+FIVE_WELLS = guard_ring.Isolation("GND", {f"S{stage}": 8 for stage in range(1, 6)})
+
+
 def test_five_stage_wells_are_found_closed(tmp_path):
     path, _, _ = five_stages(tmp_path)
-    outcome = run_ring(path)
+    outcome = run_ring(path, FIVE_WELLS)
     assert outcome.status == PASS
-    assert outcome.line().count("NWell ring and p+ ring closed around 8 gates") == 5
+    assert outcome.line().count("NWell ring and p+ ring closed and contacted around 8 gates") == 5
 
 
 @pytest.mark.parametrize("broken", [0, 4])
 def test_one_open_ring_of_five_fails_in_both_orders(tmp_path, broken):
     path, pitch, well = five_stages(tmp_path, broken=broken)
-    outcome = run_ring(path)
+    outcome = run_ring(path, FIVE_WELLS)
     assert outcome.failed
     assert outcome.line().count("not closed") == 1
     assert f"{(broken * pitch + well.right) / 1000:.3f}, {well.top / 1000:.3f}) um is not closed" in outcome.line()
 
 
-@pytest.mark.xfail(reason="the guard-ring check finds isolated p-wells by nBuLay, so a well drawn without any "
-                          "isolation reports nothing to check; LVS sees its p-well merged with the substrate", strict=True)
+# Isolation asked by the schematic
 def test_well_without_any_isolation_fails(tmp_path):
     layout, cell, iso = isolated()
     clear(layout, cell, "nBuLay")
     clear(layout, cell, "NWell")
-    assert run_ring(write(layout, tmp_path, "no_isolation")).failed
+    outcome = run_ring(write(layout, tmp_path, "no_isolation"))
+    assert outcome.failed
+    assert ("the schematic puts 2 nMOS fingers on bodies other than the substrate net GND (2 on PW), "
+            "but the layout has 0 gates in 0 closed isolated p-wells") in outcome.line()
+
+
+def test_well_without_isolation_on_the_substrate_has_nothing_to_check(tmp_path):
+    layout, cell, iso = isolated()
+    clear(layout, cell, "nBuLay")
+    clear(layout, cell, "NWell")
+    outcome = run_ring(write(layout, tmp_path, "on_substrate"), ON_SUBSTRATE)
+    assert outcome.status == NOTHING
+    assert "no nBuLay, so no isolated p-well to check, and the schematic puts every nMOS on the substrate" \
+        in outcome.line()
+
+
+@pytest.mark.parametrize("fingers_needed, status", [(2, PASS), (3, FAIL)])
+def test_isolated_gates_just_past_the_schematic_count_fail(tmp_path, fingers_needed, status):
+    layout, cell, iso = isolated()
+    needed = guard_ring.Isolation("GND", {"PW": fingers_needed})
+    outcome = run_ring(write(layout, tmp_path, "count"), needed)
+    assert outcome.status == status
+    if status == FAIL:
+        assert "but the layout has 2 gates in 1 closed isolated p-well" in outcome.line()
+
+
+@pytest.mark.parametrize("bodies", [{"PW": 1, "NX": 1}, {"NX": 1, "PW": 1}])
+def test_two_bodies_in_one_well_fail_in_both_orders(tmp_path, bodies):
+    layout, cell, iso = isolated()
+    outcome = run_ring(write(layout, tmp_path, "two_bodies"), guard_ring.Isolation("GND", bodies))
+    assert outcome.failed
+    assert "but the layout has 2 gates in 1 closed isolated p-well" in outcome.line()
+
+
+def test_sixth_stage_missing_from_the_layout_fails(tmp_path):
+    path, _, _ = five_stages(tmp_path)
+    six = guard_ring.Isolation("GND", {**FIVE_WELLS.bodies, "S6": 8})
+    outcome = run_ring(path, six)
+    assert outcome.failed
+    assert "but the layout has 40 gates in 5 closed isolated p-wells" in outcome.line()
+
+
+@pytest.mark.parametrize("schematic, substrate, bodies", [
+    ("isolated_schematic.spice", "GND", {"PW": 2}),
+    ("cc_pair_schematic.spice", "GND", {"IN": 20}),
+])
+def test_isolation_is_read_from_the_schematic(schematic, substrate, bodies):
+    cell = "isolated" if schematic.startswith("isolated") else "cc_pair"
+    needed = guard_ring.isolation_needed(WELLS / schematic, cell)
+    print(needed.describe())
+    assert needed.substrate == substrate
+    assert needed.bodies == bodies
+
+
+def test_isolation_of_a_path_skips_the_first_stage_on_ground():
+    needed = guard_ring.isolation_needed(CASES / "path_case_schematic.spice", "path_case")
+    print(needed.describe())
+    assert needed.substrate == "GND"
+    assert sorted(needed.bodies) == ["S1", "S2", "S3", "S4"]
+
+
+def test_single_body_without_ground_port_is_the_substrate():
+    needed = guard_ring.isolation_needed(CASES / "pair_schematic.spice", "pair")
+    assert needed.substrate == "B"
+    assert needed.bodies == {}
+
+
+def test_undecidable_or_missing_schematic_fails(tmp_path):
+    two_bodies = write_netlist(tmp_path, "two_bodies.spice", [
+        ".subckt twin D G S P Q", "XM1 D G S P sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+        "XM2 D G S Q sg13_lv_nmos w=1u l=0.13u ng=1 m=1", ".ends"])
+    with pytest.raises(CheckError, match="no GND port and its nMOS sit on several body nets"):
+        guard_ring.isolation_needed(two_bodies, "twin")
+    with pytest.raises(CheckError, match="missing"):
+        guard_ring.isolation_needed(tmp_path / "absent.spice", "twin")
+    garbled = write_netlist(tmp_path, "garbled.spice", [".subckt twin D G", "XM1 D G sg13_lv_nmos w=1u", ".ends"])
+    with pytest.raises(CheckError):
+        guard_ring.isolation_needed(garbled, "twin")
+    with pytest.raises(CheckError, match="no .subckt other"):
+        guard_ring.isolation_needed(two_bodies, "other")
+
+
+# Contacts of the rings
+def keep_contacts(layout, cell, ring_box, inner_box, keep):
+    """Remove every Cont on the ring between the two boxes except the first `keep`."""
+    shapes = cell.shapes(layout.layer(*kit.layer("Cont")))
+    ring = db.Region(ring_box) - db.Region(inner_box)
+    on_ring = [shape for shape in shapes.each() if not (db.Region(shape.polygon) & ring).is_empty()]
+    on_ring.sort(key=lambda shape: (shape.bbox().left, shape.bbox().bottom))
+    for shape in on_ring[keep:]:
+        shapes.erase(shape)
+    return len(on_ring)
+
+
+@pytest.mark.parametrize("keep, status", [(1, PASS), (0, FAIL)])
+def test_pplus_ring_with_one_contact_passes_and_with_none_fails(tmp_path, keep, status):
+    layout, cell, iso = isolated()
+    ring = iso.pwell_ring
+    found = keep_contacts(layout, cell, ring.activ_outer, ring.activ_inner, keep)
+    print(f"{found} contacts on the p+ ring, {keep} kept")
+    assert found > 1
+    outcome = run_ring(write(layout, tmp_path, f"pplus_contacts_{keep}"))
+    assert outcome.status == status
+    if status == FAIL:
+        assert "p+ ring in the p-well at" in outcome.line()
+        assert "has no contact (no Cont on the ring's Activ)" in outcome.line()
+
+
+@pytest.mark.parametrize("keep, status", [(1, PASS), (0, FAIL)])
+def test_nwell_ring_with_one_contact_passes_and_with_none_fails(tmp_path, keep, status):
+    layout, cell, iso = isolated()
+    ring = iso.nwell_ring
+    found = keep_contacts(layout, cell, ring.activ_outer, ring.activ_inner, keep)
+    print(f"{found} contacts on the NWell ring's n+ taps, {keep} kept")
+    assert found > 1
+    outcome = run_ring(write(layout, tmp_path, f"nwell_contacts_{keep}"))
+    assert outcome.status == status
+    if status == FAIL:
+        assert "NWell ring around the p-well at" in outcome.line()
+        assert "has no contact (no Cont on n+ Activ over the ring)" in outcome.line()
+
+
+@pytest.mark.parametrize("bare", [0, 1])
+def test_one_uncontacted_ring_of_two_fails_in_both_orders(tmp_path, bare):
+    layout = new_layout()
+    canvas = Canvas(layout, "two_wells")
+    wells = []
+    for index in range(2):
+        mos = draw_mos(canvas, "sg13_lv_nmos", 2.0, 0.13, 2, x0=index * 20000)
+        wells.append(cells.isolation(canvas, cells.keepout(mos)))
+    ring = wells[bare].pwell_ring
+    keep_contacts(layout, canvas.cell, ring.activ_outer, ring.activ_inner, 0)
+    outcome = run_ring(write(layout, tmp_path, f"two_wells_{bare}"), guard_ring.Isolation("GND", {"W1": 2, "W2": 2}))
+    assert outcome.failed
+    assert outcome.line().count("has no contact") == 1
+    assert f"p+ ring in the p-well at ({wells[bare].window.left / 1000:.3f}" in outcome.line()
 
 
 # Floating wells in the extracted netlist
@@ -395,26 +539,31 @@ def test_missing_or_unended_extracted_netlist_fails(tmp_path):
 def test_cell_fails_on_a_floating_well_with_closed_rings(tmp_path):
     layout, cell, iso = isolated()
     path = write(layout, tmp_path, "isolated")
-    outcome = guard_ring.check_cell(path, WELLS / "tied.spice")
+    schematic = WELLS / "isolated_schematic.spice"
+    outcome = guard_ring.check_cell(path, WELLS / "tied.spice", schematic)
     print(outcome.line())
     assert outcome.status == PASS
-    assert "NWell ring and p+ ring closed around 2 gates; no floating well node" in outcome.line()
-    outcome = guard_ring.check_cell(path, WELLS / "one_floating.spice")
+    assert "NWell ring and p+ ring closed and contacted around 2 gates; the schematic puts 2 nMOS" in outcome.line()
+    assert "1 closed isolated p-well hold 2 gates; no floating well node" in outcome.line()
+    outcome = guard_ring.check_cell(path, WELLS / "one_floating.spice", schematic)
     print(outcome.line())
     assert outcome.failed
     assert "floating well node well_4_05_1_2" in outcome.line()
     with pytest.raises(CheckError, match="missing"):
-        guard_ring.check_cell(path, tmp_path / "absent.spice")
+        guard_ring.check_cell(path, tmp_path / "absent.spice", schematic)
+    with pytest.raises(CheckError, match="missing"):
+        guard_ring.check_cell(path, WELLS / "tied.spice", tmp_path / "absent.spice")
 
 
 def test_built_cc_pair_fails_on_its_extracted_fixture(built, capsys):
-    outcome = guard_ring.check_cell(built / "cc_pair.gds", FIXTURES / "cc_pair.spice")
+    outcome = guard_ring.check_cell(built / "cc_pair.gds", FIXTURES / "cc_pair.spice", WELLS / "cc_pair_schematic.spice")
     print(outcome.line())
     assert outcome.failed
     assert "well_30_17_3_28" in outcome.line() and "well_n4_19_3_28" in outcome.line()
 
     # Run the same through the command line
-    status = main(["guard-ring", str(built / "cc_pair.gds"), "--extracted", str(FIXTURES / "{cell}.spice")])
+    status = main(["guard-ring", str(built / "cc_pair.gds"), "--extracted", str(FIXTURES / "{cell}.spice"),
+                   "--schematic", str(WELLS / "{cell}_schematic.spice")])
     out = capsys.readouterr().out
     print(out)
     assert status == 1
@@ -896,7 +1045,8 @@ def test_cli_reports_every_cell_and_check(tmp_path, capsys):
     out = capsys.readouterr().out
     print(out)
     assert status == 0
-    assert "PASS  guard_ring pair: no nBuLay, so no isolated p-well to check; no floating well node" in out
+    assert ("PASS  guard_ring pair: no nBuLay, so no isolated p-well to check, and the schematic puts every nMOS "
+            "on the substrate net B; no floating well node") in out
     assert "PASS  fingers    pair:" in out
     assert "N/A   dummies    pair: no pair grid, so no pair is listed" in out
 
@@ -909,7 +1059,7 @@ def test_cli_checks_a_path_configuration(tmp_path, capsys):
     out = capsys.readouterr().out
     print(out)
     assert status == 0
-    assert out.count("NWell ring and p+ ring closed around 8 gates") == 5
+    assert out.count("NWell ring and p+ ring closed and contacted around 8 gates") == 5
     assert "no floating well node among the 18 nodes" in out
     assert "PASS  fingers    path_case: 35 device keys, 45 fingers" in out
     assert "N/A   dummies    path_case: not a pair of the pair grid" in out

@@ -81,7 +81,7 @@ def run_config(args):
             outcomes.append(outcome)
             continue
         extracted = args.extracted.format(cell=cell)
-        outcomes.append(guarded("guard_ring", cell, lambda: guard_ring.check_cell(gds, extracted, cell)))
+        outcomes.append(guarded("guard_ring", cell, lambda: guard_ring.check_cell(gds, extracted, schematic, cell)))
         outcomes.append(guarded("fingers", cell, lambda: fingers.check_cell(cell, extracted, schematic)))
         outcomes.append(guarded("dummies", cell, lambda: dummies.check_listed(gds, cell, pairs)))
     return outcomes
@@ -106,7 +106,8 @@ def run_configs(args):
 
 def run_guard_ring(args):
     return [guarded("guard_ring", Path(path).stem, lambda: guard_ring.check_cell(
-        path, args.extracted.format(cell=Path(path).stem))) for path in args.layouts]
+        path, args.extracted.format(cell=Path(path).stem), args.schematic.format(cell=Path(path).stem)))
+        for path in args.layouts]
 
 
 def run_fingers(args):
@@ -142,10 +143,12 @@ def main(argv=None):
     every.add_argument("--extracted", default=EXTRACTED)
     every.set_defaults(run=run_config)
 
-    ring = commands.add_parser("guard-ring", help="closed NWell and p+ rings around every isolated p-well, "
-                                                  "and no floating well node in the extracted netlist")
+    ring = commands.add_parser("guard-ring", help="closed, contacted NWell and p+ rings around every isolated "
+                                                  "p-well, an isolated p-well for every nMOS body but the "
+                                                  "substrate, and no floating well node in the extracted netlist")
     ring.add_argument("layouts", nargs="+")
     ring.add_argument("--extracted", default=EXTRACTED)
+    ring.add_argument("--schematic", default=SCHEMATIC)
     ring.set_defaults(run=run_guard_ring)
 
     count = commands.add_parser("fingers", help="extracted finger counts against the schematic's ng")

@@ -1,11 +1,14 @@
 # Guard-ring check
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from . import CheckError, Outcome, place, read_layout, region, walk
-from .. import spice
+from . import CheckError, Outcome, fingers, place, read_layout, region, walk
+from .. import kit, spice
 from ..layout.draw import GRID
+
+NMOS_MODELS = {name for name, (polarity, _, _) in kit.DEVICE_KEYS.items() if polarity == "n"}
 
 # Close an open ring with growing radii, so that the narrowest opening shows first
 CLOSING = [GRID * 2 ** step for step in range(12)]
@@ -29,8 +32,70 @@ def gap_places(ring):
     return db.Region()
 
 
-def check_nwell(cell, pwell, nwell, holes, buried):
-    """Failures of the NWell ring and the buried layer around one p-well."""
+@dataclass
+class Isolation:
+    """The substrate net of a schematic and the nMOS fingers it puts on every other body net."""
+
+    substrate: str
+    bodies: dict
+    nmos: bool = True
+
+    @property
+    def fingers(self):
+        return sum(self.bodies.values())
+
+    def describe(self):
+        if not self.nmos:
+            return "the schematic has no nMOS"
+        if not self.bodies:
+            return f"the schematic puts every nMOS on the substrate net {self.substrate}"
+        listed = ", ".join(f"{count} on {body}" for body, count in self.bodies.items())
+        return (f"the schematic puts {self.fingers} nMOS fingers on bodies other than the substrate net "
+                f"{self.substrate} ({listed})")
+
+
+def subcircuit_ports(path, cell):
+    lines = fingers.logical_lines(path, fingers.read_text(path))
+    for number, text, words, _ in walk(path, lines):
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise CheckError(f"{path}: no .subckt {cell}")
+
+
+def isolation_needed(schematic, cell):
+    """Which nMOS of the schematic need an isolated p-well: those whose body is not the substrate net.
+
+    The substrate is GND when the cell has a GND port. A cell without one, such as a single device
+    with its body port B, has its substrate on the one body net that all its nMOS share, and a cell
+    with nMOS on several body nets and no GND port cannot be decided, so it fails.
+    """
+    devices, spelled = fingers.read_netlist(schematic, cell, extracted=False)
+    ports = subcircuit_ports(schematic, cell)
+    nmos = [device for device in devices if device.model in NMOS_MODELS]
+    bodies = sorted({device.nets[3] for device in nmos})
+    if any(port.lower() in (spice.GROUND, "gnd") for port in ports):
+        substrate = spice.GROUND
+    elif len(bodies) <= 1:
+        substrate = bodies[0] if bodies else spice.GROUND
+    else:
+        names = ", ".join(fingers.shown(body, spelled) for body in bodies)
+        raise CheckError(f"{schematic}: {cell} has no GND port and its nMOS sit on several body nets ({names}), "
+                         f"so the substrate net is unknown")
+    counts = {}
+    for device in nmos:
+        body = device.nets[3]
+        if body != substrate:
+            name = fingers.shown(body, spelled)
+            counts[name] = counts.get(name, 0) + device.params.get("ng", 1) * device.params.get("m", 1)
+    return Isolation(fingers.shown(substrate, spelled), counts, bool(nmos))
+
+
+def contacts_on(cont, shapes):
+    return cont.overlapping(shapes).count()
+
+
+def check_nwell(cell, pwell, nwell, holes, buried, taps, cont):
+    """Failures of the NWell ring, its contacts and the buried layer around one p-well."""
     failures = []
     frame = place(pwell.bbox())
     if not (pwell - holes).is_empty():
@@ -45,10 +110,14 @@ def check_nwell(cell, pwell, nwell, holes, buried):
         if not uncovered.is_empty():
             failures.append(f"{cell}: layer nBuLay does not reach under the NWell ring around {place(hole.bbox())}, "
                             f"missing at {first_places(uncovered)}")
+        ring = nwell.interacting(window.sized(GRID))
+        if contacts_on(cont, taps & ring) == 0:
+            failures.append(f"{cell}: NWell ring around the p-well at {frame} has no contact "
+                            f"(no Cont on n+ Activ over the ring)")
     return failures
 
 
-def check_pplus(cell, inside, activ, psd, gates, nwell):
+def check_pplus(cell, inside, activ, psd, gates, nwell, cont):
     """Failures of the p+ ring around the devices of one p-well, and its gate count.
 
     n+ diffusion that touches NWell is a well tap, not a device, even where a gap in the
@@ -78,31 +147,65 @@ def check_pplus(cell, inside, activ, psd, gates, nwell):
     if not outside.is_empty():
         failures.append(f"{cell}: devices in the p-well at {frame} lie outside the closed p+ ring, "
                         f"at {first_places(outside)}")
+    ring = db.Region([polygon for polygon in pplus.each() if polygon.holes()])
+    if contacts_on(cont, ring) == 0:
+        failures.append(f"{cell}: p+ ring in the p-well at {frame} has no contact (no Cont on the ring's Activ)")
     return failures, gate_count
 
 
-def check_layout(path, cell=None):
-    """Every isolated p-well (p-well over nBuLay) has a closed NWell ring and a closed p+ ring around its devices."""
+def check_layout(path, needed, cell=None):
+    """Every isolated p-well (p-well over nBuLay) has closed, contacted NWell and p+ rings around its devices,
+    and the isolated p-wells hold at least the nMOS fingers that the schematic puts on a body other than the
+    substrate, one well for each such body net."""
     layout, top = read_layout(path, cell)
     name = top.name
     outcome = Outcome("guard_ring", name)
+    wells = find_wells(layout, top, outcome)
+    isolated_gates, isolated_wells = 0, 0
+    for pwell, failures, gate_count in wells:
+        outcome.failures += failures
+        if not failures:
+            isolated_gates += gate_count
+            isolated_wells += 1
+            outcome.checked.append(f"p-well at {place(pwell.bbox())}: NWell ring and p+ ring closed and contacted "
+                                   f"around {gate_count} gates")
+
+    # Compare with what the schematic needs
+    if isolated_gates < needed.fingers or isolated_wells < len(needed.bodies):
+        outcome.failures.append(f"{name}: {needed.describe()}, but the layout has {isolated_gates} gates in "
+                                f"{wells_text(isolated_wells)}")
+    elif needed.bodies:
+        outcome.checked.append(f"{needed.describe()}, and {wells_text(isolated_wells)} hold {isolated_gates} gates")
+    elif outcome.nothing:
+        outcome.nothing += f", and {needed.describe()}"
+    return outcome
+
+
+def wells_text(count):
+    return f"{count} closed isolated p-well" + ("" if count == 1 else "s")
+
+
+def find_wells(layout, top, outcome):
+    """Each p-well over nBuLay with the failures of its rings and its gate count; notes go to the outcome."""
+    name = top.name
     buried = region(layout, top, "nBuLay")
     if buried.is_empty():
         outcome.nothing = "no nBuLay, so no isolated p-well to check"
-        return outcome
+        return []
     nwell = region(layout, top, "NWell")
     activ = region(layout, top, "Activ")
     psd = region(layout, top, "pSD")
+    cont = region(layout, top, "Cont")
     gates = activ & region(layout, top, "GatPoly")
     holes = nwell.holes()
     pwells = (buried - nwell).merged()
     if pwells.is_empty():
         outcome.nothing = "nBuLay lies under NWell only, so no isolated p-well to check"
-        return outcome
+        return []
     if nwell.is_empty():
         outcome.failures.append(f"{name}: nBuLay at {place(buried.bbox())} but layer NWell is empty, "
                                 f"so no NWell ring isolates the p-well")
-        return outcome
+        return []
 
     # Leave out bare nBuLay beside the NWell, in no window of the ring and with no diffusion but well taps
     candidates, bare = [], []
@@ -116,22 +219,20 @@ def check_layout(path, cell=None):
     if not candidates:
         outcome.nothing = (f"nBuLay outside NWell holds no diffusion but well taps and lies in no NWell window, "
                            f"at {', '.join(place(box) for box in bare)}, so no isolated p-well to check")
-        return outcome
-
-    # Check each p-well, inside its NWell window where the ring is closed
-    for pwell in candidates:
-        failures = check_nwell(name, pwell, nwell, holes, buried)
-        windows = holes.interacting(pwell)
-        inside = windows if not windows.is_empty() and not failures else pwell
-        ring_failures, gate_count = check_pplus(name, inside, activ, psd, gates, nwell)
-        failures += ring_failures
-        outcome.failures += failures
-        if not failures:
-            outcome.checked.append(f"p-well at {place(pwell.bbox())}: NWell ring and p+ ring closed "
-                                   f"around {gate_count} gates")
+        return []
     if bare:
         outcome.checked.append(f"bare nBuLay outside NWell, not a p-well, at {', '.join(place(box) for box in bare)}")
-    return outcome
+
+    # Check each p-well, inside its NWell window where the ring is closed
+    taps = (activ - psd) & nwell
+    wells = []
+    for pwell in candidates:
+        failures = check_nwell(name, pwell, nwell, holes, buried, taps, cont)
+        windows = holes.interacting(pwell)
+        inside = windows if not windows.is_empty() and not failures else pwell
+        ring_failures, gate_count = check_pplus(name, inside, activ, psd, gates, nwell, cont)
+        wells.append((pwell, failures + ring_failures, gate_count))
+    return wells
 
 
 def read_extracted(path, cell):
@@ -217,9 +318,10 @@ def floating_wells(cell, path):
     return failures, f"no floating well node among the {len(kinds)} nodes of {path}"
 
 
-def check_cell(path, extracted, cell=None):
-    """The rings of check_layout, and no floating well node in the cell's extracted netlist."""
-    outcome = check_layout(path, cell)
+def check_cell(path, extracted, schematic, cell=None):
+    """The rings of check_layout against the schematic's bodies, and no floating well node in the extracted netlist."""
+    layout_cell = cell or Path(path).stem
+    outcome = check_layout(path, isolation_needed(schematic, layout_cell), cell)
     failures, summary = floating_wells(outcome.cell, extracted)
     if outcome.nothing:
         outcome.checked.insert(0, outcome.nothing)

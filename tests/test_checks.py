@@ -746,31 +746,62 @@ def test_built_path_schematics_are_flattened(extracted_cc_pair, cell, fingers_to
 GATE = 500
 PITCH = 1200
 
+# One pair row as the real cells draw it, A B B A with a dummy at each end
+PAIR_GATES = ["B", "G1", "G1", "G2", "G2", "G2", "G2", "G1", "G1", "B"]
+PAIR_DIFFUSION = ["S", "S", "D1", "S", "D2", "S", "D2", "S", "D1", "S", "S"]
+DUMMY_ROW = ["B", "B", "B", "B"]
 
-def draw_row(canvas, nets, y0=0, top_metal="Metal2"):
-    """A diffusion row with one gate per entry of `nets`, each gate joined to its net's line in `top_metal`."""
+
+def diffusion_centres(count):
+    """Middle of each diffusion column of a row of `count` gates."""
+    return [175] + [index * PITCH for index in range(1, count)] + [count * PITCH - 75]
+
+
+def draw_row(canvas, nets, y0=0, top_metal="Metal2", diffusion=None):
+    """A diffusion row with one gate per entry of `nets`, each gate joined to its net's line in `top_metal`.
+
+    `diffusion` names the net of each diffusion column, left to right, None leaving one unconnected.
+    Every column is on S when it is not given.
+    """
     width = 1000
+    if diffusion is None:
+        diffusion = ["S"] * (len(nets) + 1)
+    assert len(diffusion) == len(nets) + 1
     canvas.box("Activ", 0, y0, PITCH * len(nets) + 200, y0 + width)
-    names = sorted(set(nets))
+    names = sorted(set(nets) | {net for net in diffusion if net})
+
+    def level(net):
+        return y0 + width + 1500 + 1000 * names.index(net)
+
+    # Gates with their contacts above the diffusion
     for index, net in enumerate(nets):
         left = 350 + index * PITCH
         centre = left + GATE // 2
         canvas.box("GatPoly", left, y0 - 200, left + GATE, y0 + width + 600)
         canvas.box("Cont", centre - 80, y0 + width + 300, centre + 80, y0 + width + 460)
-        level = y0 + width + 1500 + 1000 * names.index(net)
-        canvas.box("Metal1", centre - 150, y0 + width + 230, centre + 150, level + 150)
-        via(canvas, centre, level, "Metal1", top_metal)
-    for number, net in enumerate(names):
-        level = y0 + width + 1500 + 1000 * number
-        line = canvas.box(top_metal, 0, level - 150, PITCH * len(nets) + 200, level + 150)
+        canvas.box("Metal1", centre - 150, y0 + width + 230, centre + 150, level(net) + 150)
+        via(canvas, centre, level(net), "Metal1", top_metal)
+
+    # Source and drain contacts between the gates
+    for centre, net in zip(diffusion_centres(len(nets)), diffusion):
+        if net is None:
+            continue
+        canvas.box("Cont", centre - 80, y0 + 420, centre + 80, y0 + 580)
+        canvas.box("Metal1", centre - 150, y0 + 350, centre + 150, level(net) + 150)
+        via(canvas, centre, level(net), "Metal1", top_metal)
+
+    # Net lines with their pins
+    for net in names:
+        line = canvas.box(top_metal, 0, level(net) - 150, PITCH * len(nets) + 200, level(net) + 150)
         canvas.pin(top_metal, net, line)
 
 
-def row_layout(tmp_path, rows, name="centroid_case", top_metal="Metal2"):
+def row_layout(tmp_path, rows, name="centroid_case", top_metal="Metal2", diffusion=None):
     layout = new_layout()
     canvas = Canvas(layout, name)
     for index, nets in enumerate(rows):
-        draw_row(canvas, nets, y0=index * 8000, top_metal=top_metal)
+        draw_row(canvas, nets, y0=index * 8000, top_metal=top_metal,
+                 diffusion=diffusion[index] if diffusion else None)
     return write(layout, tmp_path, name)
 
 
@@ -784,6 +815,8 @@ def test_row_with_both_dummies_passes(tmp_path):
     outcome = run_dummies(row_layout(tmp_path, [["B", "G1", "G2", "G2", "G1", "B"]]))
     assert outcome.status == PASS
     assert "6 gates, both end gates on B" in outcome.line()
+    assert "no gate overlaps a gate of another row in x, so no column to check" in outcome.line()
+    assert "2 dummy gates, source and drain on S" in outcome.line()
 
 
 def test_dummies_joined_through_the_metal_stack_pass(tmp_path):
@@ -810,31 +843,167 @@ def test_dummy_on_another_net_fails(tmp_path):
 
 @pytest.mark.parametrize("bad", [0, 1])
 def test_one_bad_row_of_two_fails_in_both_orders(tmp_path, bad):
-    rows = [["B", "G1", "G2", "B"], ["B", "G1", "G2", "B"]]
-    rows[bad] = ["B", "G1", "G2", "G1"]
+    rows = [DUMMY_ROW, ["B", "G1", "G2", "B"], DUMMY_ROW, ["B", "G1", "G2", "B"], DUMMY_ROW]
+    rows[1 + 2 * bad] = ["B", "G1", "G2", "G1"]
     outcome = run_dummies(row_layout(tmp_path, rows))
     assert outcome.failed
     assert outcome.line().count("not on B") == 1
-    assert f"row at (0.000, {bad * 8:.3f}" in outcome.line()
+    assert f"row at (0.000, {(1 + 2 * bad) * 8:.3f}" in outcome.line()
 
 
-@pytest.mark.xfail(strict=True, reason="the dummy check looks along each row only, so a 2 x 2 cross with no dummy "
-                                       "row above or below its rows passes")
+# Columns of matched fingers
+CROSS = [["B", "G1", "G2", "B"], ["B", "G2", "G1", "B"]]
+
+
 def test_cross_without_dummy_rows_fails(tmp_path):
-    rows = [["B", "G1", "G2", "B"], ["B", "G2", "G1", "B"]]
-    assert run_dummies(row_layout(tmp_path, rows)).failed
+    outcome = run_dummies(row_layout(tmp_path, CROSS))
+    assert outcome.failed
+    assert outcome.line().count("bottom gate of the column") == 2
+    assert outcome.line().count("top gate of the column") == 2
+    assert "of the diffusion row" not in outcome.line()
+
+
+@pytest.mark.parametrize("dummy_diffusion, nets", [("S", "S"), ("B", "B, S")])
+def test_cross_with_dummy_rows_passes(tmp_path, dummy_diffusion, nets):
+    rows = [DUMMY_ROW] + CROSS + [DUMMY_ROW]
+    diffusion = [[dummy_diffusion] * 5, ["S"] * 5, ["S"] * 5, [dummy_diffusion] * 5]
+    outcome = run_dummies(row_layout(tmp_path, rows, diffusion=diffusion))
+    assert outcome.status == PASS
+    assert "4 columns, both end gates of each on B" in outcome.line()
+    assert f"12 dummy gates, source and drain on {nets}" in outcome.line()
+
+
+@pytest.mark.parametrize("missing, kept", [("top", "bottom"), ("bottom", "top")])
+def test_cross_without_one_dummy_row_fails(tmp_path, missing, kept):
+    rows = [DUMMY_ROW] + CROSS if missing == "top" else CROSS + [DUMMY_ROW]
+    outcome = run_dummies(row_layout(tmp_path, rows))
+    assert outcome.failed
+    assert outcome.line().count(f"{missing} gate of the column") == 2
+    assert f"{kept} gate of the column" not in outcome.line()
+
+
+def test_column_that_cannot_be_ordered_fails(tmp_path):
+    layout = new_layout()
+    canvas = Canvas(layout, "garbled")
+    draw_row(canvas, ["B", "G1", "G2", "B"])
+
+    # Wide gate above, over the first two gates of the row
+    canvas.box("Activ", 0, 8000, 5000, 9000)
+    canvas.box("GatPoly", 300, 7800, 2100, 9200)
+    outcome = run_dummies(write(layout, tmp_path, "garbled"))
+    assert outcome.failed
+    assert "column at (0.300, 0.000; 2.100, 9.000) um cannot be ordered" in outcome.line()
+
+
+def test_row_that_cannot_be_ordered_fails(tmp_path):
+    layout = new_layout()
+    canvas = Canvas(layout, "garbled")
+    draw_row(canvas, ["B", "G1", "G2", "B"])
+
+    # Two gates across one island, one above the other
+    canvas.box("Activ", 0, 8000, 2000, 11000)
+    canvas.box("GatPoly", -200, 8500, 2200, 9000)
+    canvas.box("GatPoly", -200, 10000, 2200, 10500)
+    outcome = run_dummies(write(layout, tmp_path, "garbled"))
+    assert outcome.failed
+    assert "row at (0.000, 8.000; 2.000, 11.000) um cannot be ordered" in outcome.line()
 
 
 def test_floating_dummy_fails(tmp_path):
     layout = new_layout()
     canvas = Canvas(layout, "floating")
-    draw_row(canvas, ["B", "G1", "B"])
+    draw_row(canvas, ["B", "G1", "G2", "B"])
     canvas.box("Activ", 0, 6000, 2000, 7000)
     canvas.box("GatPoly", 300, 5800, 800, 7200)
     canvas.box("GatPoly", 1200, 5800, 1700, 7200)
     outcome = run_dummies(write(layout, tmp_path, "floating"))
     assert outcome.failed
     assert "is on an unlabelled net, not on B" in outcome.line()
+
+
+# Source and drain of the dummies
+def pair_row(tmp_path, changes=()):
+    diffusion = list(PAIR_DIFFUSION)
+    for index, net in changes:
+        diffusion[index] = net
+    return run_dummies(row_layout(tmp_path, [PAIR_GATES], diffusion=[diffusion]))
+
+
+@pytest.mark.parametrize("changes, nets", [
+    ((), "S"),
+    (((0, "B"), (10, "B")), "B, S"),
+    (((0, "B"), (1, "B"), (9, "B"), (10, "B")), "B"),
+])
+def test_dummy_source_and_drain_on_body_or_common_source_pass(tmp_path, changes, nets):
+    outcome = pair_row(tmp_path, changes)
+    assert outcome.status == PASS
+    assert f"2 dummy gates, source and drain on {nets}" in outcome.line()
+
+
+@pytest.mark.parametrize("index, side", [(0, "first"), (1, "first"), (9, "last"), (10, "last")])
+def test_floating_dummy_diffusion_fails(tmp_path, index, side):
+    outcome = pair_row(tmp_path, [(index, None)])
+    assert outcome.failed
+    assert outcome.line().count("floating") == 1
+    gate = 0 if side == "first" else len(PAIR_GATES) - 1
+    assert f"dummy gate at ({(350 + gate * PITCH) / 1000:.3f}, 0.000" in outcome.line()
+
+
+@pytest.mark.parametrize("index, net, reason", [
+    (0, "D1", "D1, which only the fingers on G1 touch"),
+    (0, "D2", "D2, which only the fingers on G2 touch"),
+    (10, "D1", "D1, which only the fingers on G1 touch"),
+    (10, "D2", "D2, which only the fingers on G2 touch"),
+    (1, "G1", "G1, the gate of matched fingers"),
+    (9, "G2", "G2, the gate of matched fingers"),
+    (0, "X", "X, which no matched finger touches"),
+])
+def test_dummy_diffusion_on_a_matched_net_fails(tmp_path, index, net, reason):
+    outcome = pair_row(tmp_path, [(index, net)])
+    assert outcome.failed
+    assert outcome.line().count("diffusion of the dummy gate") == 1
+    assert f"is on {reason}" in outcome.line()
+
+
+def test_dummy_diffusion_of_a_single_device_fails(tmp_path):
+    outcome = run_dummies(row_layout(tmp_path, [["B", "G1", "G1", "B"]], diffusion=[["S", "S", "D1", "S", "S"]]))
+    assert outcome.failed
+    assert "is on S, which only the fingers on G1 touch" in outcome.line()
+
+
+def test_dummy_without_diffusion_beside_it_fails(tmp_path):
+    layout = new_layout()
+    canvas = Canvas(layout, "no_diffusion")
+    draw_row(canvas, PAIR_GATES, diffusion=[None] + PAIR_DIFFUSION[1:])
+
+    # Poly of the first dummy over the end of the diffusion
+    canvas.box("GatPoly", -200, -200, 850, 1600)
+    outcome = run_dummies(write(layout, tmp_path, "no_diffusion"))
+    assert outcome.failed
+    assert "no diffusion left of the dummy gate at (0.000, 0.000" in outcome.line()
+
+
+def test_built_pairs_pass(built):
+    for cell in dummies.pair_cells(ROOT / "tests" / "cases" / "pair_grid.csv"):
+        outcome = run_dummies(built / f"{cell}.gds")
+        assert outcome.status == PASS
+        assert "no column to check" in outcome.line()
+        assert "2 dummy gates, source and drain on S" in outcome.line()
+
+
+def test_pair_drawn_without_dummies_fails(tmp_path, monkeypatch):
+    from scirect import grid
+    from scirect.layout import centroid
+
+    # Draw the first pair as the no_dummy fault does
+    entry = grid.read_pair_grid(ROOT / "tests" / "cases" / "pair_grid.csv")[0]
+    monkeypatch.setattr(centroid, "with_dummies", lambda groups: groups)
+    path = write(centroid.pair_cell(new_layout(), entry).layout, tmp_path, "no_dummy")
+    outcome = run_dummies(path)
+    assert outcome.failed
+    assert "first gate of the diffusion row" in outcome.line()
+    assert "is on GA, not on B" in outcome.line()
+    assert "is on GB, not on B" not in outcome.line()
 
 
 def test_layout_without_port_or_gate_fails(tmp_path):

@@ -154,7 +154,8 @@ def main(argv=None):
     count.add_argument("--schematic", default=SCHEMATIC)
     count.set_defaults(run=run_fingers)
 
-    dummy = commands.add_parser("dummies", help="end gates of every diffusion row of a listed pair on port B")
+    dummy = commands.add_parser("dummies", help="end gates of every row and column of a listed pair on port B, "
+                                                "and the dummies' source and drain on B or a shared net")
     dummy.add_argument("layouts", nargs="*")
     dummy.add_argument("--pairs", default=PAIR_GRID)
     dummy.add_argument("--layout", default=LAYOUT)

@@ -597,18 +597,130 @@ def test_finger_width_one_grid_step_off_fails(tmp_path):
     assert "fingers of 1.005 um in the layout" in outcome.line()
 
 
-@pytest.mark.xfail(reason="parallel devices with the same nets and L share one key, so fingers moved from one to "
-                          "the other are not seen", strict=True)
-def test_fingers_moved_between_parallel_devices_fail(tmp_path):
+# Parallel devices told apart by the layout
+def parallel_rows(tmp_path, rows, labels=None, name="pair"):
+    """Rows of 1 um nMOS fingers at L = 0.5 um, one diffusion island each, with ports labelled per row."""
+    layout = new_layout()
+    canvas = Canvas(layout, name)
+    for index, count in enumerate(rows):
+        mos = draw_mos(canvas, "sg13_lv_nmos", float(count), 0.5, count, y0=index * 10000)
+        row_labels = (labels or {}).get(index, {"G": "G1", "D": "D1", "S": "S"})
+        for port, net in row_labels.items():
+            if net:
+                metal, box = mos.ports[port]
+                canvas.pin(metal, net, box)
+    return write(layout, tmp_path, name)
+
+
+def parallel_netlists(tmp_path, first, second):
+    """The pair with XM2 moved onto the nets of XM1, XM1 of `first` fingers and XM2 of `second`."""
     lines = netlist_lines("pair_schematic.spice")
-    lines = [line.replace("XM2 D2 G2", "XM2 D1 G1").replace("w=4u", "w=3u").replace("ng=4", "ng=3")
-             if line.startswith("XM2") else line for line in lines]
-    lines = [line.replace("w=4u", "w=5u").replace("ng=4", "ng=5") if line.startswith("XM1") else line
-             for line in lines]
+    for device, count in (("XM1", first), ("XM2", second)):
+        lines = [line.replace("D2 G2", "D1 G1").replace("w=4u", f"w={count}u").replace("ng=4", f"ng={count}")
+                 if line.startswith(device) else line for line in lines]
     extracted = [line.replace("D2 G2 S", "D1 G1 S").replace("S G2 D2", "S G1 D1")
                  for line in netlist_lines("pair_extracted.spice")]
-    assert run_fingers(write_netlist(tmp_path, "extracted.spice", extracted),
-                       write_netlist(tmp_path, "schematic.spice", lines)).failed
+    return (write_netlist(tmp_path, "extracted.spice", extracted),
+            write_netlist(tmp_path, f"schematic_{first}_{second}.spice", lines))
+
+
+def run_parallel(tmp_path, first, second, layout):
+    extracted, schematic = parallel_netlists(tmp_path, first, second)
+    print(f"schematic {first} + {second} against {layout.name}")
+    outcome = fingers.check_cell("pair", extracted, schematic, layout)
+    print(outcome.line())
+    return outcome
+
+
+def test_parallel_devices_in_their_own_islands_pass(tmp_path):
+    outcome = run_parallel(tmp_path, 4, 4, parallel_rows(tmp_path, [4, 4]))
+    assert outcome.status == PASS
+    assert "2 device keys, 10 fingers as in the schematic" in outcome.line()
+    assert "parallel devices of 1 key in their own diffusion islands" in outcome.line()
+
+
+@pytest.mark.parametrize("first, second", [(5, 3), (3, 5)])
+def test_fingers_moved_between_parallel_devices_fail(tmp_path, first, second):
+    outcome = run_parallel(tmp_path, first, second, parallel_rows(tmp_path, [4, 4]))
+    assert outcome.failed
+    assert ("pair: sg13_lv_nmos gate G1, body B, source/drain D1/S, L 0.5 um: the parallel devices XM1 and XM2 "
+            f"have {first} and {second} fingers in the schematic, their diffusion islands 4 and 4 in the layout"
+            in outcome.line())
+
+
+def test_parallel_devices_in_one_island_fail(tmp_path):
+    outcome = run_parallel(tmp_path, 4, 4, parallel_rows(tmp_path, [8]))
+    assert outcome.failed
+    assert "the parallel devices XM1 and XM2 lie in 1 diffusion island for 2 devices" in outcome.line()
+
+
+def test_parallel_device_over_two_islands_fails(tmp_path):
+    outcome = run_parallel(tmp_path, 4, 4, parallel_rows(tmp_path, [4, 2, 2]))
+    assert outcome.failed
+    assert "the 2 parallel devices XM1 and XM2 spread over 3 diffusion islands" in outcome.line()
+
+
+@pytest.mark.parametrize("port, net", [("G", "G1"), ("D", "D1"), ("S", "S")])
+def test_parallel_device_net_without_label_fails(tmp_path, port, net):
+    labels = {index: {"G": "G1", "D": "D1", "S": "S"} for index in range(2)}
+    for row in labels.values():
+        row[port] = None
+    outcome = run_parallel(tmp_path, 4, 4, parallel_rows(tmp_path, [4, 4], labels))
+    assert outcome.failed
+    assert f"net {net} has no metal label in {tmp_path / 'pair.gds'}" in outcome.line()
+    assert "so the parallel devices XM1 and XM2 cannot be told apart" in outcome.line()
+
+
+def test_parallel_row_on_another_net_fails(tmp_path):
+    labels = {0: {"G": "G1", "D": "D1", "S": "S"}, 1: {"G": "G1", "D": "D2", "S": "S"}}
+    outcome = run_parallel(tmp_path, 4, 4, parallel_rows(tmp_path, [4, 4], labels))
+    assert outcome.failed
+    assert "the layout's labels show 4 fingers of the parallel devices XM1 and XM2, the extracted netlist 8" \
+        in outcome.line()
+
+
+def test_parallel_devices_without_readable_layout_fail(tmp_path):
+    extracted, schematic = parallel_netlists(tmp_path, 4, 4)
+    with pytest.raises(CheckError, match="missing"):
+        fingers.check_cell("pair", extracted, schematic, tmp_path / "absent.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a layout\n")
+    with pytest.raises(CheckError, match="unreadable"):
+        fingers.check_cell("pair", extracted, schematic, garbled)
+    other = parallel_rows(tmp_path, [4, 4], name="other")
+    with pytest.raises(CheckError, match="has no cell pair"):
+        fingers.check_cell("pair", extracted, schematic, other)
+    outcome = fingers.check_cell("pair", extracted, schematic)
+    print(outcome.line())
+    assert outcome.failed
+    assert "no layout given, so the parallel devices XM1 and XM2 cannot be told apart" in outcome.line()
+
+
+def test_dummies_are_counted_by_key_only():
+    outcome = run_fingers(CASES / "pair_extracted.spice", CASES / "pair_schematic.spice")
+    assert outcome.status == PASS
+    assert "parallel devices" not in outcome.line()
+
+
+def test_parallel_capacitors_with_multiplier_fail(tmp_path):
+    schematic = write_netlist(tmp_path, "caps_schematic.spice", [
+        ".subckt caps TOP BOT", "XC1 TOP BOT cap_cmim w=5u l=5u m=2", "XC2 TOP BOT cap_cmim w=5u l=5u m=1", ".ends"])
+    extracted = write_netlist(tmp_path, "caps_extracted.spice", [
+        ".subckt caps TOP BOT", *(f"X{unit} TOP BOT cap_cmim w=5u l=5u" for unit in range(3)), ".ends"])
+    outcome = run_fingers(extracted, schematic, cell="caps")
+    assert outcome.failed
+    assert "parallel capacitors XC1 and XC2 have m above 1" in outcome.line()
+
+
+def test_cli_fingers_reads_the_layout(tmp_path, capsys):
+    parallel_rows(tmp_path, [4, 4])
+    for first, second, status in ((4, 4, 0), (5, 3, 1)):
+        extracted, schematic = parallel_netlists(tmp_path, first, second)
+        assert main(["fingers", "pair", "--extracted", str(extracted), "--schematic", str(schematic),
+                     "--layout", str(tmp_path / "{cell}.gds")]) == status
+        out = capsys.readouterr().out
+        print(out)
+        assert ("PASS" if status == 0 else "FAIL") + "  fingers    pair:" in out
 
 
 # Finger counts of the real stage pair
@@ -697,18 +809,32 @@ def test_net_inside_an_instance_takes_the_extracted_name(tmp_path):
     schematic = write_netlist(tmp_path, "schematic.spice", [
         ".subckt top A B", "x1 A B half", "x2 A B half", ".ends",
         ".subckt half P Q", "XM1 P Q mid Q sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
-        "XM2 mid Q P Q sg13_lv_nmos w=1u l=0.13u ng=1 m=1", ".ends"])
+        "XM2 mid P Q Q sg13_lv_nmos w=1u l=0.13u ng=1 m=1", ".ends"])
     extracted = ["* top, flat", ".subckt top A B",
-                 "X0 A B x1_mid B sg13_lv_nmos w=1u l=0.13u", "X1 x1_mid B A B sg13_lv_nmos w=1u l=0.13u",
-                 "X2 A B x2_mid B sg13_lv_nmos w=1u l=0.13u", "X3 A B x2_mid B sg13_lv_nmos w=1u l=0.13u",
+                 "X0 A B x1_mid B sg13_lv_nmos w=1u l=0.13u", "X1 x1_mid A B B sg13_lv_nmos w=1u l=0.13u",
+                 "X2 A B x2_mid B sg13_lv_nmos w=1u l=0.13u", "X3 B A x2_mid B sg13_lv_nmos w=1u l=0.13u",
                  "Cw0 A x1_mid 1e-17", ".ends top"]
     outcome = run_fingers(write_netlist(tmp_path, "extracted.spice", extracted), schematic, cell="top")
     assert outcome.status == PASS
-    assert "2 device keys, 4 fingers" in outcome.line()
+    assert "4 device keys, 4 fingers" in outcome.line()
     swapped = [line.replace("x2_mid", "x1_mid") for line in extracted]
     outcome = run_fingers(write_netlist(tmp_path, "swapped.spice", swapped), schematic, cell="top")
     assert outcome.failed
     assert "source/drain A/x2_mid" in outcome.line()
+
+
+def test_parallel_devices_inside_an_instance_need_a_layout(tmp_path):
+    schematic = write_netlist(tmp_path, "schematic.spice", [
+        ".subckt top A B", "x1 A B half", ".ends",
+        ".subckt half P Q", "XM1 P Q mid Q sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+        "XM2 mid Q P Q sg13_lv_nmos w=1u l=0.13u ng=1 m=1", ".ends"])
+    extracted = write_netlist(tmp_path, "extracted.spice", [
+        ".subckt top A B", "X0 A B x1_mid B sg13_lv_nmos w=1u l=0.13u",
+        "X1 x1_mid B A B sg13_lv_nmos w=1u l=0.13u", ".ends top"])
+    outcome = run_fingers(extracted, schematic, cell="top")
+    assert outcome.failed
+    assert "source/drain A/x1_mid, L 0.13 um: no layout given, so the parallel devices x1.XM1 and x1.XM2" \
+        in outcome.line()
 
 
 @pytest.mark.parametrize("old, new, message", [

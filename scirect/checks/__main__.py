@@ -82,7 +82,7 @@ def run_config(args):
             continue
         extracted = args.extracted.format(cell=cell)
         outcomes.append(guarded("guard_ring", cell, lambda: guard_ring.check_cell(gds, extracted, cell)))
-        outcomes.append(guarded("fingers", cell, lambda: fingers.check_cell(cell, extracted, schematic)))
+        outcomes.append(guarded("fingers", cell, lambda: fingers.check_cell(cell, extracted, schematic, gds)))
         outcomes.append(guarded("dummies", cell, lambda: dummies.check_listed(gds, cell, pairs)))
     return outcomes
 
@@ -111,7 +111,8 @@ def run_guard_ring(args):
 
 def run_fingers(args):
     return [guarded("fingers", cell, lambda: fingers.check_cell(
-        cell, args.extracted.format(cell=cell), args.schematic.format(cell=cell))) for cell in args.cells]
+        cell, args.extracted.format(cell=cell), args.schematic.format(cell=cell), args.layout.format(cell=cell)))
+        for cell in args.cells]
 
 
 def run_dummies(args):
@@ -152,6 +153,7 @@ def main(argv=None):
     count.add_argument("cells", nargs="+")
     count.add_argument("--extracted", default=EXTRACTED)
     count.add_argument("--schematic", default=SCHEMATIC)
+    count.add_argument("--layout", default=LAYOUT)
     count.set_defaults(run=run_fingers)
 
     dummy = commands.add_parser("dummies", help="end gates of every diffusion row of a listed pair on port B")

@@ -3,7 +3,9 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import CheckError, Outcome, walk
+import klayout.db as db
+
+from . import CheckError, Outcome, dummies, place, read_layout, region, walk
 from .. import kit, spice
 
 MOS_MODELS = set(kit.DEVICE_KEYS)
@@ -242,18 +244,221 @@ def compare(cell, layout, schematic, spelled=None):
     return failures
 
 
-def check_cell(cell, extracted_path, schematic_path):
+def parallel_devices(devices):
+    """Schematic devices of every key that two or more of them share, in netlist order."""
+    members = {}
+    for device in devices:
+        members.setdefault(key_of(device), []).append(device)
+    return {key: group for key, group in members.items() if len(group) > 1}
+
+
+def is_dummy(key):
+    return key[0] in MOS_MODELS and key[3][0] == key[3][1]
+
+
+def count_of(device):
+    return device.params.get("ng", 1) * device.params.get("m", 1)
+
+
+def label_names(net):
+    """Label names of a layout net as the netlists name nets: lower case, with gnd as ground."""
+    names = {name.lower() for name in dummies.net_names(net)}
+    return {spice.GROUND if name == "gnd" else name for name in names}
+
+
+def inner_point(polygon):
+    """A point inside a polygon, away from its edges, for probing."""
+    for part in [polygon, *polygon.decompose_trapezoids()]:
+        box = part.bbox()
+        if part.is_box() and box.width() > 1 and box.height() > 1:
+            return box.center()
+    raise CheckError(f"no point to probe inside the shape at {place(polygon.bbox())}")
+
+
+@dataclass
+class Finger:
+    model: str
+    gate: set
+    sides: list
+    length: int
+    island: int
+
+
+def model_of(gate, psd, thick):
+    """Kit model of a gate by its implant and oxide, or None where a layer covers part of it."""
+    flags = []
+    for cover in (psd, thick):
+        inside = gate & cover
+        if inside.is_empty():
+            flags.append(False)
+        elif (gate - cover).is_empty():
+            flags.append(True)
+        else:
+            return None
+    polarity = "p" if flags[0] else "n"
+    for model, (kind, thick_oxide, _) in kit.DEVICE_KEYS.items():
+        if kind == polarity and thick_oxide == flags[1]:
+            return model
+    return None
+
+
+def layout_fingers(layout, top):
+    """Every gate of the layout with its model, L, nets by label and diffusion island."""
+    extractor, layers = dummies.connectivity(layout, top)
+    activ = region(layout, top, "Activ")
+    poly = region(layout, top, "GatPoly")
+    psd = region(layout, top, "pSD")
+    thick = region(layout, top, "ThickGateOx")
+    fingers = []
+    for number, island in enumerate(activ.each()):
+        island_region = db.Region(island)
+        pieces = list((island_region - poly).merged().each())
+        for gate in (island_region & poly).each():
+            gate_region = db.Region(gate)
+            gate_edges = gate_region.edges()
+            centre = inner_point(gate)
+            names = label_names(extractor.probe_net(layers["GatPoly"], centre))
+
+            # Find the diffusion on each side
+            sides, shared = [], None
+            for piece in pieces:
+                common = db.Region(piece).edges() & gate_edges
+                if common.is_empty():
+                    continue
+                shared = next(common.each())
+                sides.append(label_names(extractor.probe_net(layers["diffusion"], inner_point(piece))))
+
+            # Measure L across the channel
+            length = None
+            if gate.is_box() and shared is not None:
+                box = gate.bbox()
+                across = box.width() if shared.dx() == 0 else box.height()
+                length = picometres(across * layout.dbu * 1e-6)
+            fingers.append(Finger(model_of(gate_region, psd, thick), names, sides, length, number))
+
+    # Collect every label name
+    labelled = set()
+    circuit = extractor.netlist().top_circuit()
+    if circuit is not None:
+        for net in circuit.each_net():
+            labelled |= label_names(net)
+    return fingers, labelled
+
+
+def belongs(finger, key):
+    model, gate, _, pair, length = key
+    if finger.model != model or finger.length != length or gate not in finger.gate or len(finger.sides) != 2:
+        return False
+    first, second = finger.sides
+    return (pair[0] in first and pair[1] in second) or (pair[1] in first and pair[0] in second)
+
+
+def joined(words):
+    words = [str(word) for word in words]
+    if len(words) == 1:
+        return words[0]
+    return ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def compare_parallel(cell, parallel, schematic_keys, layout, layout_path, spelled):
+    """Failures for every key of parallel devices whose fingers the layout puts in other groups or cannot group.
+
+    A key's fingers are grouped by the diffusion island they cross, and the islands' finger counts must be
+    the devices' ng times m. Dummy gates, whose source and drain are one net, are counted by key only.
+    """
+    failures, decided = [], 0
+    fingers = labelled = None
+    for key in sorted(parallel, key=describe):
+        devices = parallel[key]
+        described = describe(key, spelled)
+        names = joined(shown(device.name, spelled) for device in devices)
+
+        # Count units of parallel capacitors
+        if key[0] in CAP_MODELS:
+            if any(count_of(device) > 1 for device in devices):
+                failures.append(f"{cell}: {described}: parallel capacitors {names} have m above 1, so the layout "
+                                f"cannot tell which units belong to which")
+            continue
+
+        # Count dummy gates by key only, because a pair's two dummies share its diffusion row by design
+        if is_dummy(key):
+            continue
+
+        # Read the layout once
+        if layout is None:
+            failures.append(f"{cell}: {described}: no layout given, so the parallel devices {names} cannot be "
+                            f"told apart")
+            continue
+        if fingers is None:
+            fingers, labelled = layout_fingers(*layout)
+
+        # Require a label on every net of the key
+        _, gate, _, pair, _ = key
+        missing = [net for net in dict.fromkeys((gate, *pair)) if net not in labelled]
+        if missing:
+            nets = joined(shown(net, spelled) for net in missing)
+            have = "nets {} have" if len(missing) > 1 else "net {} has"
+            failures.append(f"{cell}: {described}: {have.format(nets)} no metal label in {layout_path}, so the "
+                            f"parallel devices {names} cannot be told apart")
+            continue
+
+        # Refuse keys that differ in body only
+        twins = [other for other in schematic_keys if other != key and other[0] == key[0]
+                 and other[1] == gate and other[3] == pair and other[4] == key[4]]
+        if twins:
+            failures.append(f"{cell}: {described}: another device of the same nets differs in its body only, "
+                            f"so the parallel devices {names} cannot be told apart")
+            continue
+
+        # Group the key's fingers by diffusion island
+        islands = Counter(finger.island for finger in fingers if belongs(finger, key))
+        wanted = sum(count_of(device) for device in devices)
+        drawn = sum(islands.values())
+        if drawn != wanted:
+            failures.append(f"{cell}: {described}: the layout's labels show {drawn} fingers of the parallel "
+                            f"devices {names}, the extracted netlist {wanted}, so they cannot be told apart")
+            continue
+        if len(islands) < len(devices):
+            failures.append(f"{cell}: {described}: the parallel devices {names} lie in {len(islands)} diffusion "
+                            f"island{'s' if len(islands) > 1 else ''} for {len(devices)} devices, so the layout "
+                            f"cannot tell them apart")
+            continue
+        if len(islands) > len(devices):
+            failures.append(f"{cell}: {described}: the {len(devices)} parallel devices {names} spread over "
+                            f"{len(islands)} diffusion islands, so the layout cannot tell them apart")
+            continue
+        counts = sorted(islands.values(), reverse=True)
+        if counts != sorted((count_of(device) for device in devices), reverse=True):
+            failures.append(f"{cell}: {described}: the parallel devices {names} have "
+                            f"{joined(count_of(device) for device in devices)} fingers in the schematic, "
+                            f"their diffusion islands {joined(counts)} in the layout")
+            continue
+        decided += 1
+    return failures, decided
+
+
+def check_cell(cell, extracted_path, schematic_path, layout_path=None):
     outcome = Outcome("fingers", cell)
     drawn, extracted_spelled = read_netlist(extracted_path, cell, extracted=True)
     wanted, schematic_spelled = read_netlist(schematic_path, cell, extracted=False)
+    layout = read_layout(layout_path, cell) if layout_path is not None else None
 
     # Spell nets as the schematic does, and as the extracted netlist where the schematic lacks them
     spelled = {**extracted_spelled, **schematic_spelled}
-    layout = layout_counts(drawn)
+    extracted = layout_counts(drawn)
     schematic = schematic_counts(wanted, schematic_path, spelled)
-    outcome.failures = compare(cell, layout, schematic, spelled)
+    outcome.failures = compare(cell, extracted, schematic, spelled)
     outcome.failures += compare_widths(cell, finger_widths(drawn), finger_widths(wanted), spelled)
+
+    # Tell parallel devices apart where the counts agree
+    parallel = {key: devices for key, devices in parallel_devices(wanted).items()
+                if extracted.get(key, 0) == schematic[key]}
+    failures, decided = compare_parallel(cell, parallel, set(schematic), layout, layout_path, spelled)
+    outcome.failures += failures
     if not outcome.failures:
         keys = "device key" if len(schematic) == 1 else "device keys"
         outcome.checked.append(f"{len(schematic)} {keys}, {sum(schematic.values())} fingers as in the schematic")
+        if decided:
+            outcome.checked.append(f"parallel devices of {decided} key{'s' if decided > 1 else ''} in their own "
+                                   f"diffusion islands")
     return outcome

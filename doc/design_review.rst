@@ -164,8 +164,10 @@ Plan review
        drawn with 5 fingers of 2 um) passes the comparison in
        ``signoff extract`` and fails the finger check in the ``make`` run of
        ``signoff run signoff/primitives.toml``. Fingers moved between two
-       parallel devices of the same nets and L are a listed miss, kept as the
-       xfail test ``test_fingers_moved_between_parallel_devices_fail``.
+       parallel devices of the same nets and L are found by their diffusion
+       islands in the layout, and
+       ``test_fingers_moved_between_parallel_devices_fail`` must fail the
+       check in both orders (5 + 3 and 3 + 5 against rows of 4 + 4).
    * - 10
      - Signoff runs a command once per corner with a default limit of
        30 minutes and counts a time-out as a failure. Eight sweep points at
@@ -196,9 +198,13 @@ Plan review
        ``no_guard_ring`` fault opens the NWell ring by 1 um and
        ``no_guard_ring_pplus`` the p+ ring. Both pass the comparison in
        ``signoff extract`` and fail the guard-ring check in the ``make`` run
-       of ``signoff run signoff/primitives.toml``. A p-well drawn with
-       neither nBuLay nor NWell is a listed miss, kept as the xfail test
-       ``test_well_without_any_isolation_fails``.
+       of ``signoff run signoff/primitives.toml``. The schematic's nMOS
+       bodies decide which wells must be isolated, so a p-well drawn with
+       neither nBuLay nor NWell fails
+       (``test_well_without_any_isolation_fails``), and a ring without a
+       contact fails
+       (``test_pplus_ring_with_one_contact_passes_and_with_none_fails``,
+       ``test_nwell_ring_with_one_contact_passes_and_with_none_fails``).
    * - M1
      - The area budget had no line for the 28 coupling capacitors.
      - minor

@@ -943,15 +943,22 @@ layout for a cell fails.
      - Passes when
    * - ``guard_ring``
      - every p-well over nBuLay lies in a closed NWell ring with nBuLay under
-       it, a closed p+ ring (Activ with pSD) encloses all its devices, and
-       the cell's extracted netlist has no floating well node
+       it, a closed p+ ring (Activ with pSD) encloses all its devices, each
+       ring has at least one contact, the closed isolated p-wells hold every
+       nMOS finger that the schematic puts on a body other than the
+       substrate, and the cell's extracted netlist has no floating well node
    * - ``fingers``
      - the extracted fingers of every device (same model, gate, body, source
        and drain in either order, L) number the schematic's ``ng`` times
-       ``m``, and each finger has the schematic's width W / ``ng``
+       ``m``, each finger has the schematic's width W / ``ng``, and where two
+       or more schematic devices share these, each lies in a diffusion island
+       of its own with its ``ng`` times ``m`` fingers
    * - ``dummies``
-     - the first and last gate of every diffusion row of a common-centroid
-       cell in ``tests/cases/pair_grid.csv`` are on the port B
+     - in a common-centroid cell of ``tests/cases/pair_grid.csv``, the first
+       and last gate of every diffusion row and the bottom and top gate of
+       every column are on the port B, and the diffusion on each side of every
+       gate on B is on B or on a net that the fingers of both matched devices
+       touch (S in the drawn pairs)
 
 The command prints one line per cell and check. A check with nothing to check
 says so on its line (``N/A``), such as the dummy check of a cell that is not a
@@ -962,6 +969,57 @@ stage subcircuits, and flattens it as ngspice does. A net inside an instance
 takes the name that ``signoff extract`` gives it in the flat netlist, so that
 ``n`` inside ``x1`` is ``x1_n``. Net names are compared without regard to case,
 and ``GND`` is the same net as ``0``.
+
+Two schematic devices with the same nets and L share one key, and the
+extracted netlist carries no geometry, so fingers moved from one to the
+other leave every count unchanged. For such a key the finger check reads the
+layout too (``build/gds/CELL.gds``, or ``--layout`` for the ``fingers``
+command). It names the poly and the diffusion beside every gate by the metal
+labels, counts the key's fingers in each diffusion island and compares these
+counts with the devices' ``ng`` times ``m``. Two devices of 4 fingers drawn as
+two rows of 4 pass, and the same rows against a schematic of 5 and 3 fail.
+The check fails as undecided when a net of the key has no label, when the
+devices share an island or spread over more islands than there are devices,
+or when the labels find another number of fingers than the extracted netlist.
+Dummy gates, whose source and drain are one net, are counted by key only,
+because the two dummies of a pair lie in the pair's own diffusion row. No
+cell of the project has parallel devices other than these dummies.
+
+Isolated wells
+~~~~~~~~~~~~~~
+
+The schematic decides which nMOS need an isolated p-well. The guard-ring
+check reads the cell's schematic netlist, flattened as for the finger check,
+and counts the nMOS fingers whose body is not the substrate net. The
+substrate is ``GND`` when the cell has a ``GND`` port. A cell without one,
+such as a grid device with its body port ``B``, has its substrate on the body
+net that all its nMOS share, and a cell with nMOS on several bodies and no
+``GND`` port fails, because the substrate cannot be told. The layout must
+then hold at least as many gates in closed isolated p-wells as those fingers,
+in at least one such well per body net. A stage drawn with neither nBuLay
+nor NWell therefore fails (``the schematic puts 2 nMOS fingers on bodies
+other than the substrate net GND (2 on PW), but the layout has 0 gates in 0
+closed isolated p-wells``), where a check that looked for nBuLay alone would
+have found nothing to check. An nMOS on ``GND`` may sit in an isolated well
+too, as the first stage of each path does.
+
+A ring counts as contacted when at least one Cont lies on the Activ of the p+
+ring, and at least one Cont lies on n+ Activ over the NWell polygon that
+forms the NWell ring. A ring with a single contact passes, and one with none
+fails.
+
+Dummies
+~~~~~~~
+
+A column is two or more gates of different rows that overlap in x. A
+single-row pair, such as every pair of the grid, has no column, and its line
+says so. In a two-dimensional array each column must end in a dummy at the
+bottom and at the top, so a 2 x 2 cross without dummy rows above and below
+fails. Every gate on B is taken as a dummy. The check probes the diffusion
+just left and just right of it, and fails a dummy whose diffusion is
+unlabelled (floating), lies on a drain or gate net that only one matched
+device uses, lies on a net that no matched finger touches, or is missing. A
+row or column whose gates overlap cannot be ordered and fails.
 
 Floating wells
 ~~~~~~~~~~~~~~
@@ -1036,21 +1094,27 @@ five pairs. ``signoff run signoff/primitives.toml --only faults`` passed
 Known limits
 ~~~~~~~~~~~~
 
-The checks do not see these faults. The first three are kept as strict xfail
-tests in ``tests/test_checks.py`` and are listed in ``signoff/pending``. The
-others follow from how the checks work and have no xfail test.
+The checks do not see these faults, which follow from how they work.
 
-* A p-well drawn with no nBuLay and no NWell at all gives ``N/A``, because the
-  guard-ring check finds isolated p-wells by their nBuLay
-  (``test_well_without_any_isolation_fails``).
-* Fingers moved between two parallel devices of the same nets and L are not
-  seen, because the two devices share one key of the finger check
-  (``test_fingers_moved_between_parallel_devices_fail``).
-* The dummy check looks along x only, so a two-dimensional array with no dummy
-  row above or below its rows passes (``test_cross_without_dummy_rows_fails``).
-* The dummy check tests only the dummies' gates, not their source and drain.
-* The guard-ring check tests the closure of each ring as a shape only, not the
-  ring's width, its contacts or its n+ taps.
+* The isolated p-wells are compared with the schematic by count only. A
+  layout that puts the nMOS of two body nets in one well and an nMOS on
+  ``GND`` in the other passes the guard-ring check, and only LVS sees the
+  merged bodies.
+* A ring counts as contacted by one Cont on its diffusion. The check does not
+  follow the contact up to the ring's net, and it does not check the ring's
+  width.
+* The dummy check compares nets by their labels, so two separate pieces both
+  labelled S count as one net. It takes a gate as a dummy only when it is on
+  B, so an end gate on another net is reported as a wrong end gate and its
+  diffusion is not checked. It expects vertical gate fingers in rows along x.
+  With fewer than two labelled matched devices no net counts as shared, and
+  the dummies' diffusion must then be on B.
+* Parallel devices are told apart by diffusion island only. Dummy gates and
+  parallel cap_cmim units are counted by key, so a dummy moved from one end
+  of a row to the other is seen only by the dummy check, and only in a listed
+  pair. Parallel devices inside a subcircuit instance fail as undecided,
+  because their inner nets carry no label, and the body net is not read from
+  the layout.
 * A p-region over nBuLay that lies in no NWell window and holds no diffusion
   except diffusion that touches NWell, such as n+ taps, is taken as bare
   nBuLay and its rings are not checked. Magic reads such a region as a

@@ -7,11 +7,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from scirect import kit
+from scirect import grid, kit
 from scirect.build import build_all, new_layout
 from scirect.checks import FAIL, NOTHING, PASS, CheckError, dummies, fingers, guard_ring, region
 from scirect.checks.__main__ import main
-from scirect.layout import cells
+from scirect.layout import cells, centroid
 from scirect.layout.draw import GRID, Canvas
 from scirect.layout.mos import draw_mos
 from scirect.layout.route import via
@@ -1267,10 +1267,7 @@ def test_built_pairs_pass(built):
 
 
 def test_pair_drawn_without_dummies_fails(tmp_path, monkeypatch):
-    from scirect import grid
-    from scirect.layout import centroid
-
-    # Draw the first pair as the no_dummy fault does
+    # Draw the first pair without dummy gates
     entry = grid.read_pair_grid(ROOT / "tests" / "cases" / "pair_grid.csv")[0]
     monkeypatch.setattr(centroid, "with_dummies", lambda groups: groups)
     path = write(centroid.pair_cell(new_layout(), entry).layout, tmp_path, "no_dummy")

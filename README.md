@@ -30,7 +30,7 @@ The project needs the `signoff` command, which is installed on the design machin
 
 The specification is locked. `signoff/primitives.limits.toml`, `signoff/paths.limits.toml` and `signoff/dualpath.limits.toml` are copies of the locked files and must not be edited, and `signoff run` compares them with the lock.
 
-Note that signoff's LVS merges parallel devices before it compares sizes and does not compare finger counts. A layout drawn with 5 fingers of 2 um passes LVS against a schematic of 10 fingers of 1 um. An NWell ring with a gap around an isolated p-well also passes the kit's DRC and LVS, and so does a well pocket that nothing ties. The project's own checks in `scirect.checks` cover finger counts, closed guard rings, floating well nodes in the extracted netlists and the dummy gates of the common-centroid pairs, and `make check` runs them on every laid-out cell of the configurations in `signoff/`. The checks, their faults and their known limits are described in `doc/primitives.rst`.
+Note that signoff's LVS merges parallel devices before it compares sizes and does not compare finger counts. A layout drawn with 5 fingers of 2 um passes LVS against a schematic of 10 fingers of 1 um. An NWell ring with a gap around an isolated p-well also passes the kit's DRC and LVS, and so does a well pocket that nothing ties. The project's own checks in `scirect.checks` cover finger counts (parallel devices told apart by their diffusion islands), closed and contacted guard rings around every p-well that the schematic's nMOS bodies ask to be isolated, floating well nodes in the extracted netlists, and the dummies of the common-centroid pairs along rows and columns with their source and drain. `make check` runs them on every laid-out cell of the configurations in `signoff/`. The checks, their faults and their known limits are described in `doc/primitives.rst`.
 
 ## Layout
 

@@ -202,9 +202,8 @@ Plan review
        bodies decide which wells must be isolated, so a p-well drawn with
        neither nBuLay nor NWell fails
        (``test_well_without_any_isolation_fails``), and a ring without a
-       contact fails
-       (``test_pplus_ring_with_one_contact_passes_and_with_none_fails``,
-       ``test_nwell_ring_with_one_contact_passes_and_with_none_fails``).
+       contact fails, for the p+ ring and the NWell ring
+       (``test_ring_with_one_contact_passes_and_with_none_fails``).
    * - M1
      - The area budget had no line for the 28 coupling capacitors.
      - minor

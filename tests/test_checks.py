@@ -393,32 +393,21 @@ def keep_contacts(layout, cell, ring_box, inner_box, keep):
     return len(on_ring)
 
 
+@pytest.mark.parametrize("ring_name, message", [
+    ("pwell_ring", "has no contact (no Cont on the ring's Activ)"),
+    ("nwell_ring", "has no contact (no Cont on n+ Activ over the ring)"),
+], ids=["pplus", "nwell"])
 @pytest.mark.parametrize("keep, status", [(1, PASS), (0, FAIL)])
-def test_pplus_ring_with_one_contact_passes_and_with_none_fails(tmp_path, keep, status):
+def test_ring_with_one_contact_passes_and_with_none_fails(tmp_path, ring_name, message, keep, status):
     layout, cell, iso = isolated()
-    ring = iso.pwell_ring
+    ring = getattr(iso, ring_name)
     found = keep_contacts(layout, cell, ring.activ_outer, ring.activ_inner, keep)
-    print(f"{found} contacts on the p+ ring, {keep} kept")
+    print(f"{found} contacts on the {ring_name}, {keep} kept")
     assert found > 1
-    outcome = run_ring(write(layout, tmp_path, f"pplus_contacts_{keep}"))
+    outcome = run_ring(write(layout, tmp_path, f"{ring_name}_contacts_{keep}"))
     assert outcome.status == status
-    if status == FAIL:
-        assert "p+ ring in the p-well at" in outcome.line()
-        assert "has no contact (no Cont on the ring's Activ)" in outcome.line()
-
-
-@pytest.mark.parametrize("keep, status", [(1, PASS), (0, FAIL)])
-def test_nwell_ring_with_one_contact_passes_and_with_none_fails(tmp_path, keep, status):
-    layout, cell, iso = isolated()
-    ring = iso.nwell_ring
-    found = keep_contacts(layout, cell, ring.activ_outer, ring.activ_inner, keep)
-    print(f"{found} contacts on the NWell ring's n+ taps, {keep} kept")
-    assert found > 1
-    outcome = run_ring(write(layout, tmp_path, f"nwell_contacts_{keep}"))
-    assert outcome.status == status
-    if status == FAIL:
-        assert "NWell ring around the p-well at" in outcome.line()
-        assert "has no contact (no Cont on n+ Activ over the ring)" in outcome.line()
+    assert (message in outcome.line()) == (status == FAIL)
+    assert outcome.line().count("has no contact") == (status == FAIL)
 
 
 @pytest.mark.parametrize("bare", [0, 1])

@@ -55,11 +55,13 @@ class Isolation:
 
 
 def subcircuit_ports(path, cell):
-    lines = fingers.logical_lines(path, fingers.read_text(path))
-    for number, text, words, _ in walk(path, lines):
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            return [word for word in words[2:] if "=" not in word]
-    raise CheckError(f"{path}: no .subckt {cell}")
+    try:
+        definitions, _ = spice.read_definitions(fingers.read_text(path), str(path))
+    except (spice.NetlistError, ValueError) as error:
+        raise CheckError(str(error)) from None
+    if cell.lower() not in definitions:
+        raise CheckError(f"{path}: no .subckt {cell}")
+    return definitions[cell.lower()].ports
 
 
 def isolation_needed(schematic, cell):
@@ -73,7 +75,7 @@ def isolation_needed(schematic, cell):
     ports = subcircuit_ports(schematic, cell)
     nmos = [device for device in devices if device.model in NMOS_MODELS]
     bodies = sorted({device.nets[3] for device in nmos})
-    if any(port.lower() in (spice.GROUND, "gnd") for port in ports):
+    if any(port in (spice.GROUND, "gnd") for port in ports):
         substrate = spice.GROUND
     elif len(bodies) <= 1:
         substrate = bodies[0] if bodies else spice.GROUND

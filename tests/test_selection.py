@@ -15,15 +15,19 @@ def hp_alone(amplitude):
     return 2.01 + 0.36 * 20 * math.log10(amplitude / 0.305)
 
 
+def forced(k, connection=0.0):
+    return (sweep_amplitude(k), hp_alone(sweep_amplitude(k)), connection)
+
+
 def test_finding_12_case_prints_minus_90_mv():
-    points = [(sweep_amplitude(k), hp_alone(sweep_amplitude(k))) for k in (5.5, 6.0)]
+    points = [forced(k) for k in (5.5, 6.0)]
     margin = selection.selection_margin_mv(0.305, points, 2.10)
     print(f"trips 2.15 V and 2.10 V, HP alone 2.01 V at the trip: selection_margin_mv = {margin:.1f}")
     assert margin == pytest.approx(-90.0, abs=1e-6)
 
 
 def test_margin_is_taken_at_the_trip_not_at_a_settled_point():
-    points = [(sweep_amplitude(k), hp_alone(sweep_amplitude(k))) for k in (5.5, 6.0)]
+    points = [forced(k) for k in (5.5, 6.0)]
     upper = points[0][1]
     print(f"settled HP point 0.5 dB up reads {(upper - 2.10) * 1e3:+.1f} mV, the trip reads -90 mV")
     assert (upper - 2.10) * 1e3 > 0
@@ -31,7 +35,7 @@ def test_margin_is_taken_at_the_trip_not_at_a_settled_point():
 
 
 def test_points_in_either_order_and_extra_points():
-    points = [(sweep_amplitude(k), hp_alone(sweep_amplitude(k))) for k in (4.0, 5.5, 6.0, 8.0)]
+    points = [forced(k) for k in (4.0, 5.5, 6.0, 8.0)]
     forward = selection.selection_margin_mv(0.305, points, 2.10)
     backward = selection.selection_margin_mv(0.305, points[::-1], 2.10)
     print(f"forward {forward:.3f} mV, backward {backward:.3f} mV")
@@ -59,19 +63,31 @@ def test_trip_on_a_point_and_just_outside():
 
 @pytest.mark.parametrize("points, reconnect", [
     ([], 2.1),
-    ([(0.30, 1.9)], 2.1),
-    ([(0.30, 1.9), (0.30, 2.0)], 2.1),
-    ([(0.30, float("nan")), (0.32, 2.1)], 2.1),
-    ([(0.30, 1.9), (-0.32, 2.1)], 2.1),
-    ([(0.30, 1.9), (0.32, 2.1)], None),
-    ([(0.30, 1.9), (0.32, 2.1)], 0),
-    ([(0.30, "high"), (0.32, 2.1)], 2.1),
+    ([(0.30, 1.9, 0)], 2.1),
+    ([(0.30, 1.9, 0), (0.30, 2.0, 0)], 2.1),
+    ([(0.30, float("nan"), 0), (0.32, 2.1, 0)], 2.1),
+    ([(0.30, 1.9, 0), (-0.32, 2.1, 0)], 2.1),
+    ([(0.30, 1.9, 0), (0.32, 2.1, 0)], None),
+    ([(0.30, 1.9, 0), (0.32, 2.1, 0)], 0),
+    ([(0.30, "high", 0), (0.32, 2.1, 0)], 2.1),
+    ([(0.30, 1.9), (0.32, 2.1)], 2.1),
+    ([(0.30, 1.9, None), (0.32, 2.1, 0)], 2.1),
+    ([(0.30, 1.9, float("nan")), (0.32, 2.1, 0)], 2.1),
 ], ids=["no points", "one point", "duplicate amplitude", "nan", "negative amplitude", "no reconnect level",
-        "zero reconnect level", "text value"])
+        "zero reconnect level", "text value", "no lp_connected", "lp_connected missing", "lp_connected nan"])
 def test_garbled_margin_input_fails(points, reconnect):
     with pytest.raises(ValueError) as error:
         selection.selection_margin_mv(0.31, points, reconnect)
     print(f"refused: {error.value}")
+
+
+@pytest.mark.parametrize("connection", [0.5, 1.0])
+def test_forced_point_that_still_conducts_is_refused(connection):
+    # Finding 31: a forced-HP run whose LP path still conducts reads the drop as margin
+    for points in ([forced(5.5, connection), forced(6.0)], [forced(5.5), forced(6.0, connection)]):
+        with pytest.raises(ValueError) as error:
+            selection.selection_margin_mv(0.305, points, 2.10)
+        print(f"lp_connected = {connection} refused: {error.value}")
 
 
 def connected(rails=(0.2, 0.2), s3=0.0, vout=1.0, s3_current=0.0, load=1e-5, pin=0.2):

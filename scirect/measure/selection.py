@@ -48,9 +48,23 @@ def interpolate_db(amplitude_v, points):
 
 
 def selection_margin_mv(trip_amplitude_v, forced_hp_points, reconnect_vout_v):
-    """VOUT of the HP path alone at the rising trip, minus the comparator's reconnect level."""
+    """VOUT of the HP path alone at the rising trip, minus the comparator's reconnect level.
+
+    Each forced-HP point is (amplitude, vout, lp_connected). A point whose LP path still conducts is not an HP
+    point, and a margin read from it would include the whole drop (design review, finding 31).
+    """
     reconnect = finite(reconnect_vout_v, "reconnect_vout_v", positive=True)
-    hp_alone = interpolate_db(trip_amplitude_v, forced_hp_points)
+    if not forced_hp_points:
+        raise ValueError("no forced-HP points")
+    points = []
+    for point in forced_hp_points:
+        if len(point) != 3:
+            raise ValueError(f"expected (amplitude, vout, lp_connected), got {point!r}")
+        amplitude, vout, connection = point
+        if finite(connection, "lp_connected", nonnegative=True) != 0:
+            raise ValueError(f"forced-HP point at {amplitude} V has lp_connected = {connection}, not 0")
+        points.append((amplitude, vout))
+    hp_alone = interpolate_db(trip_amplitude_v, points)
     return (hp_alone - reconnect) * 1e3
 
 

@@ -477,6 +477,96 @@ them until their benches exist.
        finger. Not built yet: the Monte Carlo comparison, with the first
        Monte Carlo bench.
 
+Review of the comparator and switch plan
+----------------------------------------
+
+Finding 26 came from the Monte Carlo check of the merged netlists, and
+findings 27 to 31 from a review of the comparator and switch plan that ran
+short schematic decks with kit models, ideal capacitors and the plan's
+starting sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The kit's mismatch cards draw threshold and mobility with a sigma of
+       1/sqrt(m W L) but the W and L offsets once per instance. A device
+       merged into one instance with m = 20 varies its W and L like a single
+       finger, and 500 seeds put its mean drain current 1.5 % below the
+       full netlist's. A 30-sample run of a merged comparator would report
+       a spread the layout does not have.
+     - serious
+     - Keep the comparator, the switch driver and the start-up supply
+       unmerged in every run with samples. Merge a path in such a run only
+       after one sampled point has been compared merged against unmerged.
+     - COVER26
+   * - 27
+     - A stack that draws under 10 nA cannot clamp VREF, because the REF
+       path is stiff near open circuit (95 nA at 1.960 V and none at
+       1.983 V at tt). With the starting REF path VREF stayed above VOUT at
+       every input (2.763 V against 2.221 V at 0.4 V per side), so the LP
+       path was never disconnected, and at ff the stack drew 15.9 nA.
+     - serious
+     - Set the switch level by the REF path's open-circuit voltage. Size the
+       REF path so that its open-circuit VREF equals VOUT of both paths at
+       the switch point at every corner, and let the stack draw under
+       10 nA at the open-circuit VREF of the VOUT = 1.0 V input.
+     - COVER27
+   * - 28
+     - An hv pMOS S3 between the LP output and VOUT with its gate at 0 V
+       dropped 0.358 V (50 um) and 0.297 V (200 um) at tt and 0.2 V per
+       side, where VOUT without it was 0.223 V. An hv nMOS of 10 um on the
+       low side dropped 0.5 mV.
+     - serious
+     - Make S3 an hv nMOS between the LP path's stage 1 input and GND,
+       driven with S1 and S2, with the stage 1 input as a port of
+       ``path_lp``. Stack or clamp it for HP mode.
+     - The switch check of *Path study* (hv pMOS against low-side hv nMOS).
+       Not built yet: the switches, ``startup_connected`` and the hv stress
+       rows, in the switches issue of step 5.
+   * - 29
+     - At ss and -40 C and 0.2 V per side S1 and S2 (hv nMOS 40/0.45 um)
+       pass 58, 75 and 93 % of the pin amplitude with 1.0, 1.2 and 1.4 V
+       on their gates, yet five-stage pumps from all-zero reached 0.024 to
+       0.43 V after 4 us. At 0.6 V per side the same pumps reached 3.58 to
+       4.00 V.
+     - serious
+     - Design and prove the start-up scheme from all-zero at ss before the
+       driver is drawn, either a start-up supply with an hv shunt clamp or a
+       topology whose unpowered state leaves the LP path connected, and
+       record each attempt.
+     - Not built yet: the start-up bench of the switches issue, step 5.
+   * - 30
+     - V_O rises only to VOUT of the HP path in HP mode (1.329 V at tt,
+       0.942 V at ss near 0.4 V per side), while the driver supply can
+       reach 2.96 to 4.0 V. An inverter of equal 1/0.45 um devices switches
+       at 1.18 V, so S1 and S2 close again, while a bench reading V_O still
+       prints clean trips.
+     - serious
+     - Set the driver's switching level by its nMOS threshold with a weak
+       long pMOS, below the lowest HP-mode VOUT at the highest driver
+       supply, and judge the comparator's trips at the driver output.
+     - COVER30
+   * - 31
+     - A pull-up on V_O from the 1.0 V FORCE_HP pin lifts it to only 0.35
+       to 0.60 V against the comparator's pull-down, so a forced-HP run
+       reads VOUT of both paths, and the selection margin is overstated by
+       the whole drop.
+     - serious
+     - FORCE_HP pulls the driver output to GND through one hv nMOS and wins
+       over FORCE_LP. Every forced run prints ``lp_connected``, and the
+       margin function refuses a forced point that is not 0.
+     - ``test_forced_point_that_still_conducts_is_refused`` in
+       ``tests/test_selection.py`` (``lp_connected`` of 0.5 and 1 on either
+       bracketing point). Not built yet: the force inputs and their bench
+       with both inputs high, in the switches issue of step 5.
+
 Review of the path study
 ------------------------
 
@@ -485,7 +575,7 @@ node) and handed the comparator its switch point, drop and REF targets. A
 fresh review read the requirements, the plan and *Path study* and ran short
 scratch decks on the study's merged extracted netlists. The numbers follow
 those of the plan's own design review, whose findings 26 to 31 belong to the
-comparator and switch steps.
+comparator and switch steps and stand in the section above.
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import grid, paths
-from .layout import cells, centroid, cmim
+from .layout import cells, centroid, cmim, comparator
 from .layout import path as path_layout
 
 
@@ -47,6 +47,10 @@ def build_all(folder, grid_path, pair_grid_path="tests/cases/pair_grid.csv",
     # Draw the rectifier paths
     for name in paths.PATHS:
         written.append(write(path_layout.path_cell(new_layout(), paths.path(name)), folder))
+
+    # Draw the comparator, and the REF path beside it
+    written.append(write(comparator.comparator_cell(new_layout()), folder))
+    written.append(write(comparator.selector_cell(new_layout()), folder))
     return written
 
 

@@ -31,6 +31,16 @@ folder=$(cd "$(dirname "$schematic")" && pwd)
 schematic=$folder/$cell.sch
 mkdir -p "$out_dir"
 out_dir=$(cd "$out_dir" && pwd)
+
+# Let the hand-drawn schematics place the cells that scirect.schematic writes.
+# Only xschem/ looks in build/xschem, so that a schematic elsewhere never
+# picks up a generated symbol that it does not ship with.
+root=$(cd "$(dirname "$0")/.." && pwd)
+library=$folder
+if [ "$folder" = "$root/xschem" ]; then
+    library=$folder:$root/build/xschem
+fi
+
 netlist=$out_dir/$cell.spice
 rm -f "$netlist"
 
@@ -48,7 +58,7 @@ status=0
     cd "$work"
     env HOME="$work/home" PWD="$work" xschem -n -s -q -x \
         --rcfile "$rcfile" \
-        --tcl "set undo_type memory; set top_is_subckt 1; set spiceprefix 1; set lvs_netlist 0; append XSCHEM_LIBRARY_PATH :$folder" \
+        --tcl "set undo_type memory; set top_is_subckt 1; set spiceprefix 1; set lvs_netlist 0; append XSCHEM_LIBRARY_PATH :$library" \
         -l "$work/xschem.log" -o "$work" "$schematic" </dev/null >"$work/xschem.out" 2>&1
 ) || status=$?
 

@@ -10,13 +10,24 @@ ROOT = Path(__file__).resolve().parent.parent
 def test_every_drawn_cell_is_signed_off():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     listed = config["library"]["cells"]
+    block = tomllib.loads((ROOT / "signoff" / "dualpath.toml").read_text())["library"]["cells"]
     expected = [entry.cell for entry in grid.read_mos_grid(ROOT / "tests" / "cases" / "mos_grid.csv")]
     expected += [entry.cell for entry in grid.read_pair_grid(ROOT / "tests" / "cases" / "pair_grid.csv")]
     expected += [entry.cell for entry in grid.read_cmim_grid(ROOT / "tests" / "cases" / "cmim_grid.csv")]
-    expected += sorted(path.stem for path in (ROOT / "xschem").glob("*.sch"))
-    print(f"{len(listed)} cells listed, {len(expected)} drawn")
+    expected += sorted(path.stem for path in (ROOT / "xschem").glob("*.sch") if path.stem not in block)
+    print(f"{len(listed)} cells listed, {len(expected)} drawn, {len(block)} in the block's configuration")
     assert sorted(listed) == sorted(expected)
     assert len(listed) == len(set(listed))
+
+
+def test_block_cells_are_laid_out_and_signed_off():
+    library = tomllib.loads((ROOT / "signoff" / "dualpath.toml").read_text())["library"]
+    print(f"dualpath cells: {library['cells']}")
+    assert library["cells"] == ["comparator", "selector"]
+    assert library["layout"] == "build/gds/{cell}.gds"
+    assert library["schematic"] == "build/netlist/{cell}.spice"
+    for cell in library["cells"]:
+        assert (ROOT / "xschem" / f"{cell}.sch").is_file()
 
 
 

@@ -111,7 +111,7 @@ def labelled_strip(tmp_path, strip):
     return path
 
 
-MATCHED_ROWS = [(strip, body) for strip, body in strips() if strip.gates[0] == body and strip.gates[-1] == body]
+MATCHED_ROWS = [(strip, body) for strip, body in strips() if (strip.w, strip.l) in (comparator.MATCHED, comparator.LV_PAIR)]
 OFF_BODY = pytest.mark.xfail(strict=True, reason="the row ends on a net other than the body (the drain of a "
                                                  "single finger, or MN7's source h), so the dummy there has its "
                                                  "diffusion on that net, which the dummy check refuses")
@@ -127,10 +127,11 @@ def test_matched_row_passes_the_dummy_check(tmp_path, strip, body):
     assert outcome.status == "PASS"
 
 
-def test_every_matched_row_ends_in_dummies_on_the_body():
+def test_every_matched_row_ends_in_dummies_gated_by_the_body():
     for strip, body in MATCHED_ROWS:
         first, last = strip.fingers[0], strip.fingers[-1]
         print(f"{strip.device} row on {body}: dummies {first} and {last}")
+        assert first[1] == body and last[1] == body
         assert first[0] == first[2] and last[0] == last[2]
     assert len(MATCHED_ROWS) == 10
 

@@ -931,9 +931,8 @@ and the dummy gates of the common-centroid pairs as well. ``make check`` runs
 them on every configuration in ``signoff/`` that has a laid-out cell. It
 extracts the cells of each such configuration with ``signoff extract`` and
 runs all three checks on them (``python -m scirect.checks all CONFIG``). A
-configuration whose cells all have ``layout = ""``, such as
-``signoff/dualpath.toml``, is printed as not laid out, and one that gives no
-layout for a cell fails.
+configuration whose cells all have ``layout = ""`` is printed as not laid
+out, and one that gives no layout for a cell fails.
 
 .. list-table::
    :header-rows: 1

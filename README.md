@@ -12,7 +12,7 @@ Build every netlist and layout, sign them off and run the project's own layout c
 
     make
 
-`make check` runs the own checks alone. It extracts the cells of every configuration in `signoff/` that has a laid-out cell with `signoff extract` and prints one line per cell and check. A configuration that is not laid out yet, such as `dualpath.toml`, is printed as such.
+`make check` runs the own checks alone. It extracts the cells of every configuration in `signoff/` that has a laid-out cell with `signoff extract` and prints one line per cell and check. A configuration that is not laid out yet is printed as such.
 
 Run the tests:
 
@@ -26,7 +26,7 @@ The threshold study runs outside `make` and CI. `make threshold` installs matplo
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the design machines and is not part of this repository. `make` runs `signoff run` on every configuration in `signoff/` (`primitives.toml` for the layout primitives, `paths.toml` for the three rectifier paths, `dualpath.toml` for the block). It runs the kit's DRC, LVS and extraction on every listed cell, judges the benches against the rows of the specification and runs the faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell, fault and view that is not built or met yet, with its reason.
+The project needs the `signoff` command, which is installed on the design machines and is not part of this repository. `make` runs `signoff run` on every configuration in `signoff/` (`primitives.toml` for the layout primitives, `paths.toml` for the three rectifier paths, `dualpath.toml` for the comparator and the parts of the block built so far). It runs the kit's DRC, LVS and extraction on every listed cell, judges the benches against the rows of the specification and runs the faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell, fault and view that is not built or met yet, with its reason.
 
 The specification is locked. `signoff/primitives.limits.toml`, `signoff/paths.limits.toml` and `signoff/dualpath.limits.toml` are copies of the locked files and must not be edited, and `signoff run` compares them with the lock.
 
@@ -37,7 +37,7 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 | Folder | Contents |
 |---|---|
 | `scirect/kit.py` | kit location, layer table read from the kit's KLayout layer properties, rule values read from the kit's tech file |
-| `scirect/layout/` | multi-finger MOS, tap rings, isolated p-well, cross-coupled stage pair, common-centroid pair, cap_cmim array, five-stage rectifier paths |
+| `scirect/layout/` | multi-finger MOS, tap rings, isolated p-well, cross-coupled stage pair, common-centroid pair, cap_cmim array, five-stage rectifier paths, the comparator and the selector |
 | `scirect/checks/` | the project's own layout checks: guard rings and floating wells, finger counts, dummy gates (`python -m scirect.checks`) |
 | `scirect/balance.py` | capacitance balance of the matched nets of pair cells, read from an extracted netlist |
 | `scirect/build.py` | writes every layout to `build/gds` |
@@ -48,11 +48,12 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 | `scirect/measure/` | ngspice raw-file reader and the bench measurements: PCE, settle test, PCE range, device stress, path selection, constant-current threshold |
 | `scirect/spice.py` | SPICE numbers and lines, and the kit MOS devices of a netlist flattened as ngspice names them |
 | `scirect/pathbench.py` | the 900 MHz path bench: deck, segments from a start state, settle test, PCE from meas lines and from the raw file, device stress |
+| `scirect/compbench.py` | the comparator bench: the selector split into the REF path and the comparator, the REF output current against VREF, the crossing with the comparator's current and the trip search |
 | `scirect/reduce.py` | merges the extracted fingers of each device into one instance of one finger's W and `m` fingers (`python -m scirect.reduce IN OUT`) |
 | `scripts/floorplan.py` | floorplan pictures of the paths in `doc/path_*.png`, drawn by KLayout from `build/gds` |
 | `scirect/pcell.py`, `scripts/pcell_draw.py` | comparison of the grid devices with the kit's SG13_dev PCells, which `make pcell` draws into `build/pcell` |
 | `xschem/` | hand-drawn schematics |
-| `benches/` | the balance bench and the 900 MHz path bench (`path.py`) that sign-off runs, and benches run outside sign-off: the path study, the switch check, the simulation speed of the stage pair and of full and merged extracted netlists, and the threshold study |
+| `benches/` | the balance bench, the 900 MHz path bench (`path.py`) and the comparator bench (`comparator.py`) that sign-off runs, and benches run outside sign-off: the path study, the comparator study, the switch check, the simulation speed of the stage pair and of full and merged extracted netlists, and the threshold study |
 | `tests/cases/` | parameter grid and other test inputs written by the project |
 | `tests/fixtures/` | files written by other tools, such as ngspice raw files with the decks that wrote them |
 | `tests/faults/` | deliberate test bugs, applied to copies only |
@@ -62,6 +63,7 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 | `doc/measure.rst` | user guide of the raw reader and the measurements, with their hand checks |
 | `doc/paths.rst` | the three rectifier paths: ports, sizes, floorplan, area, faults and simulation cost |
 | `doc/path_study.rst` | the path bench, the sizing study of the LP and HP paths, both paths together, the LP-nMOS-tenth table, the REF path's output characteristic and the switch check |
+| `doc/comparator.rst` | the comparator and its driver: ports, circuit, sizes, the REF path sized for the switch level, trips, hysteresis, current and stress at every corner and over the samples, layout and design attempts |
 | `doc/budget.rst` | simulation cost of the stage pair and the paths, full and merged, and the budget of the block |
 | `doc/threshold_study.rst` | threshold against channel length of the four kit MOS devices at tt, ss and ff, the LP and HP path lengths and the comparator offset, rewritten by `make threshold` |
 | `doc/` | design review table and the PCell comparison table that `doc/primitives.rst` includes, generated by `python -m scirect.pcell --table` |
@@ -76,6 +78,8 @@ Note that signoff's LVS merges parallel devices before it compares sizes and doe
 | `isolated_pwell` | D G S PW NR GND | an `sg13_lv_nmos` (2 um, 2 fingers) in an isolated p-well with its p+ guard ring (PW), NWell ring with nBuLay (NR) and substrate ring (GND) |
 | `cc_pair` | IN OUT A B GND | MN1 and MN2 (10 um, 10 fingers, L = 0.5 um) cross-coupled in an isolated p-well on IN, MP1 and MP2 (20 um, 20 fingers) cross-coupled in an NWell on OUT, substrate ring on GND, drawn mirror symmetric so that A and B see the same wiring |
 | `path_lp`, `path_hp`, `path_ref` | VINP VINN OUT GND | five stage pairs of the path's sizes (`scirect.paths`) in a column, stage 1 at the bottom, each with its 600 fF stage capacitor and its A and B coupling capacitors drawn over it. Top-cell labels S1 to S5, A1 to A5 and B1 to B5 name the stage nets |
+| `comparator` | VOUT VREF VDRV VO DRV GND | the common-gate comparator with hysteresis (two equal stacks of four diode-connected devices on VREF and VOUT, the mirrors onto VO, MN6 and MN7), the VO clamp and the switch driver |
+| `selector` | VINP VINN VOUT VREF VO DRV VDRV GND | `path_ref` beside the comparator, with the REF output on VREF, the cell that the comparator bench measures |
 
 The cell names of the grid read as device, total width, length and finger count, with `p` for the decimal point (`lvn_w10p00_l0p50_nf10` is a 10 um, 0.5 um, 10-finger lv nMOS). A common-centroid pair is named `centroid_` and the name of one of its two devices (`centroid_lvn_w4p00_l1p00_nf4` holds two 4 um, 1 um, 4-finger lv nMOS). The cap_cmim cells read as rows, columns and total capacitance (`cmim_2x3_600f` is 600 fF in two rows of three units).
 

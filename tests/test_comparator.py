@@ -7,12 +7,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from scirect import paths, schematic, spice
+from scirect import kit, paths, schematic, spice
 from scirect.build import new_layout
-from scirect.checks import dummies
+from scirect.checks import Outcome, dummies
 from scirect.layout import comparator, inspect
 from scirect.layout.comparator import Group, Strip, Terminal, matched
-from scirect.layout.draw import Canvas
+from scirect.layout.draw import Canvas, GRID
 from scirect.layout.mos import LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,9 +53,9 @@ def drawn_fingers():
     """Fingers of the generator by model, gate, body, source and drain, and L in um."""
     counts = Counter()
     for strip, body in strips():
-        for left, gate, right in strip.fingers:
+        for (left, gate, right), length in zip(strip.fingers, strip.lengths):
             pair = tuple(sorted((plain(left), plain(right))))
-            counts[(strip.device, plain(gate), plain(body), pair, round(strip.l, 4))] += 1
+            counts[(strip.device, plain(gate), plain(body), pair, round(length, 4))] += 1
     return counts
 
 
@@ -104,7 +104,7 @@ def labelled_strip(tmp_path, strip):
     canvas = Canvas(new_layout(), "row")
     island = comparator.draw_strip(canvas, strip)
     for terminal in island.terminals:
-        inward = 50 if terminal.side == "below" else -50
+        inward = {"below": 50, "above": -50}.get(terminal.side, 0)
         canvas.label("Metal1.text", terminal.net, terminal.x, terminal.y + inward)
     path = tmp_path / "row.gds"
     canvas.layout.write(str(path))
@@ -112,28 +112,120 @@ def labelled_strip(tmp_path, strip):
 
 
 MATCHED_ROWS = [(strip, body) for strip, body in strips() if (strip.w, strip.l) in (comparator.MATCHED, comparator.LV_PAIR)]
-OFF_BODY = pytest.mark.xfail(strict=True, reason="the row ends on a net other than the body (the drain of a "
-                                                 "single finger, or MN7's source h), so the dummy there has its "
-                                                 "diffusion on that net, which the dummy check refuses")
+ROW_IDS = [f"{body}-{'-'.join(strip.gates[1:-1])}" for strip, body in MATCHED_ROWS]
+OWN_ISLAND = pytest.mark.xfail(strict=True, reason="the row ends on a drain (or on MN7's source h), so the dummy "
+                                                   "there stands on its own island; the dummy check reads every "
+                                                   "diffusion island as a row and wants a gate on the body at each "
+                                                   "end of it, which the matched island lacks")
 
 
 @pytest.mark.parametrize("strip, body", [
-    pytest.param(strip, body, marks=[] if {strip.columns[0], strip.columns[-1]} == {body} else [OFF_BODY])
-    for strip, body in MATCHED_ROWS
-], ids=[f"{body}-{'-'.join(strip.gates[1:-1])}" for strip, body in MATCHED_ROWS])
+    pytest.param(strip, body, marks=[OWN_ISLAND] if strip.breaks else []) for strip, body in MATCHED_ROWS
+], ids=ROW_IDS)
 def test_matched_row_passes_the_dummy_check(tmp_path, strip, body):
     outcome = dummies.check_cell(labelled_strip(tmp_path, strip), "row", port=body)
     print(outcome.line())
     assert outcome.status == "PASS"
 
 
-def test_every_matched_row_ends_in_dummies_gated_by_the_body():
+@pytest.mark.parametrize("strip, body", MATCHED_ROWS, ids=ROW_IDS)
+def test_matched_row_dummies_have_their_diffusion_on_the_body(tmp_path, strip, body):
+    layout, top = inspect.read_cell(labelled_strip(tmp_path, strip), "row")
+    extractor, layers = dummies.connectivity(layout, top)
+    outcome = Outcome("dummies", "row")
+    dummies.check_diffusion(outcome, dummies.Probe(extractor, layers), body, dummies.rows_of(layout, top))
+    print(outcome.line())
+    assert outcome.status == "PASS"
+
+
+def test_every_matched_row_ends_in_short_dummies_on_the_body():
     for strip, body in MATCHED_ROWS:
         first, last = strip.fingers[0], strip.fingers[-1]
-        print(f"{strip.device} row on {body}: dummies {first} and {last}")
-        assert first[1] == body and last[1] == body
-        assert first[0] == first[2] and last[0] == last[2]
+        ends = (strip.lengths[0], strip.lengths[-1])
+        print(f"{strip.device} row on {body}: dummies {first} and {last}, L {ends} um, breaks {strip.breaks}")
+        assert first == (body, body, body) and last == (body, body, body)
+        assert all(length <= comparator.DUMMY_L for length in ends)
     assert len(MATCHED_ROWS) == 10
+
+
+@pytest.mark.parametrize("fingers, breaks, columns", [
+    ([("B", "G", "D"), ("D", "G", "B")], (), ["B", "B", "D", "B", "B"]),
+    ([("B", "G", "D")], (2,), ["B", "B", "D", "B", "B"]),
+    ([("D", "G", "B")], (1,), ["B", "B", "D", "B", "B"]),
+    ([("D", "G", "S")], (1, 2), ["B", "B", "D", "S", "B", "B"]),
+])
+def test_dummy_shares_only_a_column_on_the_body(fingers, breaks, columns):
+    strip = matched("sg13_hv_nmos", (0.3, 2.0), fingers, "B", 1.0)
+    print(f"{fingers}: breaks {strip.breaks}, columns {strip.columns}, lengths {strip.lengths}")
+    assert strip.breaks == breaks
+    assert strip.columns == columns
+    assert strip.lengths == [1.0, *[2.0] * len(fingers), 1.0]
+
+
+def test_every_band_centres_its_matched_fingers_on_the_group_axis():
+    for number, tier in enumerate(comparator.draw_tiers(comparator.scratch_canvas(), comparator.comparator_tiers())):
+        for group in tier.groups:
+            centres = []
+            for row in group:
+                cores = [island.core for island in row if island.core is not None]
+                if cores:
+                    centres.append((min(low for low, _ in cores) + max(high for _, high in cores)) // 2)
+            print(f"tier {number}: centres {centres} nm")
+            assert not centres or max(centres) - min(centres) <= GRID
+
+
+def test_anchor_spans_the_centred_fingers_of_a_band_in_either_order():
+    left = comparator.measure(matched("sg13_hv_nmos", (0.3, 2.0), [("B", "G", "D")], "B", 1.0))
+    right = left.moved(10000, 0)
+    clamp = comparator.measure(Strip("sg13_hv_nmos", 0.3, 1.0, [("B", "G", "D")])).moved(20000, 0)
+    middle = (left.core[0] + right.core[1]) // 2
+    print(f"cores {left.core} and {right.core}, anchor {comparator.anchor([left, right, clamp])}")
+    assert comparator.anchor([left, right, clamp]) == comparator.anchor([clamp, right, left]) == middle
+    assert comparator.anchor([clamp]) == clamp.extent.center().x
+    assert comparator.anchor([]) == 0
+
+
+@pytest.mark.parametrize("first, second, gap", [
+    ("substrate", "well", comparator.SUBSTRATE_GAP),
+    ("well", "substrate", comparator.SUBSTRATE_GAP),
+    ("isolated", "substrate", comparator.SUBSTRATE_GAP),
+    ("isolated", "isolated", comparator.BURIED_GAP),
+    ("well", "isolated", comparator.RING_GAP),
+    ("isolated", "well", comparator.RING_GAP),
+])
+def test_ring_gap_depends_on_both_kinds_in_either_order(first, second, gap):
+    print(f"{first} beside {second}: {comparator.ring_gap(first, second)} nm")
+    assert comparator.ring_gap(first, second) == gap
+
+
+def test_strip_of_two_lengths_draws_every_column_once(tmp_path):
+    strip = matched("sg13_hv_nmos", (0.3, 2.0), [("B", "G", "D")], "B", 1.0)
+    canvas = Canvas(new_layout(), "row")
+    comparator.draw_strip(canvas, strip)
+    path = tmp_path / "row.gds"
+    canvas.layout.write(str(path))
+    layout, top = inspect.read_cell(path, "row")
+    shapes = {name: db.Region(top.shapes(layout.find_layer(*kit.layer(name)))) for name in ("Activ", "Cont")}
+    summary = inspect.gates(path)
+    print(f"{shapes['Activ'].merged().count()} islands, {shapes['Cont'].count()} contacts, "
+          f"gate L {sorted(summary.lengths)}")
+    assert shapes["Activ"].merged().count() == 2
+    assert shapes["Cont"].count() == shapes["Cont"].merged().count()
+    assert sorted(round(value, 4) for value in summary.lengths) == [1.0, 1.0, 2.0]
+
+
+def test_local_net_joins_its_gate_to_its_column(tmp_path):
+    strip = Strip("sg13_hv_nmos", 0.3, 1.0, [("A", "A", "c"), ("c", "c", "B")], local=("c",))
+    island = comparator.measure(strip)
+    sides = {(terminal.net, terminal.side) for terminal in island.terminals}
+    print(f"terminals {sorted(sides)}")
+    assert ("c", "inside") in sides and not {("c", "above"), ("c", "below")} & sides
+    layout, top = inspect.read_cell(labelled_strip(tmp_path, strip), "row")
+    extractor, layers = dummies.connectivity(layout, top)
+    _, boxes = dummies.rows_of(layout, top)[0]
+    gate = dummies.net_names(dummies.Probe(extractor, layers).gate(boxes[1]))
+    print(f"second gate on {gate}")
+    assert gate == {"c"}
 
 
 # Refuse what cannot be drawn
@@ -144,11 +236,25 @@ def test_strip_refuses_fingers_that_do_not_share_a_column():
         Strip("sg13_hv_nmos", 0.3, 1.0, [])
 
 
-def test_dummies_take_the_net_of_the_column_beside_them():
-    strip = matched("sg13_hv_nmos", (0.3, 2.0), [("D", "G", "S")], "B")
-    print(f"fingers {strip.fingers}")
-    assert strip.fingers == [("D", "B", "D"), ("D", "G", "S"), ("S", "B", "S")]
-    assert strip.columns == ["D", "D", "S", "S"]
+@pytest.mark.parametrize("lengths, breaks, message", [
+    ([1.0], (), "needs as many lengths"),
+    (None, (0,), "must fall between two fingers"),
+    (None, (2,), "must fall between two fingers"),
+])
+def test_strip_refuses_lengths_and_breaks_that_do_not_fit(lengths, breaks, message):
+    with pytest.raises(LayoutError, match=message):
+        Strip("sg13_hv_nmos", 0.3, 1.0, [("a", "g", "b"), ("b", "g", "c")], lengths, breaks)
+
+
+@pytest.mark.parametrize("fingers, local, message", [
+    ([("a", "c", "b")], ("c",), "the gate of finger 0 has no column of c"),
+    ([("c", "c", "b"), ("b", "g", "c")], ("c",), "column 2 joins no gate of c"),
+    ([("c", "g", "b"), ("b", "c", "c")], ("c",), "column 0 joins no gate of c"),
+    ([("a", "g", "b")], ("c",), "local net c gates no finger"),
+])
+def test_strip_refuses_a_local_net_it_cannot_join(fingers, local, message):
+    with pytest.raises(LayoutError, match=message):
+        Strip("sg13_hv_nmos", 0.3, 1.0, fingers, local=local)
 
 
 @pytest.mark.parametrize("below, above, order", [

@@ -162,110 +162,46 @@ N 420 360 420 390 {lab=VOUT}
 C {lab_pin.sym} 420 360 0 1 {name=l_MD1_u sig_type=std_logic lab=VOUT}
 N 420 450 420 480 {lab=VOUT}
 C {lab_pin.sym} 420 480 0 1 {name=l_MD1_l sig_type=std_logic lab=VOUT}
-N 640 420 680 420 {lab=VOUT}
-C {lab_pin.sym} 640 420 0 0 {name=l_MD2_g sig_type=std_logic lab=VOUT}
-N 720 420 760 420 {lab=VOUT}
-C {lab_pin.sym} 760 420 0 1 {name=l_MD2_b sig_type=std_logic lab=VOUT}
-N 720 360 720 390 {lab=b1}
-C {lab_pin.sym} 720 360 0 1 {name=l_MD2_u sig_type=std_logic lab=b1}
-N 720 450 720 480 {lab=b1}
-C {lab_pin.sym} 720 480 0 1 {name=l_MD2_l sig_type=std_logic lab=b1}
-N 940 420 980 420 {lab=VREF}
-C {lab_pin.sym} 940 420 0 0 {name=l_MD3_g sig_type=std_logic lab=VREF}
-N 1020 420 1060 420 {lab=VREF}
-C {lab_pin.sym} 1060 420 0 1 {name=l_MD3_b sig_type=std_logic lab=VREF}
-N 1020 360 1020 390 {lab=VREF}
-C {lab_pin.sym} 1020 360 0 1 {name=l_MD3_u sig_type=std_logic lab=VREF}
-N 1020 450 1020 480 {lab=VREF}
-C {lab_pin.sym} 1020 480 0 1 {name=l_MD3_l sig_type=std_logic lab=VREF}
-N 1240 420 1280 420 {lab=VREF}
-C {lab_pin.sym} 1240 420 0 0 {name=l_MD4_g sig_type=std_logic lab=VREF}
-N 1320 420 1360 420 {lab=VREF}
-C {lab_pin.sym} 1360 420 0 1 {name=l_MD4_b sig_type=std_logic lab=VREF}
-N 1320 360 1320 390 {lab=a1}
-C {lab_pin.sym} 1320 360 0 1 {name=l_MD4_u sig_type=std_logic lab=a1}
-N 1320 450 1320 480 {lab=a1}
-C {lab_pin.sym} 1320 480 0 1 {name=l_MD4_l sig_type=std_logic lab=a1}
-N 1540 420 1580 420 {lab=a3}
-C {lab_pin.sym} 1540 420 0 0 {name=l_MD5_g sig_type=std_logic lab=a3}
-N 1620 420 1660 420 {lab=a3}
-C {lab_pin.sym} 1660 420 0 1 {name=l_MD5_b sig_type=std_logic lab=a3}
-N 1620 360 1620 390 {lab=a3}
-C {lab_pin.sym} 1620 360 0 1 {name=l_MD5_u sig_type=std_logic lab=a3}
-N 1620 450 1620 480 {lab=a3}
-C {lab_pin.sym} 1620 480 0 1 {name=l_MD5_l sig_type=std_logic lab=a3}
-N 1840 420 1880 420 {lab=a3}
-C {lab_pin.sym} 1840 420 0 0 {name=l_MD6_g sig_type=std_logic lab=a3}
-N 1920 420 1960 420 {lab=a3}
-C {lab_pin.sym} 1960 420 0 1 {name=l_MD6_b sig_type=std_logic lab=a3}
-N 1920 360 1920 390 {lab=a1}
-C {lab_pin.sym} 1920 360 0 1 {name=l_MD6_u sig_type=std_logic lab=a1}
-N 1920 450 1920 480 {lab=a1}
-C {lab_pin.sym} 1920 480 0 1 {name=l_MD6_l sig_type=std_logic lab=a1}
-N 2140 420 2180 420 {lab=b3}
-C {lab_pin.sym} 2140 420 0 0 {name=l_MD7_g sig_type=std_logic lab=b3}
-N 2220 420 2260 420 {lab=b3}
-C {lab_pin.sym} 2260 420 0 1 {name=l_MD7_b sig_type=std_logic lab=b3}
-N 2220 360 2220 390 {lab=b3}
-C {lab_pin.sym} 2220 360 0 1 {name=l_MD7_u sig_type=std_logic lab=b3}
-N 2220 450 2220 480 {lab=b3}
-C {lab_pin.sym} 2220 480 0 1 {name=l_MD7_l sig_type=std_logic lab=b3}
-N 340 620 380 620 {lab=b3}
-C {lab_pin.sym} 340 620 0 0 {name=l_MD8_g sig_type=std_logic lab=b3}
-N 420 620 460 620 {lab=b3}
-C {lab_pin.sym} 460 620 0 1 {name=l_MD8_b sig_type=std_logic lab=b3}
-N 420 560 420 590 {lab=b1}
-C {lab_pin.sym} 420 560 0 1 {name=l_MD8_u sig_type=std_logic lab=b1}
-N 420 650 420 680 {lab=b1}
-C {lab_pin.sym} 420 680 0 1 {name=l_MD8_l sig_type=std_logic lab=b1}
-N 640 620 680 620 {lab=GND}
-C {lab_pin.sym} 640 620 0 0 {name=l_MD9_g sig_type=std_logic lab=GND}
-N 720 620 760 620 {lab=GND}
-C {lab_pin.sym} 760 620 0 1 {name=l_MD9_b sig_type=std_logic lab=GND}
-N 720 560 720 590 {lab=a3}
-C {lab_pin.sym} 720 560 0 1 {name=l_MD9_u sig_type=std_logic lab=a3}
-N 720 650 720 680 {lab=a3}
-C {lab_pin.sym} 720 680 0 1 {name=l_MD9_l sig_type=std_logic lab=a3}
-N 940 620 980 620 {lab=GND}
-C {lab_pin.sym} 940 620 0 0 {name=l_MD10_g sig_type=std_logic lab=GND}
-N 1020 620 1060 620 {lab=GND}
-C {lab_pin.sym} 1060 620 0 1 {name=l_MD10_b sig_type=std_logic lab=GND}
-N 1020 560 1020 590 {lab=b3}
-C {lab_pin.sym} 1020 560 0 1 {name=l_MD10_u sig_type=std_logic lab=b3}
-N 1020 650 1020 680 {lab=b3}
-C {lab_pin.sym} 1020 680 0 1 {name=l_MD10_l sig_type=std_logic lab=b3}
-N 1240 620 1280 620 {lab=GND}
-C {lab_pin.sym} 1240 620 0 0 {name=l_MD11_g sig_type=std_logic lab=GND}
-N 1320 620 1360 620 {lab=GND}
-C {lab_pin.sym} 1360 620 0 1 {name=l_MD11_b sig_type=std_logic lab=GND}
-N 1320 560 1320 590 {lab=VO}
-C {lab_pin.sym} 1320 560 0 1 {name=l_MD11_u sig_type=std_logic lab=VO}
-N 1320 650 1320 680 {lab=VO}
-C {lab_pin.sym} 1320 680 0 1 {name=l_MD11_l sig_type=std_logic lab=VO}
-N 1540 620 1580 620 {lab=GND}
-C {lab_pin.sym} 1540 620 0 0 {name=l_MD12_g sig_type=std_logic lab=GND}
-N 1620 620 1660 620 {lab=GND}
-C {lab_pin.sym} 1660 620 0 1 {name=l_MD12_b sig_type=std_logic lab=GND}
-N 1620 560 1620 590 {lab=GND}
-C {lab_pin.sym} 1620 560 0 1 {name=l_MD12_u sig_type=std_logic lab=GND}
-N 1620 650 1620 680 {lab=GND}
-C {lab_pin.sym} 1620 680 0 1 {name=l_MD12_l sig_type=std_logic lab=GND}
-N 1840 620 1880 620 {lab=GND}
-C {lab_pin.sym} 1840 620 0 0 {name=l_MD13_g sig_type=std_logic lab=GND}
-N 1920 620 1960 620 {lab=GND}
-C {lab_pin.sym} 1960 620 0 1 {name=l_MD13_b sig_type=std_logic lab=GND}
-N 1920 560 1920 590 {lab=h}
-C {lab_pin.sym} 1920 560 0 1 {name=l_MD13_u sig_type=std_logic lab=h}
-N 1920 650 1920 680 {lab=h}
-C {lab_pin.sym} 1920 680 0 1 {name=l_MD13_l sig_type=std_logic lab=h}
-N 2140 620 2180 620 {lab=GND}
-C {lab_pin.sym} 2140 620 0 0 {name=l_MD14_g sig_type=std_logic lab=GND}
-N 2220 620 2260 620 {lab=GND}
-C {lab_pin.sym} 2260 620 0 1 {name=l_MD14_b sig_type=std_logic lab=GND}
-N 2220 560 2220 590 {lab=VO}
-C {lab_pin.sym} 2220 560 0 1 {name=l_MD14_u sig_type=std_logic lab=VO}
-N 2220 650 2220 680 {lab=VO}
-C {lab_pin.sym} 2220 680 0 1 {name=l_MD14_l sig_type=std_logic lab=VO}
+N 640 420 680 420 {lab=VREF}
+C {lab_pin.sym} 640 420 0 0 {name=l_MD2_g sig_type=std_logic lab=VREF}
+N 720 420 760 420 {lab=VREF}
+C {lab_pin.sym} 760 420 0 1 {name=l_MD2_b sig_type=std_logic lab=VREF}
+N 720 360 720 390 {lab=VREF}
+C {lab_pin.sym} 720 360 0 1 {name=l_MD2_u sig_type=std_logic lab=VREF}
+N 720 450 720 480 {lab=VREF}
+C {lab_pin.sym} 720 480 0 1 {name=l_MD2_l sig_type=std_logic lab=VREF}
+N 940 420 980 420 {lab=a3}
+C {lab_pin.sym} 940 420 0 0 {name=l_MD3_g sig_type=std_logic lab=a3}
+N 1020 420 1060 420 {lab=a3}
+C {lab_pin.sym} 1060 420 0 1 {name=l_MD3_b sig_type=std_logic lab=a3}
+N 1020 360 1020 390 {lab=a3}
+C {lab_pin.sym} 1020 360 0 1 {name=l_MD3_u sig_type=std_logic lab=a3}
+N 1020 450 1020 480 {lab=a3}
+C {lab_pin.sym} 1020 480 0 1 {name=l_MD3_l sig_type=std_logic lab=a3}
+N 1240 420 1280 420 {lab=b3}
+C {lab_pin.sym} 1240 420 0 0 {name=l_MD4_g sig_type=std_logic lab=b3}
+N 1320 420 1360 420 {lab=b3}
+C {lab_pin.sym} 1360 420 0 1 {name=l_MD4_b sig_type=std_logic lab=b3}
+N 1320 360 1320 390 {lab=b3}
+C {lab_pin.sym} 1320 360 0 1 {name=l_MD4_u sig_type=std_logic lab=b3}
+N 1320 450 1320 480 {lab=b3}
+C {lab_pin.sym} 1320 480 0 1 {name=l_MD4_l sig_type=std_logic lab=b3}
+N 1540 420 1580 420 {lab=GND}
+C {lab_pin.sym} 1540 420 0 0 {name=l_MD5_g sig_type=std_logic lab=GND}
+N 1620 420 1660 420 {lab=GND}
+C {lab_pin.sym} 1660 420 0 1 {name=l_MD5_b sig_type=std_logic lab=GND}
+N 1620 360 1620 390 {lab=GND}
+C {lab_pin.sym} 1620 360 0 1 {name=l_MD5_u sig_type=std_logic lab=GND}
+N 1620 450 1620 480 {lab=GND}
+C {lab_pin.sym} 1620 480 0 1 {name=l_MD5_l sig_type=std_logic lab=GND}
+N 1840 420 1880 420 {lab=GND}
+C {lab_pin.sym} 1840 420 0 0 {name=l_MD6_g sig_type=std_logic lab=GND}
+N 1920 420 1960 420 {lab=GND}
+C {lab_pin.sym} 1960 420 0 1 {name=l_MD6_b sig_type=std_logic lab=GND}
+N 1920 360 1920 390 {lab=GND}
+C {lab_pin.sym} 1920 360 0 1 {name=l_MD6_u sig_type=std_logic lab=GND}
+N 1920 450 1920 480 {lab=GND}
+C {lab_pin.sym} 1920 480 0 1 {name=l_MD6_l sig_type=std_logic lab=GND}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -440 0 0 {name=MP1
 l=80u
 w=0.3u
@@ -403,113 +339,49 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 420 0 0 {name=MD1
-l=80u
-w=1.5u
-ng=5
+l=1u
+w=1.8u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 420 0 0 {name=MD2
-l=80u
-w=0.3u
-ng=1
+l=1u
+w=0.6u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 420 0 0 {name=MD3
-l=80u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 420 0 0 {name=MD4
-l=80u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 420 0 0 {name=MD5
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=MD3
 l=0.35u
-w=1u
-ng=1
+w=2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 420 0 0 {name=MD6
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 420 0 0 {name=MD4
 l=0.35u
-w=1u
-ng=1
+w=2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 420 0 0 {name=MD7
-l=0.35u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 620 0 0 {name=MD8
-l=0.35u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 620 0 0 {name=MD9
-l=80u
-w=0.3u
-ng=1
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 420 0 0 {name=MD5
+l=1u
+w=1.2u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 620 0 0 {name=MD10
-l=80u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 620 0 0 {name=MD11
-l=80u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 620 0 0 {name=MD12
-l=80u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 620 0 0 {name=MD13
-l=80u
-w=0.9u
-ng=3
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 620 0 0 {name=MD14
-l=80u
-w=0.3u
-ng=1
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 420 0 0 {name=MD6
+l=1u
+w=1.2u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

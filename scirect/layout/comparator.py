@@ -7,7 +7,7 @@ from .. import kit, paths
 from .cells import body_ring, isolation
 from .centroid import cut
 from .draw import Canvas, GRID, grown, nm, rules, snap_down
-from .mos import LayoutError, Mos, check_size, column_width, diffusion_row, draw_gates, drain_columns, gate_bar, implant
+from .mos import LayoutError, Mos, check_size, column_width, diffusion_row, draw_gates, drain_columns, gate_bar
 from .path import path_cell, stack
 from .route import pad_half, via, wire
 
@@ -18,15 +18,21 @@ HV_N = "sg13_hv_nmos"
 HV_P = "sg13_hv_pmos"
 LV_N = "sg13_lv_nmos"
 
-# Finger W and L of the matched hv groups and of the lv pairs, um
+# Finger W and L of the matched hv groups and of the lv pairs, and L of the hv end dummies, um
 MATCHED = (0.3, 80.0)
 LV_PAIR = (1.0, 0.35)
+DUMMY_L = 1.0
 
-# Spaces in nm: between islands in one ring, between ring outlines and tiers, and from the tiers to the bus
+# Spaces in nm: between islands in one ring, between ring outlines (wells, a substrate ring, two buried
+# layers), and from the tiers to the bus
 ISLAND_GAP = 1000
 RING_GAP = 2000
+SUBSTRATE_GAP = 1000
 BURIED_GAP = 3300
 BUS_GAP = 1000
+
+# Space from a row to a dummy on its own island, nm
+DUMMY_GAP = 300
 
 # Space from the path to the comparator in the selector, and from both cells to the routes around them, nm
 SELECTOR_GAP = 5000
@@ -35,38 +41,110 @@ ROUTE_CLEARANCE = 2000
 
 @dataclass
 class Strip:
-    """One diffusion row: the left net, gate net and right net of every finger, left to right."""
+    """One diffusion row: the left net, gate net and right net of every finger, left to right.
+
+    Every finger shares its left column with the finger before it, unless its index is in `breaks`, where a
+    new diffusion island starts. `lengths` gives each finger its own L and defaults to `l`. Nets in `local`
+    join each of their gates to the column beside it inside the strip and get no stub. A `centred` strip
+    has its fingers of L `l` on the group's axis.
+    """
 
     device: str
     w: float
     l: float
     fingers: list
+    lengths: list = None
+    breaks: tuple = ()
+    local: tuple = ()
+    centred: bool = False
 
     def __post_init__(self):
         if not self.fingers:
             raise LayoutError("a strip needs at least one finger")
-        for (_, _, right), (left, _, _) in zip(self.fingers, self.fingers[1:]):
-            if right != left:
+        if self.lengths is None:
+            self.lengths = [self.l] * len(self.fingers)
+        if len(self.lengths) != len(self.fingers):
+            raise LayoutError(f"a strip of {len(self.fingers)} fingers needs as many lengths, got {len(self.lengths)}")
+        if any(not 0 < index < len(self.fingers) for index in self.breaks):
+            raise LayoutError(f"a break must fall between two fingers, got {sorted(self.breaks)}")
+        for index in range(1, len(self.fingers)):
+            right, left = self.fingers[index - 1][2], self.fingers[index][0]
+            if index not in self.breaks and right != left:
                 raise LayoutError(f"neighbouring fingers share a diffusion column, found {right} beside {left}")
+        for net in self.local:
+            self.joints(net)
 
     @property
     def gates(self):
         return [gate for _, gate, _ in self.fingers]
 
     @property
+    def islands(self):
+        """Finger indices of every diffusion island, left to right."""
+        starts = [0, *sorted(self.breaks), len(self.fingers)]
+        return [list(range(first, last)) for first, last in zip(starts, starts[1:])]
+
+    @property
     def columns(self):
-        return [self.fingers[0][0]] + [right for _, _, right in self.fingers]
+        """Nets of the diffusion columns, island by island."""
+        nets = []
+        for island in self.islands:
+            nets += [self.fingers[island[0]][0]] + [self.fingers[index][2] for index in island]
+        return nets
+
+    def column(self, index, side):
+        """Number of the column left or right of a finger, counted over every island."""
+        count = 0
+        for island in self.islands:
+            if index in island:
+                return count + island.index(index) + (side == "right")
+            count += len(island) + 1
+        raise LayoutError(f"the strip has no finger {index}")
+
+    def joints(self, net):
+        """(finger, column number) of every gate on a local net, each with the column of that net beside it.
+
+        Every column of the net must be joined to a gate, or the net would need a stub.
+        """
+        pairs = []
+        for index, (left, gate, right) in enumerate(self.fingers):
+            if gate != net:
+                continue
+            if net not in (left, right):
+                raise LayoutError(f"local net {net}: the gate of finger {index} has no column of {net} beside it")
+            pairs.append((index, self.column(index, "left" if left == net else "right")))
+        if not pairs:
+            raise LayoutError(f"local net {net} gates no finger of the strip")
+        loose = sorted({number for number, found in enumerate(self.columns) if found == net} -
+                       {number for _, number in pairs})
+        if loose:
+            raise LayoutError(f"local net {net}: column {loose[0]} joins no gate of {net}")
+        return pairs
 
 
-def matched(device, size, fingers, body):
-    """A strip with a dummy at each end, its gate on the body and both its diffusions on the net beside it."""
-    left, right = fingers[0][0], fingers[-1][2]
-    return Strip(device, *size, [(left, body, left), *fingers, (right, body, right)])
+def matched(device, size, fingers, body, dummy=None, local=()):
+    """Matched fingers with a dummy at each end, gated by the body, of length `dummy` (the fingers' L if None).
+
+    A dummy shares the end column when that column is on the body. Otherwise it sits on its own island with
+    both sides on the body, so that no dummy adds a junction to a drain.
+    """
+    w, l = size
+    dummy = l if dummy is None else dummy
+    rows = [(body, body, body), *fingers, (body, body, body)]
+    breaks = []
+    if fingers[0][0] != body:
+        breaks.append(1)
+    if fingers[-1][2] != body:
+        breaks.append(len(rows) - 1)
+    return Strip(device, w, l, rows, [dummy, *[l] * len(fingers), dummy], tuple(breaks), local, True)
 
 
 @dataclass
 class Terminal:
-    """Where a stub leaves the device: down from a diffusion column, or up from a gate strap anywhere in low..high."""
+    """Where a stub leaves the device: down from a diffusion column, or up from a gate strap anywhere in low..high.
+
+    Side "inside" marks a local net on its column, for labels only.
+    """
 
     net: str
     x: int
@@ -78,53 +156,134 @@ class Terminal:
 
 @dataclass
 class Island:
+    """A drawn strip: its terminals, outline, diffusion, Metal1 span, and the x span of its fingers of L `l`
+    when it is centred."""
+
     strip: Strip
     terminals: list
     extent: db.Box
     activ: db.Box
     metal_bottom: int
     metal_top: int
+    core: tuple = None
 
     def moved(self, dx, dy):
         terminals = [Terminal(t.net, t.x + dx, t.y + dy, t.side, t.low + dx, t.high + dx) for t in self.terminals]
+        core = None if self.core is None else (self.core[0] + dx, self.core[1] + dx)
         return Island(self.strip, terminals, self.extent.moved(dx, dy), self.activ.moved(dx, dy),
-                      self.metal_bottom + dy, self.metal_top + dy)
+                      self.metal_bottom + dy, self.metal_top + dy, core)
+
+
+def runs(indices, lengths):
+    """Consecutive fingers of one L, as lists of indices."""
+    groups = []
+    for index in indices:
+        if groups and lengths[groups[-1][-1]] == lengths[index]:
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    return groups
+
+
+def jumper(canvas, column, strap, net):
+    """Metal2 from the top of a diffusion column to the near end of a gate strap, each with a Via1.
+
+    Returns the column's terminal for labels.
+    """
+    r = rules()
+    x, _, high = column
+    half = r.via // 2
+    end = half + r.mx_via_end
+    y_column = high - r.m1_via_end - half
+    y_strap = strap.bottom + snap_down(strap.height() // 2)
+    if x < strap.left:
+        x_strap = strap.left + r.m1_via_end + half
+    else:
+        x_strap = strap.right - r.m1_via_end - half
+    width = track_width() // 2
+    cut(canvas, "Via1", x, y_column)
+    cut(canvas, "Via1", x_strap, y_strap)
+    canvas.box("Metal2", x - width, y_column - end, x + width, y_strap + width)
+    canvas.box("Metal2", min(x, x_strap) - end, y_strap - width, max(x, x_strap) + end, y_strap + width)
+    return Terminal(net, x, y_column, "inside", x, x)
 
 
 def draw_strip(canvas, strip, x0=0, y0=0):
-    """Diffusion, gates, one gate strap per finger and Metal1 on every diffusion column."""
+    """Diffusion, gates, one gate strap per finger and Metal1 on every diffusion column, island by island.
+
+    Fingers of different L are drawn as runs whose end columns coincide, and the shapes are merged into the
+    canvas, so that a shared column is drawn once.
+    """
     r = rules()
     device = check_size(strip.device, strip.w, strip.l, 1)
-    count = len(strip.fingers)
-    row = diffusion_row(canvas, nm(strip.w), nm(strip.l), count + 1, x0, y0)
-    draw_gates(canvas, row, range(count))
+    for length in set(strip.lengths):
+        check_size(strip.device, strip.w, length, 1)
     half = column_width() // 2
-    extent = db.Box(row.activ)
-    terminals = []
+    scratch = scratch_canvas()
+    start = r.activ_cont + r.cont // 2
+    activ = db.Box()
+    extent = db.Box()
+    terminals, straps, columns, spans = [], [], [], []
+    x = x0
+    for island in strip.islands:
+        for number, run in enumerate(runs(island, strip.lengths)):
+            row = diffusion_row(scratch, nm(strip.w), nm(strip.lengths[run[0]]), len(run) + 1, x, y0)
+            draw_gates(scratch, row, range(len(run)))
+            activ += row.activ
 
-    # Gate straps
-    for index, net in enumerate(strip.gates):
-        strap, bar = gate_bar(canvas, row, index, index)
-        extent += strap
-        extent += db.Box(bar.left, y0 + row.gate_bottom, bar.right, bar.top)
-        low, high = strap.left + half, strap.right - half
-        middle = low + snap_down((high - low) // 2)
-        terminals.append(Terminal(net, middle, strap.top, "above", low, high))
+            # Gate straps
+            for offset, index in enumerate(run):
+                strap, bar = gate_bar(scratch, row, offset, offset)
+                straps.append(strap)
+                extent += strap
+                extent += db.Box(bar.left, y0 + row.gate_bottom, bar.right, bar.top)
+                if strip.lengths[index] == strip.l:
+                    left = x + row.gate_left(offset)
+                    spans.append((left, left + row.length))
+                if strip.gates[index] in strip.local:
+                    continue
+                low, high = strap.left + half, strap.right - half
+                middle = low + snap_down((high - low) // 2)
+                terminals.append(Terminal(strip.gates[index], middle, strap.top, "above", low, high))
 
-    # Diffusion columns
-    drain_columns(canvas, row, range(count + 1))
-    for (centre, low, high), net in zip(row.columns, strip.columns):
-        x = x0 + centre
-        terminals.append(Terminal(net, x, y0 + low, "below", x, x))
-        extent += db.Box(x - half, y0 + low, x + half, y0 + high)
+            # Diffusion columns, the first one only at the start of an island
+            drain_columns(scratch, row, range(len(run) + 1))
+            nets = [strip.fingers[run[0]][0]] + [strip.fingers[index][2] for index in run]
+            for place, ((centre, low, high), net) in enumerate(zip(row.columns, nets)):
+                if number and not place:
+                    continue
+                columns.append((x + centre, y0 + low, y0 + high))
+                extent += db.Box(x + centre - half, y0 + low, x + centre + half, y0 + high)
+                if net not in strip.local:
+                    terminals.append(Terminal(net, x + centre, y0 + low, "below", x + centre, x + centre))
+            x += row.columns[-1][0] - start
+        x = activ.right + DUMMY_GAP
 
-    implant(canvas, device, row)
+    # Join the local nets
+    for net in strip.local:
+        for index, number in strip.joints(net):
+            terminals.append(jumper(scratch, columns[number], straps[index], net))
+
+    # Draw the implant over every island in one piece
     if device.polarity == "p":
         enclose = r.psd_pgate_thick if device.thick_oxide else r.psd_pgate
-        extent += grown(row.activ, r.psd_nwell_activ, enclose)
-    metal_bottom = min(t.y for t in terminals if t.side == "below")
-    metal_top = max(t.y for t in terminals if t.side == "above")
-    return Island(strip, terminals, extent, row.activ, metal_bottom, metal_top)
+        select = grown(activ, r.psd_nwell_activ, enclose)
+        scratch.box("pSD", select.left, select.bottom, select.right, select.top)
+        extent += select
+    extent += activ
+
+    # Merge into the canvas
+    for index in scratch.layout.layer_indexes():
+        shapes = db.Region(scratch.cell.shapes(index)).merged()
+        if not shapes.is_empty():
+            canvas.cell.shapes(canvas.layout.layer(scratch.layout.get_info(index))).insert(shapes)
+
+    metal_bottom = min(low for _, low, _ in columns)
+    metal_top = max(strap.top for strap in straps)
+    core = None
+    if strip.centred:
+        core = (min(left for left, _ in spans), max(right for _, right in spans))
+    return Island(strip, terminals, extent, activ, metal_bottom, metal_top, core)
 
 
 def scratch_canvas(name="scratch"):
@@ -140,7 +299,8 @@ def measure(strip):
 
 @dataclass
 class Group:
-    """Islands in one ring, per band of their tier, the first island of each band centred on the group's axis.
+    """Islands in one ring, per band of their tier, left to right, with the centred strips of every band on
+    the group's axis.
 
     kind "substrate" is a p+ ring on the substrate net, "well" an NWell with its n+ ring, and "isolated"
     a p-well on `net` with its p+ ring, isolated by nBuLay and an NWell ring on `ring_net`.
@@ -180,6 +340,15 @@ def ring_margin(group):
                content.bottom - outline.bottom, outline.top - content.top)
 
 
+def ring_gap(first, second):
+    """Space between the outlines of two groups of these kinds, in nm."""
+    if first == second == "isolated":
+        return BURIED_GAP
+    if "substrate" in (first, second):
+        return SUBSTRATE_GAP
+    return RING_GAP
+
+
 def track_width():
     return rules().mx_width
 
@@ -203,10 +372,12 @@ class Track:
 
 @dataclass
 class Tier:
-    """A drawn tier: its outline and the Metal2 tracks that the bus picks up."""
+    """A drawn tier: its outline, the Metal2 tracks that the bus picks up, and the placed islands of every
+    group, band by band."""
 
     outline: db.Box
     tracks: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
 
 
 def channel_order(below, above):
@@ -261,6 +432,14 @@ def place_stubs(channel, levels, risers, droppers):
     return placed
 
 
+def anchor(row):
+    """Middle of the centred fingers of a band's islands, or of its first island when none is centred."""
+    cores = [island.core for island in row if island.core is not None]
+    if cores:
+        return (min(low for low, _ in cores) + max(high for _, high in cores)) // 2
+    return row[0].extent.center().x if row else 0
+
+
 def band_terminals(islands, index, side):
     return [t for group in islands for island in group[index] for t in island.terminals if t.side == side]
 
@@ -269,7 +448,7 @@ def draw_tier(canvas, groups, x_left, y_bottom):
     """Groups side by side, each band's islands level, with a channel of Metal2 tracks below, between and
     above the bands, and every group's rings around its islands and channels.
 
-    Every track runs left, past the outline, to the bus. Returns the tier's outline and tracks.
+    Every track runs left, past the outline, to the bus. Returns the tier with its outline, tracks and islands.
     """
     r = rules()
     count = len(groups[0].bands)
@@ -307,51 +486,59 @@ def draw_tier(canvas, groups, x_left, y_bottom):
         origins.append(origin)
         cursor = origin + bands[index][1] + r.m1_space
 
-    # Place the groups left to right, each band's first island centred on the group's axis
+    # Line up the islands of every band
+    lined = []
+    for group in measured:
+        rows = []
+        for band in group:
+            row = []
+            for island in band:
+                dx = 0 if not row else row[-1].extent.right + ISLAND_GAP - island.extent.left
+                row.append(island.moved(dx - dx % GRID, 0))
+            rows.append((row, anchor(row)))
+        lined.append(rows)
+
+    # Place the groups left to right, every band's anchor on the group's axis
     margins = [ring_margin(group) for group in groups]
     placed, spans = [], []
     previous = None
-    for group, islands, margin in zip(groups, measured, margins):
-        half_width = max(band[0].extent.width() // 2 for band in islands if band)
+    for group, rows, margin in zip(groups, lined, margins):
+        reach_left = max(middle - row[0].extent.left for row, middle in rows if row)
         if previous is None:
             left = x_left + margin
         else:
-            gap = BURIED_GAP if previous[1] == "isolated" and group.kind == "isolated" else RING_GAP
-            left = previous[0] + gap + margin
-        axis = left + half_width
+            left = previous[0] + ring_gap(previous[1], group.kind) + margin
+        axis = left + reach_left
         axis -= axis % GRID
-        low, high = axis - half_width, axis + half_width
+        low, high = axis - reach_left, axis
         positions = []
-        for index, band in enumerate(islands):
-            row = []
-            for number, island in enumerate(band):
-                if number == 0:
-                    dx = axis - (island.extent.left + island.extent.width() // 2)
-                else:
-                    dx = row[-1][2].extent.right + ISLAND_GAP - island.extent.left
-                dx -= dx % GRID
-                dy = y_bottom + origins[index]
-                row.append((dx, dy, island.moved(dx, dy)))
-                low, high = min(low, row[-1][2].extent.left), max(high, row[-1][2].extent.right)
-            positions.append(row)
+        for index, (row, middle) in enumerate(rows):
+            dx = axis - middle
+            dx -= dx % GRID
+            dy = y_bottom + origins[index]
+            shifted = [island.moved(dx, dy) for island in row]
+            for island in shifted:
+                low, high = min(low, island.extent.left), max(high, island.extent.right)
+            positions.append(shifted)
         placed.append(positions)
         spans.append((low, high))
         previous = (high + margin, group.kind)
 
     # Draw the islands
-    for positions in placed:
-        for row in positions:
-            for dx, dy, island in row:
+    for group, positions in zip(measured, placed):
+        for band, row in zip(group, positions):
+            for island, moved in zip(band, row):
+                dx = moved.extent.left - island.extent.left
+                dy = moved.metal_bottom - island.metal_bottom
                 draw_strip(canvas, island.strip, dx, dy)
 
     # Draw the stubs and tracks of every channel
-    tier = Tier(db.Box())
+    tier = Tier(db.Box(), groups=placed)
     width = column_width()
-    moved = [[[island for _, _, island in row] for row in positions] for positions in placed]
     for index, nets in enumerate(channels):
         level = {net: y_bottom + y for net, y in levels[index].items()}
-        risers = band_terminals(moved, index - 1, "above") if index > 0 else []
-        droppers = band_terminals(moved, index, "below") if index < count else []
+        risers = band_terminals(placed, index - 1, "above") if index > 0 else []
+        droppers = band_terminals(placed, index, "below") if index < count else []
         rights = {}
         for terminal, (x, bottom, top) in place_stubs(index, level, risers, droppers):
             canvas.box("Metal1", x - width // 2, bottom, x + width // 2, top)
@@ -361,7 +548,7 @@ def draw_tier(canvas, groups, x_left, y_bottom):
 
     # Draw the rings, with a via wherever a track of a ring's net crosses the ring's left side
     outline = db.Box()
-    for group, positions, (low, high), margin in zip(groups, moved, spans, margins):
+    for group, positions, (low, high), margin in zip(groups, placed, spans, margins):
         content = db.Box(low, y_bottom, high, y_bottom + height)
         activ = db.Box()
         for row in positions:
@@ -385,11 +572,15 @@ def draw_tiers(canvas, tiers, x_left=0, y_bottom=0):
     """Tiers stacked bottom to top, their outlines left-aligned at x_left."""
     drawn = []
     y = y_bottom
+    below = []
     for groups in tiers:
+        if below:
+            y += max(ring_gap(lower.kind, upper.kind) for lower in below for upper in groups)
         margin = max(ring_margin(group) for group in groups)
         tier = draw_tier(canvas, groups, x_left, y + margin)
         drawn.append(tier)
-        y = tier.outline.top + RING_GAP
+        y = tier.outline.top
+        below = groups
     return drawn
 
 
@@ -426,36 +617,39 @@ def draw_bus(canvas, tiers, ports):
 
 
 def comparator_tiers():
-    """The comparator's tiers, bottom to top: the hv nMOS on the substrate, then MP1, the driver's pMOS and
-    the two lv pairs, then the pMOS on VOUT."""
-    # Mirror of MN5: MN5 with MN8, then MN9 with the clamp and the driver's nMOS
-    clamp = Strip(HV_N, 0.3, 1.0, [("VO", "VO", "c1"), ("c1", "c1", "c2"), ("c2", "c2", "GND")])
-    driver_n = Strip(HV_N, 3.0, 0.45, [("GND", "VO", "DRV")])
+    """The comparator's tiers, bottom to top: the hv nMOS mirror on the substrate, then the lv pairs, the
+    driver, the clamp and MP1, then the pMOS on VOUT."""
+    # Mirror of MN5: MN8 and MN5 on one source, and MN9 above MN5
     mirror = [
-        [matched(HV_N, MATCHED, [("a3", "a3", "GND"), ("GND", "b3", "b3")], "GND")],
-        [matched(HV_N, MATCHED, [("VO", "a3", "GND")], "GND"), clamp, driver_n],
+        [matched(HV_N, MATCHED, [("b3", "b3", "GND"), ("GND", "a3", "a3")], "GND", DUMMY_L)],
+        [matched(HV_N, MATCHED, [("GND", "a3", "VO")], "GND", DUMMY_L)],
     ]
 
-    # Hysteresis: MN7 in a row below and a row above the mirror, MN6 beside its single finger
-    mirror.insert(0, [matched(HV_N, MATCHED, [("h", "a3", "VO"), ("VO", "a3", "h")], "GND")])
-    mirror.append([matched(HV_N, MATCHED, [("h", "a3", "VO")], "GND"), Strip(HV_N, 1.0, 0.45, [("GND", "DRV", "h")])])
+    # Hysteresis: two fingers of MN7 below the mirror with MN6, and one left of MN9
+    mirror.insert(0, [matched(HV_N, MATCHED, [("h", "a3", "VO"), ("VO", "a3", "h")], "GND", DUMMY_L),
+                      Strip(HV_N, 1.0, 0.45, [("GND", "DRV", "h")])])
+    mirror[-1].insert(0, matched(HV_N, MATCHED, [("VO", "a3", "h")], "GND", DUMMY_L))
 
-    # MP1 on VREF, the driver's pMOS on VDRV, and the lv pairs in their isolated p-wells
+    # The lv pairs in their isolated p-wells, the driver and the clamp, and MP1 on VREF below MP2
+    clamp = Strip(HV_N, 0.3, 1.0, [("VO", "VO", "c1"), ("c1", "c1", "c2"), ("c2", "c2", "GND")], local=("c1", "c2"))
     middle = [
-        Group("well", HV_P, "VREF", [[matched(HV_P, MATCHED, [("a1", "a1", "VREF")], "VREF")]]),
+        Group("isolated", LV_N, "a3", [[matched(LV_N, LV_PAIR, [("a3", "a2", "a2"), ("a2", "a1", "a1")], "a3",
+                                                local=("a2",))]], ring_net="a1"),
+        Group("isolated", LV_N, "b3", [[matched(LV_N, LV_PAIR, [("b3", "b2", "b2"), ("b2", "b1", "b1")], "b3",
+                                                local=("b2",))]], ring_net="b1"),
         Group("well", HV_P, "VDRV", [[Strip(HV_P, 0.3, 3.0, [("VDRV", "VO", "DRV")])]]),
-        Group("isolated", LV_N, "a3", [[matched(LV_N, LV_PAIR, [("a3", "a2", "a2"), ("a2", "a1", "a1")], "a3")]],
-              ring_net="a1"),
-        Group("isolated", LV_N, "b3", [[matched(LV_N, LV_PAIR, [("b3", "b2", "b2"), ("b2", "b1", "b1")], "b3")]],
-              ring_net="b1"),
+        Group("substrate", HV_N, "GND", [[Strip(HV_N, 3.0, 0.45, [("GND", "VO", "DRV")]), clamp]]),
+        Group("well", HV_P, "VREF", [[matched(HV_P, MATCHED, [("VREF", "a1", "a1")], "VREF", DUMMY_L)]]),
     ]
 
     # MP2 between the two rows of MP4
-    pull_up = matched(HV_P, MATCHED, [("VOUT", "b1", "VO"), ("VO", "b1", "VOUT")], "VOUT")
-    upper = [[pull_up], [matched(HV_P, MATCHED, [("b1", "b1", "VOUT")], "VOUT")], [pull_up]]
+    pull_up = matched(HV_P, MATCHED, [("VOUT", "b1", "VO"), ("VO", "b1", "VOUT")], "VOUT", DUMMY_L)
+    upper = [[pull_up], [matched(HV_P, MATCHED, [("VOUT", "b1", "b1")], "VOUT", DUMMY_L)], [pull_up]]
     return [[Group("substrate", HV_N, "GND", mirror)], middle, [Group("well", HV_P, "VOUT", upper)]]
 
 
+# The picture doc/comparator.png is floorplan.draw (scripts/floorplan.py) of build/gds/comparator.gds, with
+# Metal3.text added to the shown layers and a size of 1600 x 360 pixels
 def comparator_cell(layout, name="comparator"):
     """The comparator with every port labelled on its bus line."""
     canvas = Canvas(layout, name)

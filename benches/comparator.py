@@ -104,7 +104,14 @@ def run(args, clock):
         f"in all ramps")
     clock.stop()
 
-    result = compbench.Result(opened.volts, found.volts, dc, found_trips, drop)
+    # Find both trips at the switch point's VREF too
+    clock.start("switch trips")
+    switch = compbench.switch_vref(corner)
+    switch_trips = compbench.trips(parts, header, switch, folder / "switch_trips", say)
+    say(f"switch trips at VREF {switch:g} V: rising {switch_trips.rising:.5f} V, falling {switch_trips.falling:.5f} V")
+    clock.stop()
+
+    result = compbench.Result(opened.volts, found.volts, dc, found_trips, drop, switch, switch_trips)
     say(clock.summary())
     for name, value in result.figures().items():
         print(f"{name} = {value:.6g}")

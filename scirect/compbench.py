@@ -28,6 +28,9 @@ CROSS_LIMIT = 1e-15
 # Amplitude per side where both paths give VOUT = 1.0 V, and the VOUT drop at the switch point (path study)
 AMPLITUDES = {"tt": 0.2153, "ss": 0.2544, "ff": 0.1766}
 DROPS = {"tt": 0.205, "ss": 0.202, "ff": 0.186}
+
+# VOUT of both paths at the switch point (path study), where the trip that selects the path happens
+SWITCH_VREF = {"tt": 2.128, "ss": 2.655, "ff": 1.473}
 VOUT_HELD = 1.0
 
 # REF path alone, open and forced
@@ -54,17 +57,19 @@ VOLTS_TOLERANCE = 0.1e-3
 # V_O must stay below this share of VREF in the DC runs
 LOW_STATE_SHARE = 0.1
 
-# Trip ramps at the operating VREF
+# Trip ramps: a coarse ramp up and back, then slow ramps that start at rest in the approach side's state
+# from REFINE_SPAN before the coarse trip (doubled on each retry) to REFINE_PAST after it
 RAMP_BELOW = 0.7
 RAMP_ABOVE = 0.2
-RAMP_TIME = 2e-3
-RAMP_STEP = 2e-6
-REFINE_SPAN = 0.03
+RAMP_TIME = 20e-3
+RAMP_STEP = 4e-6
+REFINE_SPAN = 0.06
+REFINE_PAST = 0.01
 SLOW_RATE = 3.0
 REFINE_STEP = 20e-6
 REFINE_EDGE = 5e-3
 REFINE_TRIES = 4
-TRIP_STEP_LIMIT = 20_000
+TRIP_STEP_LIMIT = 40_000
 
 # Full transient of the REF path into the comparator
 FULL_FLOOR = 0.1e-3
@@ -85,6 +90,14 @@ def corner_values(corner):
         raise CompBenchError(f"corner {corner!r} has no amplitude from the path study, known are "
                              f"{', '.join(AMPLITUDES)}")
     return AMPLITUDES[corner], DROPS[corner]
+
+
+def switch_vref(corner):
+    """VREF at the switch point of a corner, where the hysteresis must cover the drop."""
+    if corner not in SWITCH_VREF:
+        raise CompBenchError(f"corner {corner!r} has no switch point from the path study, known are "
+                             f"{', '.join(SWITCH_VREF)}")
+    return SWITCH_VREF[corner]
 
 
 # Netlist reading
@@ -830,22 +843,30 @@ def trip(times, vout, drv, level, rising, label="ramp"):
     return Trip(volts, moment)
 
 
-def ramp_deck(parts, header, vref, corners, step):
+def ramp_deck(parts, header, vref, corners, step, state=None):
     stop = corners[-1][0]
     wave = " ".join(f"{moment:.9g} {volts:.9g}" for moment, volts in corners)
     lines = [f"* comparator trips at VREF {vref:.6f} V"]
     lines += comparator_lines(parts, header)
     lines.append(f"Vref vref 0 dc {vref:.9g}")
     lines.append(f"Vout vout 0 pwl({wave})")
+
+    # Start at rest in the state of the side the ramp comes from, so the comparator does not lag at its start
+    if state == "low":
+        lines.append(f".nodeset v(vo)=0 v(drv)={vref:.9g}")
+    elif state == "high":
+        lines.append(f".nodeset v(vo)={corners[0][1]:.9g} v(drv)=0")
+    elif state is not None:
+        raise CompBenchError(f"unknown start state {state!r}")
     lines += ["", ".control", "set num_threads=1", f"tran {step:.9g} {stop:.9g} 0 {step:.9g}",
               "write trip.raw v(vout) v(drv) v(vo)", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ramp_run(parts, header, vref, corners, step, folder, label):
+def ramp_run(parts, header, vref, corners, step, folder, label, state=None):
     here = ngspice.run_folder(Path(folder))
     deck = here / "trip.cir"
-    deck.write_text(ramp_deck(parts, header, vref, corners, step))
+    deck.write_text(ramp_deck(parts, header, vref, corners, step, state))
     text = simulate(label, deck)
     try:
         points = pathbench.accepted_points(text, label)
@@ -856,12 +877,9 @@ def ramp_run(parts, header, vref, corners, step, folder, label):
     return times, vectors["v(vout)"], vectors["v(drv)"], points
 
 
-def approach(start, near, far):
-    """Ramp corners: from start at the coarse ramp's rate to near, then at the slow rate to far."""
-    rate = (RAMP_BELOW + RAMP_ABOVE) / (RAMP_TIME / 2)
-    fast = abs(near - start) / rate
-    slow = abs(far - near) / SLOW_RATE
-    return [(0.0, start)] + ([(fast, near)] if fast > 0 else []) + [(fast + slow, far)]
+def approach(start, far):
+    """Ramp corners: from start to far at the slow rate."""
+    return [(0.0, start), (abs(far - start) / SLOW_RATE, far)]
 
 
 @dataclass
@@ -878,7 +896,7 @@ class Trips:
 
 
 def trips(parts, header, vref, folder, report=print):
-    """Both trips of VOUT at this VREF, from a coarse ramp up and back and a slow ramp around each."""
+    """Both trips of VOUT at this VREF, from a coarse ramp up and back and a slow ramp onto each."""
     folder = Path(folder)
     vref = checked(vref, "VREF", positive=True)
     level = vref / 2
@@ -892,27 +910,31 @@ def trips(parts, header, vref, folder, report=print):
     coarse_falling = trip(times[down], vout[down], drv[down], level, False, "coarse ramp down").volts
     report(f"  coarse ramp: rising trip {coarse_rising:.4f} V, falling trip {coarse_falling:.4f} V")
 
-    # Refine each trip on a slow ramp, reached from the side where the state is unique
+    # The coarse ramp trips late, so each slow ramp starts before the coarse trip, at rest in the state of that
+    # side. Where that state does not exist the comparator starts switched, and the start moves further out.
     found = {}
-    for name, start, centre, sign in (("rising", bottom, coarse_rising, 1), ("falling", top, coarse_falling, -1)):
+    for name, centre, sign, state in (("rising", coarse_rising, 1, "low"), ("falling", coarse_falling, -1, "high")):
+        reach = REFINE_SPAN
         for attempt in range(1, REFINE_TRIES + 1):
-            near = centre - sign * REFINE_SPAN
+            start = centre - sign * reach
             label = f"slow {name} ramp {attempt}"
-            times, vout, drv, points = ramp_run(parts, header, vref, approach(start, near, centre + sign * REFINE_SPAN),
-                                                REFINE_STEP, folder / f"{name}{attempt}", label)
+            times, vout, drv, points = ramp_run(parts, header, vref, approach(start, centre + sign * REFINE_PAST),
+                                                REFINE_STEP, folder / f"{name}{attempt}", label, state)
             total += points
-            result = trip(times, vout, drv, level, sign > 0, label)
-            report(f"  {label} from {near:.4f} V at {SLOW_RATE:g} uV/us: trip {result.volts:.5f} V, {points} points")
-
-            # Move the slow ramp out past its start when the comparator tripped while it still lagged the fast
-            # approach, because the comparator's long devices recover over hundreds of microseconds
-            if sign * (result.volts - near) >= REFINE_EDGE:
-                found[name] = result.volts
-                break
-            centre = near - sign * (REFINE_SPAN - REFINE_EDGE)
+            switched = drv[0] < level if sign > 0 else drv[0] > level
+            if switched:
+                report(f"  {label} from {start:.4f} V: the comparator starts switched, so the start moves out")
+            else:
+                result = trip(times, vout, drv, level, sign > 0, label)
+                report(f"  {label} from {start:.4f} V at {SLOW_RATE:g} uV/us: trip {result.volts:.5f} V, "
+                       f"{points} points")
+                if sign * (result.volts - start) >= REFINE_EDGE:
+                    found[name] = result.volts
+                    break
+            reach *= 2
         else:
-            raise CompBenchError(f"slow {name} ramp: the trip stayed within {REFINE_EDGE * 1e3:g} mV of the slow "
-                                 f"ramp's start in {REFINE_TRIES} ramps")
+            raise CompBenchError(f"slow {name} ramp: no start before the trip in {REFINE_TRIES} ramps, the last "
+                                 f"from {start:.4f} V")
     return Trips(found["rising"], found["falling"], coarse_rising, coarse_falling, total)
 
 
@@ -985,6 +1007,8 @@ class Result:
     dc: DcPoint
     trips: Trips
     drop: float
+    switch_vref: float | None = None
+    switch_trips: Trips | None = None
 
     @property
     def i_na(self):
@@ -995,7 +1019,7 @@ class Result:
         return self.trips.hysteresis - self.drop
 
     def figures(self):
-        return {
+        figures = {
             "vref_op_v": self.vref_op,
             "vref_open_v": self.vref_open,
             "i_na": self.i_na,
@@ -1005,6 +1029,13 @@ class Result:
             "offset_mv": (self.trips.rising - self.vref_op) * 1e3,
             "margin_mv": self.margin * 1e3,
         }
+
+        # The hysteresis grows with VREF, so the margin that keeps HP mode is read at the switch point
+        if self.switch_trips is not None:
+            figures["switch_hysteresis_mv"] = self.switch_trips.hysteresis * 1e3
+            figures["switch_offset_mv"] = (self.switch_trips.rising - self.switch_vref) * 1e3
+            figures["switch_margin_mv"] = (self.switch_trips.hysteresis - self.drop) * 1e3
+        return figures
 
 
 def interpolated(points, volts):

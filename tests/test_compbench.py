@@ -367,38 +367,67 @@ def test_ramp_in_the_wrong_direction_and_garbled_records_fail():
         compbench.trip(times, vout[:-1], drv[:-1], 0.8, False)
 
 
-def delayed_comparator(rise, fall, delay):
-    """A ramp_run stand-in: DRV switches a fixed delay after VOUT passes its static trip."""
-    def run(parts, header, vref, corners, step, folder, label):
+def delayed_comparator(rise, fall, delay, rest=True):
+    """A ramp_run stand-in: DRV switches a fixed delay after VOUT passes its static trip.
+
+    With rest, a ramp that asks for a start state begins at rest in it where that state exists.
+    """
+    def run(parts, header, vref, corners, step, folder, label, state=None):
         moments = np.array([moment for moment, _ in corners])
         levels = np.array([volts for _, volts in corners])
         times = np.linspace(0.0, moments[-1], 20001)
         vout = np.interp(times, moments, levels)
         late = np.interp(times - delay, moments, levels)
         high = np.empty_like(times)
-        state = late[0] < rise
-        for index, volts in enumerate(late):
-            state = volts < rise if state else volts <= fall
-            high[index] = state
+        low_state = late[0] < rise
+        if rest and state == "low":
+            low_state = levels[0] < rise
+        elif rest and state == "high":
+            low_state = not levels[0] > fall
+        elif not rest and state is not None:
+            low_state = state == "high"
+        high[0] = low_state
+        for index, volts in enumerate(late[1:], start=1):
+            low_state = volts < rise if low_state else volts <= fall
+            high[index] = low_state
         return times, vout, vref * high, len(times)
     return run
 
 
-def test_slow_ramp_is_moved_out_until_the_comparator_no_longer_lags(monkeypatch):
+def test_slow_ramps_find_both_trips_of_a_lagging_comparator(monkeypatch):
     lines = []
     monkeypatch.setattr(compbench, "ramp_run", delayed_comparator(1.6313, 1.3702, 50e-6))
     found = compbench.trips(None, None, 1.6312, Path("unused"), lines.append)
     print("\n".join(lines))
     assert found.rising == pytest.approx(1.6313, abs=0.5e-3)
     assert found.falling == pytest.approx(1.3702, abs=0.5e-3)
+    assert found.coarse_rising > found.rising and found.coarse_falling < found.falling
+    assert sum("slow falling ramp" in line for line in lines) == 1
+
+
+def test_slow_ramp_moves_out_when_the_coarse_lag_exceeds_its_reach(monkeypatch):
+    # A 1 ms lag puts the coarse trips 90 mV late, beyond the first slow ramp's 60 mV reach
+    lines = []
+    monkeypatch.setattr(compbench, "ramp_run", delayed_comparator(1.6313, 1.3702, 1e-3))
+    found = compbench.trips(None, None, 1.6312, Path("unused"), lines.append)
+    print("\n".join(lines))
     assert found.coarse_falling < 1.3702 - compbench.REFINE_SPAN
+    assert found.rising == pytest.approx(1.6313, abs=4e-3)
+    assert found.falling == pytest.approx(1.3702, abs=4e-3)
     assert sum("slow falling ramp" in line for line in lines) == 2
+    assert any("starts switched" in line for line in lines)
 
 
-def test_slow_ramp_that_never_leaves_its_edge_fails(monkeypatch):
-    monkeypatch.setattr(compbench, "ramp_run", delayed_comparator(1.6313, 1.3702, 220e-6))
+def test_slow_ramp_that_always_starts_switched_fails(monkeypatch):
+    monkeypatch.setattr(compbench, "ramp_run", delayed_comparator(1.6313, 1.3702, 50e-6, rest=False))
     with pytest.raises(CompBenchError, match=f"in {compbench.REFINE_TRIES} ramps"):
         compbench.trips(None, None, 1.6312, Path("unused"), print)
+
+
+def test_unknown_start_state_fails():
+    with pytest.raises(CompBenchError, match="unknown start state"):
+        compbench.ramp_deck(compbench.Parts(Path("ref.spice"), Path("comparator.spice"), None), "header.spice", 1.6,
+                            [(0.0, 1.0), (1e-3, 1.1)], 1e-6, "middle")
 
 
 # Comparator DC
@@ -442,6 +471,25 @@ def test_result_prints_the_current_as_a_magnitude_in_na():
     assert figures["hysteresis_mv"] == pytest.approx(261.1)
     assert figures["offset_mv"] == pytest.approx(0.1)
     assert figures["margin_mv"] == pytest.approx(56.1)
+
+
+def test_switch_margin_is_read_from_the_switch_point_trips():
+    dc = compbench.DcPoint(1.63, 2e-9, 0.1e-9, 0.7e-3, 1.63, {})
+    low = compbench.Trips(1.6313, 1.4303, 1.65, 1.4, 0)
+    switch = compbench.Trips(2.6585, 2.2544, 2.68, 2.23, 0)
+    figures = compbench.Result(2.05, 2.04, dc, low, 0.202, 2.655, switch).figures()
+    print(figures)
+    assert figures["margin_mv"] == pytest.approx(-1.0)
+    assert figures["switch_hysteresis_mv"] == pytest.approx(404.1)
+    assert figures["switch_offset_mv"] == pytest.approx(3.5)
+    assert figures["switch_margin_mv"] == pytest.approx(202.1)
+    assert "switch_margin_mv" not in compbench.Result(2.05, 2.04, dc, low, 0.202).figures()
+
+
+def test_switch_point_of_an_unknown_corner_fails():
+    assert compbench.switch_vref("ss") == pytest.approx(2.655)
+    with pytest.raises(CompBenchError, match="no switch point"):
+        compbench.switch_vref("sf")
 
 
 def test_margin_is_negative_just_below_the_drop():

@@ -12,7 +12,7 @@ import numpy as np
 
 from scirect import kit, paths, reduce, schematic
 from scirect.measure import raw
-from scirect.pathbench import Instance, Load, PathBenchError, Point, run
+from scirect.pathbench import Instance, Load, PathBenchError, Point, final_state, run
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "runs" / "path_study"
@@ -126,6 +126,7 @@ class Job:
     start: dict = field(default_factory=dict)
     nets: dict = field(default_factory=dict)
     step_limit: int = STUDY_STEP_LIMIT
+    carry_on: bool = False
 
     @property
     def label(self):
@@ -157,7 +158,11 @@ def run_job(job):
             print(f"FAIL {job.name} {amplitude:g} V: {error}", flush=True)
             rows.append({"job": job.name, "design": job.label, "corner": job.corner, "branch": branch,
                          "order": order, "amplitude": amplitude, "settle": f"failed: {error}"})
-            break
+            state = unsettled_state(point, folder / f"{order:02d}") if job.carry_on else None
+            if state is None:
+                break
+            print(f"{job.name}: going on from the unsettled state of {amplitude:g} V", flush=True)
+            continue
         state = result.state
         rows.append({
             "job": job.name, "design": job.label, "corner": job.corner, "branch": branch, "order": order,
@@ -172,6 +177,27 @@ def run_job(job):
               f"stress {result.stress['lv'].volts:.3f} V, {result.segments} segments", flush=True)
     write_rows(RUNS / "results" / f"{job.name}.csv", rows)
     return rows
+
+
+def unsettled_state(point, folder):
+    """Final state of the last segment a point left, or None when that segment wrote no raw file."""
+    segments = sorted(folder.glob("segment*/bench.raw"), key=lambda path: int(path.parent.name[7:]))
+    if not segments:
+        return None
+    try:
+        return final_state(raw.read_plot(segments[-1]), point)
+    except (raw.RawError, IndexError) as error:
+        print(f"{point.label}: no state in {segments[-1]} ({error})", flush=True)
+        return None
+
+
+def written(job):
+    """True when the job's result rows hold every amplitude of the job, in order."""
+    path = RUNS / "results" / f"{job.name}.csv"
+    if not path.is_file():
+        return False
+    with open(path, newline="") as handle:
+        return [float(row["amplitude"]) for row in csv.DictReader(handle)] == list(job.amplitudes)
 
 
 def write_rows(path, rows):
@@ -329,6 +355,70 @@ def ref_jobs(amplitudes, taus=(0.2, 0.4)):
     return jobs
 
 
+# Rising crossover of both paths over HP alone (together runs), the switch level's targets
+SWITCH_POINTS = {"tt": 0.2919, "ss": 0.3453, "ff": 0.2198}
+REF_SINKS = (0.0, 10e-9, 50e-9)
+
+
+def ref_label(path):
+    """Label of a REF sizing: its coupling, and its widths and length where they differ from the HP type."""
+    label = "ref"
+    if (path.nmos[0], path.nmos[2], path.pmos[0], path.pmos[2]) != (4.0, 4, 8.0, 8):
+        label += f"_n{path.nmos[0]:g}_p{path.pmos[0]:g}"
+    if path.nmos[1] != 0.35 or path.pmos[1] != 0.35:
+        label += f"_l{path.nmos[1]:g}"
+    return f"{label}_c{path.coupling_ff:g}"
+
+
+def ref_design(coupling_ff, length=0.35):
+    item = paths.Path("ref", nmos=(4.0, length, 4), pmos=(8.0, length, 8), coupling_ff=coupling_ff)
+    return design(ref_label(item), item.nmos, item.pmos, coupling_ff)
+
+
+def extracted_ref():
+    """The extracted path_ref at the size scirect.paths gives it, labelled by that size."""
+    path = paths.path("path_ref")
+    return Design(ref_label(path) + "_ex", path, extracted=True)
+
+
+# REF sizings at the HP length with the starting widths, and the starting REF path beside them
+REF_CANDIDATES = tuple(ref_design(coupling) for coupling in (100.0, 150.0, 200.0, 250.0, 300.0, 400.0, 500.0, 600.0))
+REF_CANDIDATES += (ref_design(500.0, 1.0),)
+
+# Couplings of path_ref drawn and extracted in turn to choose its size
+REF_TRIALS = (200.0, 250.0, 300.0)
+
+
+def ref_trial_labels():
+    path = paths.PATHS["path_ref"]
+    return [ref_label(replace(path, coupling_ff=coupling)) + "_ex" for coupling in REF_TRIALS]
+
+
+def ref_rising(corner):
+    """Study amplitudes from 0.2 V per side, or from 3 dB below the switch point where that is lower, up to 0.6 V."""
+    lowest = min(0.2, SWITCH_POINTS[corner] * 10 ** (-3 / 20))
+    return tuple(amplitude for amplitude in RISING if amplitude >= lowest)
+
+
+def refsize_jobs(items, corner_names=("tt", "ss", "ff")):
+    """Unloaded VREF rising from all-zero, and VREF into each sink at the switch point.
+
+    A sweep point that does not settle within the step limit is recorded as such, and the next point starts
+    from the state it reached, because at ss the first point can take longer than the limit.
+    """
+    jobs = [Job(f"refsize_{item.label}_{corner}", [item], corner, "rising", ref_rising(corner),
+                load=Load(resistance=None, capacitance=REF_CAPACITANCE), step_limit=REF_STEP_LIMIT, carry_on=True)
+            for corner in corner_names for item in items]
+    for corner in corner_names:
+        for item in items:
+            for current in REF_SINKS:
+                jobs.append(Job(f"refsize_{item.label}_{corner}_{current * 1e9:g}na", [item], corner, "load",
+                                (SWITCH_POINTS[corner],),
+                                load=Load(resistance=None, capacitance=REF_CAPACITANCE, current=current),
+                                step_limit=REF_STEP_LIMIT))
+    return jobs
+
+
 def stress_check(item=None, corner="tt", amplitude=0.4):
     """The stress figure against the two terminal voltages read off the raw file at the reported instant."""
     item = item or extracted("path_lp")
@@ -351,15 +441,19 @@ def stress_check(item=None, corner="tt", amplitude=0.4):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Path study runs, outside CI")
-    parser.add_argument("stage", choices=["explore", "prune", "floor", "stress", "confirm", "together", "tenth", "ref", "pairs"],
+    parser.add_argument("stage", choices=["explore", "prune", "floor", "stress", "confirm", "together", "tenth", "ref",
+                                          "pairs", "refsize"],
                         help="which runs")
     parser.add_argument("--jobs", type=int, default=6, help="ngspice runs at a time, one thread each")
     parser.add_argument("--corners", nargs="+", default=None)
-    parser.add_argument("--candidates", nargs="+", help="HP candidate labels for pairs (default every one)")
+    parser.add_argument("--candidates", nargs="+",
+                        help="HP candidate labels for pairs, REF candidate labels for refsize (default every one; "
+                             "'ref' is the extracted path_ref)")
     parser.add_argument("--lp", help="LP design label for pairs and tenth (schematic, from PRUNE)")
     parser.add_argument("--hp", nargs="+", help="HP design labels for pairs (schematic, from PRUNE)")
     parser.add_argument("--ref", nargs="+", help="corner=amplitude for the REF characteristic")
     parser.add_argument("--no-tau", action="store_true", help="leave out VREF's time constant runs")
+    parser.add_argument("--resume", action="store_true", help="leave out refsize jobs whose rows are all written")
     args = parser.parse_args(argv)
     chosen = {item.label: item for item in PRUNE + HP_CANDIDATES + (LP_CHOICE,)}
     if args.stage == "floor":
@@ -399,6 +493,16 @@ def main(argv=None):
             corner, _, value = text.partition("=")
             amplitudes[corner] = float(value)
         jobs = ref_jobs(amplitudes, () if args.no_tau else (0.2, 0.4))
+    elif args.stage == "refsize":
+        labels = args.candidates or [item.label for item in REF_CANDIDATES]
+        known = {item.label: item for item in REF_CANDIDATES}
+        unknown = [label for label in labels if label != "ref" and label not in known]
+        if unknown:
+            parser.error(f"unknown REF candidates {', '.join(unknown)}; expected 'ref' or one of {', '.join(known)}")
+        items = [extracted_ref() if label == "ref" else known[label] for label in labels]
+        jobs = refsize_jobs(items, args.corners or ("tt", "ss", "ff"))
+        if args.resume:
+            jobs = [job for job in jobs if not written(job)]
     for item in {item.cell: item for job in jobs for item in job.designs}.values():
         netlist(item, force=True)
     run_jobs(jobs, args.jobs)

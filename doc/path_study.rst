@@ -7,8 +7,12 @@ parallel at 900 MHz, chooses the sizes, and hands the comparator its targets:
 the switch point, the VOUT drop there and the REF path's output
 characteristic. The LP and HP paths are now both nMOS 10 um / 0.35 um in
 10 fingers, pMOS 20 um / 0.35 um in 20 fingers, with 1200 fF of coupling
-per RF node. The REF path is unchanged (4 um / 1.0 um, 8 um / 1.0 um,
-500 fF), since the comparator issue sizes it.
+per RF node. The REF path has lv devices at the same length and its
+starting widths, nMOS 4 um / 0.35 um in 4 fingers and pMOS 8 um / 0.35 um in
+8 fingers, with 250 fF of coupling per RF node. That coupling puts its
+open-circuit VREF on VOUT of both paths at the switch point below
+(``benches/path_study.py refsize`` on the extracted path, tables by
+``benches/path_study_report.py refsize``).
 
 Bench
 -----
@@ -249,9 +253,10 @@ foresees. The HP path is not weakened to expose them.
 REF path output characteristic
 ------------------------------
 
-The REF path ran alone into a DC sink and 0.2 pF, from all-zero, at the
-amplitude where both paths together give 1.0 V at each corner
-(``benches/path_study.py ref``).
+The REF path at its starting size (4 um / 1.0 um, 8 um / 1.0 um, 500 fF)
+ran alone into a DC sink and 0.2 pF, from all-zero, at the amplitude where
+both paths together give 1.0 V at each corner (``benches/path_study.py
+ref``).
 
 .. include:: path_study_ref.rst
 
@@ -261,9 +266,10 @@ path is stiff at these inputs. Its output falls by 24 to 48 mV from open
 circuit to 50 nA, an output resistance of 0.5 to 1 MOhm, and its open-circuit
 VREF lies 0.21 V (ff) to 1.05 V (ss) above the 1.0 V that both paths give
 there. With the REF path at its starting size the comparator would
-therefore never see VOUT above VREF near 1 V, and the REF path must be
-resized for the switch point below, as the architecture plans (design
-review, finding 27).
+therefore never see VOUT above VREF near 1 V, so the REF path was resized
+to 250 fF at 0.35 um for the switch point below, as the architecture plans
+(design review, finding 27). These tables have not been run again at the
+new size.
 
 VREF is slow at the bottom of the range. With 10 nA at ss and 0.2 V per
 side it reached 1.188 V after 83.5 us and had not settled, with a time

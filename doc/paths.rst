@@ -53,8 +53,12 @@ Sizes
 -----
 
 ``path_lp`` and ``path_hp`` have the sizes that the path study chose for
-them (see *Path study*), which are the same. ``path_ref`` keeps the starting
-size of the architecture, and the comparator's design may change it.
+them (see *Path study*), which are the same. ``path_ref`` has lv devices of
+the HP path's length at the starting widths of the architecture. Its
+coupling of 250 fF puts its open-circuit VREF on VOUT of both paths at the
+switch point within 0.4 dB at every corner. The extracted path gave this in
+``benches/path_study.py refsize``, and ``benches/path_study_report.py
+refsize`` writes the tables.
 
 .. list-table::
    :header-rows: 1
@@ -81,15 +85,15 @@ size of the architecture, and the comparator's design may change it.
    * - ``path_ref``
      - 4 um, 4
      - 8 um, 8
-     - 1.0 um
-     - 500 fF
-     - 5 x 600 fF, 10 x 500 fF
+     - 0.35 um
+     - 250 fF
+     - 5 x 600 fF, 10 x 250 fF
 
 C_S is one square ``cap_cmim`` unit of 19.945 um, which gives 600 fF by the
 kit's area and edge coefficients. A coupling capacitor is a row of equal
 square units, as few as fit the band (see `Floorplan`_). One unit of
-18.205 um holds 500 fF, and the 1200 fF of ``path_lp`` and ``path_hp``
-takes two units of 600 fF. The units of a row share one bottom plate, and TopMetal1 bridges
+12.855 um holds the 250 fF of ``path_ref``, and the 1200 fF of ``path_lp``
+and ``path_hp`` takes two units of 600 fF. The units of a row share one bottom plate, and TopMetal1 bridges
 join their top plates, as in the ``cap_cmim`` arrays of *Layout
 primitives*. The schematic draws every unit as its own instance, with no
 ``m`` above 1, named ``CA2_1``, ``CA2_2`` and so on for node A2. C_S has its
@@ -222,10 +226,10 @@ capacitors, or 321 um2 each. ``scirect.paths.budget_um2`` computes it and
      - 14000 + 10 x 321 = 17214 um2
      - 415.2 fF
    * - ``path_ref``
-     - 68.44 x 118.565 um
-     - 8114.6 um2
+     - 57.74 x 118.565 um
+     - 6845.9 um2
      - 6000 + 10 x 321 = 9214 um2
-     - 297.4 fF
+     - 232.9 fF
 
 The area and wiring capacitance are signoff's figures ``CELL.area_um2`` and
 ``CELL.wiring_fF`` from ``signoff run signoff/paths.toml --only

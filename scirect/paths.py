@@ -118,7 +118,7 @@ def budget_um2(path):
 PATHS = {
     "path_lp": Path("path_lp", nmos=(10.0, 0.35, 10), pmos=(20.0, 0.35, 20), coupling_ff=1200.0),
     "path_hp": Path("path_hp", nmos=(10.0, 0.35, 10), pmos=(20.0, 0.35, 20), coupling_ff=1200.0),
-    "path_ref": Path("path_ref", nmos=(4.0, 1.0, 4), pmos=(8.0, 1.0, 8), coupling_ff=500.0),
+    "path_ref": Path("path_ref", nmos=(4.0, 0.35, 4), pmos=(8.0, 0.35, 8), coupling_ff=250.0),
 }
 
 

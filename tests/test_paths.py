@@ -194,7 +194,7 @@ def test_units_of_the_schematic_sides(tmp_path, name):
     assert Counter(sides) == expected_sides(path, 10)
 
 
-@pytest.mark.parametrize("name, count, side", [("path_lp", 2, 19.945), ("path_hp", 2, 19.945), ("path_ref", 1, 18.205)])
+@pytest.mark.parametrize("name, count, side", [("path_lp", 2, 19.945), ("path_hp", 2, 19.945), ("path_ref", 1, 12.855)])
 def test_coupling_units_of_each_path(name, count, side):
     units = path_layout.coupling_units(paths.path(name))
     print(f"{name}: {units[0]} units of {units[1]} um per coupling node")

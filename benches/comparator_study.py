@@ -33,16 +33,17 @@ RAMP_SPAN = (-1.0, 0.2)
 RAMP_TIME = 10e-3
 RAMP_STEP = 2e-6
 
-# Earlier sizings: (label, pull-up fingers, hysteresis fingers, length of the long devices)
+# Sizings tried: (label, pull-up fingers, hysteresis fingers, length of the long devices, MN6 on VO)
 VARIANTS = (
-    ("k15_l20", 16, 15, 20.0),
-    ("k4_l20", 5, 4, 20.0),
-    ("k4_l40", 5, 4, 40.0),
-    ("k3_l40", 4, 3, 40.0),
-    ("k2_l40", 3, 2, 40.0),
-    ("k3_l60", 4, 3, 60.0),
-    ("k4_l80", 5, 4, 80.0),
-    ("k3_l80", 4, 3, 80.0),
+    ("k15_l20", 16, 15, 20.0, False),
+    ("k4_l20", 5, 4, 20.0, False),
+    ("k4_l40", 5, 4, 40.0, False),
+    ("k3_l40", 4, 3, 40.0, False),
+    ("k2_l40_mn6_on_vo", 3, 2, 40.0, True),
+    ("k2_l40", 3, 2, 40.0, False),
+    ("k3_l60", 4, 3, 60.0, False),
+    ("k4_l80", 5, 4, 80.0, False),
+    ("k3_l80", 4, 3, 80.0, False),
 )
 LONG_DEVICES = ("xmp1", "xmp2", "xmp4", "xmn5", "xmn8", "xmn9", "xmn7")
 
@@ -51,12 +52,17 @@ class StudyError(RuntimeError):
     pass
 
 
-def sized(text, pull_up, hysteresis, length):
-    """The comparator netlist with other finger counts for MP4 and MN7 and another length for the long devices."""
+def sized(text, pull_up, hysteresis, length, switch_on_vo=False):
+    """The comparator netlist with other finger counts for MP4 and MN7, another length for the long devices and,
+    if asked, MN6 on VO with MN7 below it."""
     lines = []
     for line in text.splitlines():
         words = line.split()
         name = words[0].lower() if words else ""
+        if switch_on_vo and name == "xmn6":
+            line = " ".join([words[0], "VO", "DRV", "h", "GND"] + words[5:])
+        if switch_on_vo and name == "xmn7":
+            line = " ".join([words[0], "h", "a3", "GND", "GND"] + words[5:])
         if name in LONG_DEVICES:
             line = re.sub(r"\bl=\S+", f"l={length:g}u", line)
         fingers = {"xmp4": pull_up, "xmn7": hysteresis}.get(name)
@@ -358,9 +364,11 @@ def write_report(path):
     variants = read_rows("variants")
     parts.append(table("Sizings tried, trips at the switch point's VREF and current at VOUT = 1.0 V with VREF at "
                        "1.6 V (tt), 2.0 V (ss) and 1.2 V (ff)",
-                       ["Sizing", "Corner", "MP4 fingers", "MN7 fingers", "Long L um", "Hysteresis mV", "Current nA"],
+                       ["Sizing", "Corner", "MP4 fingers", "MN7 fingers", "Long L um", "MN6 on VO", "Hysteresis mV",
+                        "Current nA"],
                        [[row["design"], row["corner"], row["pull_up"], row["hysteresis_fingers"], row["length"],
-                         millivolts(row["hysteresis"]),
+                         "yes" if row["switch_on_vo"] == "True" else "no",
+                         millivolts(row["hysteresis"]) if row["hysteresis"] != "" else row["note"],
                          f"{float(row['current']) * 1e9:.2f}" if row["current"] != "" else "not run"]
                         for row in variants]))
     driver = read_rows("driver_drawn")
@@ -407,16 +415,17 @@ def main(argv=None):
         study_samples(text, label, args.samples, args.jobs)
     elif args.stage == "variants":
         rows = []
-        for variant, pull_up, hysteresis, length in VARIANTS:
-            variant_text = sized(text, pull_up, hysteresis, length)
+        for variant, pull_up, hysteresis, length, switch_on_vo in VARIANTS:
+            variant_text = sized(text, pull_up, hysteresis, length, switch_on_vo)
             for corner in SWITCH_VREF:
                 try:
                     fall, rise = trips(variant_text, corner, SWITCH_VREF[corner], variant)
                 except StudyError as error:
                     print(f"{variant} {corner}: no trip pair, {error}", flush=True)
                     rows.append({"design": variant, "corner": corner, "pull_up": pull_up,
-                                 "hysteresis_fingers": hysteresis, "length": length, "rise": "", "fall": "",
-                                 "hysteresis": "", "current": ""})
+                                 "hysteresis_fingers": hysteresis, "length": length, "switch_on_vo": switch_on_vo,
+                                 "rise": "", "fall": "", "hysteresis": "", "current": "",
+                                 "note": str(error).split(": ", 1)[-1]})
                     continue
                 from_vref, from_vout = low_state_current(variant_text, corner, 1.6 if corner == "tt" else
                                                          2.0 if corner == "ss" else 1.2, variant)
@@ -424,8 +433,8 @@ def main(argv=None):
                       f"{(rise - SWITCH_VREF[corner]) * 1e3:+.1f} mV, {(from_vref + from_vout) * 1e9:.2f} nA",
                       flush=True)
                 rows.append({"design": variant, "corner": corner, "pull_up": pull_up, "hysteresis_fingers": hysteresis,
-                             "length": length, "rise": rise, "fall": fall, "hysteresis": rise - fall,
-                             "current": from_vref + from_vout})
+                             "length": length, "switch_on_vo": switch_on_vo, "rise": rise, "fall": fall,
+                             "hysteresis": rise - fall, "current": from_vref + from_vout, "note": ""})
         write_rows("variants", list(rows[0]), rows)
     return 0
 

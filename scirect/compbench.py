@@ -54,8 +54,10 @@ CROSSING_POINTS = 12
 CURRENT_TOLERANCE = 0.2e-9
 VOLTS_TOLERANCE = 0.1e-3
 
-# V_O must stay below this share of VREF in the DC runs
+# V_O must stay below this share of VREF in the DC runs, unless both nodesets reach one operating point
 LOW_STATE_SHARE = 0.1
+UNIQUE_VOLTS = 1e-3
+UNIQUE_SHARE = 1e-3
 
 # Trip ramps: a coarse ramp up and back, then slow ramps that start at rest in the approach side's state
 # from REFINE_SPAN before the coarse trip (doubled on each retry) to REFINE_PAST after it
@@ -621,12 +623,17 @@ def comparator_lines(parts, header):
             f"Xcomp vout vref vref vo drv 0 {COMPARATOR_CELL}"]
 
 
-def dc_deck(parts, header, volts, nets):
+def dc_deck(parts, header, volts, nets, state="low"):
     lines = [f"* comparator DC at VREF {volts:.6f} V and VOUT {VOUT_HELD:g} V"]
     lines += comparator_lines(parts, header)
     lines.append(f"Vout vout 0 dc {VOUT_HELD:.9g}")
     lines.append(f"Vref vref 0 dc {volts:.9g}")
-    lines.append(f".nodeset v(vo)=0 v(drv)={volts:.9g}")
+    if state == "low":
+        lines.append(f".nodeset v(vo)=0 v(drv)={volts:.9g}")
+    elif state == "high":
+        lines.append(f".nodeset v(vo)={VOUT_HELD:.9g} v(drv)=0")
+    else:
+        raise CompBenchError(f"unknown start state {state!r}")
     lines += ["", ".control", "set num_threads=1", "op",
               "write dc.raw v(vo) v(drv) i(vref) i(vout) " + " ".join(f"v({net})" for net in nets),
               ".endc", ".end"]
@@ -662,11 +669,25 @@ def read_dc(path, volts, nets, label="comparator DC"):
     """Currents drawn from VREF and VOUT, V_O and the inner state of one operating point."""
     names = ["v(vo)", "v(drv)", "i(vref)", "i(vout)"] + [f"v({net})" for net in nets]
     _, vectors = read_vectors(path, names, label, points=1)
-    point = DcPoint(volts, drawn(float(vectors["i(vref)"][0])), drawn(float(vectors["i(vout)"][0])),
-                    float(vectors["v(vo)"][0]), float(vectors["v(drv)"][0]),
-                    {net: float(vectors[f"v({net})"][0]) for net in nets})
-    low_state(volts, point.vo, label)
-    return point
+    return DcPoint(volts, drawn(float(vectors["i(vref)"][0])), drawn(float(vectors["i(vout)"][0])),
+                   float(vectors["v(vo)"][0]), float(vectors["v(drv)"][0]),
+                   {net: float(vectors[f"v({net})"][0]) for net in nets})
+
+
+def chosen_state(low, high, label="comparator DC"):
+    """The low-state point, or the only operating point where no low state exists.
+
+    A point reached from the low nodeset with V_O above a tenth of VREF is accepted only when the high nodeset
+    reaches the same point, because then the comparator has one state there (as without hysteresis near its
+    trip), and refused when the two differ, because then the low state was missed.
+    """
+    if low.vo <= LOW_STATE_SHARE * low.volts:
+        return low
+    if high is not None and abs(high.vo - low.vo) <= UNIQUE_VOLTS and \
+            abs(high.total - low.total) <= UNIQUE_SHARE * low.total:
+        return low
+    low_state(low.volts, low.vo, label)
+    return low
 
 
 class ComparatorCurve:
@@ -686,6 +707,20 @@ class ComparatorCurve:
         label = f"comparator DC at {volts:.5f} V"
         simulate(label, deck)
         result = read_dc(here / "dc.raw", volts, self.nets, label)
+
+        # Look for a second state from the high side when the low nodeset did not land in the low state
+        high = None
+        if result.vo > LOW_STATE_SHARE * volts:
+            other = here / "high"
+            other.mkdir()
+            shutil.copy(here / ".spiceinit", other / ".spiceinit")
+            deck = other / "dc.cir"
+            deck.write_text(dc_deck(self.parts, self.header, volts, self.nets, "high"))
+            simulate(f"{label} from the high state", deck)
+            high = read_dc(other / "dc.raw", volts, self.nets, label)
+            self.report(f"  {label}: V_O {result.vo * 1e3:.3f} mV from the low side, {high.vo * 1e3:.3f} mV from "
+                        f"the high side")
+        result = chosen_state(result, high, label)
         self.report(f"  {label}: {result.from_vref * 1e9:.4f} nA from VREF, {result.from_vout * 1e9:.4f} nA from "
                     f"VOUT, V_O {result.vo * 1e3:.3f} mV")
         self.points[volts] = result

@@ -502,10 +502,35 @@ def test_margin_is_negative_just_below_the_drop():
 def test_v_o_just_above_a_tenth_of_vref_fails_as_the_high_state(tmp_path):
     volts = 1.6
     inside = write_raw(tmp_path / "inside.raw", "Operating Point", DC_NAMES, [[0.1599, volts, -2e-9, -1e-10, 0.9]])
-    compbench.read_dc(inside, volts, ["xcomp.n1"])
+    low = compbench.read_dc(inside, volts, ["xcomp.n1"])
+    assert compbench.chosen_state(low, None) is low
     past = write_raw(tmp_path / "past.raw", "Operating Point", DC_NAMES, [[0.1601, volts, -2e-9, -1e-10, 0.9]])
     with pytest.raises(CompBenchError, match="above a tenth of VREF"):
-        compbench.read_dc(past, volts, ["xcomp.n1"])
+        compbench.chosen_state(compbench.read_dc(past, volts, ["xcomp.n1"]), None)
+
+
+def dc_point(vo, from_vref=2e-9, volts=1.6):
+    return compbench.DcPoint(volts, from_vref, 1e-10, vo, 0.9, {})
+
+
+def test_one_operating_point_from_both_sides_is_accepted_above_a_tenth():
+    # Without hysteresis the comparator has one state near its trip, reached from either nodeset
+    low, high = dc_point(0.1652), dc_point(0.1652 + 0.9e-3)
+    assert compbench.chosen_state(low, high) is low
+    assert compbench.chosen_state(high, low) is high
+
+
+@pytest.mark.parametrize("high", [dc_point(0.1652 + 1.1e-3), dc_point(1.0), dc_point(0.1652, 2.01e-9)],
+                         ids=["V_O 1.1 mV apart", "high state", "current 0.5 % apart"])
+def test_two_operating_points_above_a_tenth_fail(high):
+    with pytest.raises(CompBenchError, match="above a tenth of VREF"):
+        compbench.chosen_state(dc_point(0.1652), high)
+
+
+def test_unknown_dc_start_state_fails(tmp_path):
+    parts = compbench.Parts(tmp_path / "ref.spice", tmp_path / "comparator.spice", None)
+    with pytest.raises(CompBenchError, match="unknown start state"):
+        compbench.dc_deck(parts, tmp_path / "header.spice", 1.6, [], "middle")
 
 
 def test_missing_empty_or_garbled_simulator_output_fails(tmp_path):

@@ -305,6 +305,37 @@ def study_driver(text, label):
     write_rows(f"driver_{label}", list(rows[0]), rows)
 
 
+def study_top(text, label):
+    """V_O, DRV and the currents drawn at the top input, VOUT at its highest and VDRV clamped."""
+    rows = []
+    for corner in SWITCH_VREF:
+        name = f"top_{label}_{corner}"
+        deck = f"""* comparator at the top input
+{header(corner)}
+{text}
+vref vref 0 3.6
+vout vout 0 {TOP_VOUT}
+vdrv vdrv 0 {TOP_VDRV}
+xdut vout vref vdrv vo drv 0 comparator
+.control
+set num_threads=1
+op
+echo RESULT $&v(vo) $&v(drv) $&i(vout) $&i(vref)
+.endc
+.end
+"""
+        _, output = run_deck(name, deck)
+        match = re.search(r"^RESULT (\S+) (\S+) (\S+) (\S+)", output, re.M)
+        if not match:
+            raise StudyError(f"{name}: no result line")
+        vo, drv, from_vout, from_vref = (float(value) for value in match.groups())
+        print(f"{corner} VOUT {TOP_VOUT} V, VREF 3.6 V: V_O {vo:.3f} V, DRV {drv:.3f} V, {-from_vout * 1e6:.3f} uA "
+              f"from VOUT, {-from_vref * 1e6:.3f} uA from VREF", flush=True)
+        rows.append({"design": label, "corner": corner, "vo": vo, "drv": drv, "from_vout": -from_vout,
+                     "from_vref": -from_vref})
+    write_rows(f"top_{label}", list(rows[0]), rows)
+
+
 def read_rows(name):
     path = RUNS / "results" / f"{name}.csv"
     if not path.is_file():
@@ -371,6 +402,12 @@ def write_report(path):
                          millivolts(row["hysteresis"]) if row["hysteresis"] != "" else row["note"],
                          f"{float(row['current']) * 1e9:.2f}" if row["current"] != "" else "not run"]
                         for row in variants]))
+    top = read_rows("top_drawn")
+    parts.append(table(f"At the top input, VOUT {TOP_VOUT} V, VREF 3.6 V, VDRV {TOP_VDRV} V, schematic",
+                       ["Corner", "V_O V", "DRV V", "From VOUT uA", "From VREF uA"],
+                       [[row["corner"], f"{float(row['vo']):.3f}", f"{float(row['drv']):.3f}",
+                         f"{float(row['from_vout']) * 1e6:.3f}", f"{float(row['from_vref']) * 1e6:.3f}"]
+                        for row in top]))
     driver = read_rows("driver_drawn")
     supplies = sorted({float(row["vdrv"]) for row in driver})
     by_supply = {(row["corner"], float(row["vdrv"])): float(row["level"]) for row in driver}
@@ -391,13 +428,29 @@ def write_report(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Comparator study at schematic level, outside CI")
-    parser.add_argument("stage", choices=["trips", "current", "stress", "samples", "variants", "driver", "report"])
+    parser.add_argument("stage", choices=["trips", "current", "stress", "top", "samples", "variants", "driver", "crosscheck", "report"])
     parser.add_argument("--netlist", type=Path, default=NETLIST, help="comparator schematic netlist")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, one thread each")
     parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--part", type=Path, help="crosscheck: the comparator part that the bench wrote")
+    parser.add_argument("--vref", type=float, help="crosscheck: VREF in V")
+    parser.add_argument("--corner", default="tt", help="crosscheck: corner")
+    parser.add_argument("--ramp-ms", type=float, help="crosscheck: length of each ramp in ms (default 10)")
     args = parser.parse_args(argv)
     if args.stage == "report":
         write_report(ROOT / "doc" / "comparator_study.rst")
+        return 0
+    if args.stage == "crosscheck":
+        if args.part is None or args.vref is None or not args.part.is_file():
+            raise SystemExit("comparator_study: crosscheck needs --part (an existing file) and --vref")
+        part = re.sub(r"(?im)^\.subckt\s+\S+", ".subckt comparator", args.part.read_text(), count=1)
+        if args.ramp_ms is not None:
+            global RAMP_TIME, RAMP_STEP
+            RAMP_TIME = args.ramp_ms * 1e-3
+            RAMP_STEP = RAMP_TIME / 5000
+        fall, rise = trips(part, args.corner, args.vref, "crosscheck")
+        print(f"crosscheck {args.part} at {args.corner}, VREF {args.vref} V: rising trip {rise * 1e3:.2f} mV, "
+              f"falling trip {fall * 1e3:.2f} mV, hysteresis {(rise - fall) * 1e3:.2f} mV", flush=True)
         return 0
     if not args.netlist.is_file():
         raise SystemExit(f"comparator_study: no netlist {args.netlist}; run make netlists first")
@@ -409,6 +462,8 @@ def main(argv=None):
         study_current(text, label, args.jobs)
     elif args.stage == "stress":
         study_stress(text, label)
+    elif args.stage == "top":
+        study_top(text, label)
     elif args.stage == "driver":
         study_driver(text, label)
     elif args.stage == "samples":

@@ -237,6 +237,19 @@ rising branches took 48 us (tt), 47.5 us (ss) and 17 us (ff) of simulated
 time in all, mostly at the low points, and their first points up to 595,000
 time points (*Design review*, finding 36).
 
+Comparator
+----------
+
+The comparator bench runs 33 times under ``signoff run
+signoff/dualpath.toml``: once at tt, ss and ff and in 30 samples at tt,
+each on one core and in parallel on the eight cores of the machine above.
+A run took 72 s (ff) to 152 s (ss), most of it for the REF part's open
+run from all-zero, so the bench has ``minutes = 5``. The fault
+``no_hysteresis`` rebuilds the cells and runs the three corners again, and
+signoff also runs them on a clean copy. The whole configuration, with DRC,
+LVS and extraction of the comparator and the selector, took 16 minutes
+50 s of wall time and 97 minutes of CPU time.
+
 Primitives
 ----------
 

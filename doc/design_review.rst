@@ -7,7 +7,8 @@ documentation, for failures in normal operation, at limits and mode changes,
 and against the budgets. One schematic run and one trial layout of an
 isolated p-well backed two of the findings. Later readings of the plan, the
 first measured stage cell and a scratch schematic run of the paths added
-findings 12 to 23, and the first runs of the extracted paths finding 24.
+findings 12 to 23, the first runs of the extracted and merged paths findings 24 to 26,
+and a review of the comparator and switch plan findings 27 to 31.
 
 Every finding is kept here with its fix and the test or run that covers it.
 Step numbers refer to the Work order section of *Dual-path rectifier on
@@ -115,8 +116,11 @@ Plan review
      - Supply the switch driver from the larger of VREF and a small start-up
        pump of LP-type devices, or connect the LP path by a scheme that
        needs no bias. A start-up bench runs from all-zero at 0.12 V per side.
-     - Not built yet. Step 5, comparator and switches, for the startup
-       bench.
+     - Not built yet: the start-up bench of the switches issue, step 5.
+       The resized REF path took 63 us to settle from all-zero at ss and
+       0.2129 V per side into 0.2 pF (``benches/path_study.py refsize``),
+       so a driver supplied from VREF alone cannot act within the 4 us
+       start-up window.
    * - 7
      - Inside the hysteresis band the block has two steady states, and the
        ``.ic`` values of each sweep point chose the mode. The 2 dB grid could
@@ -142,8 +146,13 @@ Plan review
        stack's current with VOUT at 1.0 V, and compare the method once with
        a full transient. The locked twin rows ``comp_current_corners`` and
        ``switch_hysteresis_corners`` hold at all three corners.
-     - Not built yet. Step 5, comparator and switches, for the comparator
-       bench that the twin rows judge and its full-transient comparison.
+     - The comparator bench (``benches/comparator.py``) crosses the REF
+       part's output current with the comparator's current at VOUT =
+       1.0 V at tt, ss and ff and in 30 samples, and the twin rows pass
+       (``signoff run signoff/dualpath.toml``). One full transient at tt
+       gave VREF 0.05 mV and the current 0.8 % from the crossing (*Comparator
+       and switch driver*, Second simulations). Tests of the crossing and
+       the current sign in ``tests/test_compbench.py``.
    * - 9
      - The kit's netgen setup merges parallel MOS devices by adding their
        widths and drops ``ng``, so 5 fingers of 2 um pass LVS against
@@ -299,7 +308,11 @@ them until their benches exist.
      - The locked row ``selection_margin`` requires at least 25 mV between
        VOUT in HP mode and the reconnect level at the rising switch-over.
        MN6 and MN7 are sized for it.
-     - Not built yet. Step 6, the dual-path block, for the sweep bench's
+     - MN6 and MN7 are sized so that the hysteresis at the switch point's
+       VREF exceeds the drop by 135 to 220 mV at tt, ss and ff and by at
+       least 208.6 mV over 30 samples at tt (``switch_margin_mv`` of the
+       comparator bench, ``signoff run signoff/dualpath.toml``). Not built
+       yet: step 6, the dual-path block, for the sweep bench's
        ``selection_margin_mv``.
    * - 13
      - A block whose VREF rises with the input so that VOUT never passes it
@@ -357,8 +370,10 @@ them until their benches exist.
        the two bracketing points and the comparator's DC reconnect level.
      - ``test_finding_12_case_prints_minus_90_mv`` and
        ``test_margin_is_taken_at_the_trip_not_at_a_settled_point`` in
-       ``tests/test_selection.py`` (``scirect.measure.selection``). Not
-       built yet: step 6, the dual-path block, for the sweep bench.
+       ``tests/test_selection.py`` (``scirect.measure.selection``), and the
+       comparator bench's DC reconnect level at the switch point's VREF
+       (``fall_mv`` of its switch trips). Not built yet: step 6, the
+       dual-path block, for the sweep bench.
    * - 18
      - A bench that prints 1 whenever V_O is low passes a switch driver
        whose supply cannot turn S1 and S2 on, and S3 may not conduct at
@@ -505,7 +520,11 @@ starting sizes.
      - Keep the comparator, the switch driver and the start-up supply
        unmerged in every run with samples. Merge a path in such a run only
        after one sampled point has been compared merged against unmerged.
-     - COVER26
+     - ``benches/comparator.py`` never merges the comparator, and merges the
+       REF part only, after seed 1 at tt gave the same figures merged and
+       unmerged (``i_na`` 1.42454 and 1.42490 nA, *Comparator and switch
+       driver*, Second simulations). The start-up supply is not built yet
+       (switches issue, step 5).
    * - 27
      - A stack that draws under 10 nA cannot clamp VREF, because the REF
        path is stiff near open circuit (95 nA at 1.960 V and none at
@@ -517,7 +536,13 @@ starting sizes.
        REF path so that its open-circuit VREF equals VOUT of both paths at
        the switch point at every corner, and let the stack draw under
        10 nA at the open-circuit VREF of the VOUT = 1.0 V input.
-     - COVER27
+     - ``path_ref`` resized to 0.35 um devices and 250 fF
+       (``benches/path_study.py refsize``, extracted): its crossing with
+       VOUT of both paths lies -0.06, -0.23 and +0.36 dB from the switch
+       point, and VREF stays 0.30 to 0.39 V below VOUT of HP alone at
+       0.6 V per side. The comparator bench at tt, ss and ff and over 30
+       samples: ``i_na`` 0.63 to 2.95 nA at the REF path's operating VREF
+       (``signoff run signoff/dualpath.toml``).
    * - 28
      - An hv pMOS S3 between the LP output and VOUT with its gate at 0 V
        dropped 0.358 V (50 um) and 0.297 V (200 um) at tt and 0.2 V per
@@ -552,7 +577,11 @@ starting sizes.
      - Set the driver's switching level by its nMOS threshold with a weak
        long pMOS, below the lowest HP-mode VOUT at the highest driver
        supply, and judge the comparator's trips at the driver output.
-     - COVER30
+     - The driver's switching level from ``benches/comparator_study.py
+       driver``: 0.39 to 0.78 V for supplies of 1.2 to 3.63 V at tt, ss and
+       ff, below the lowest falling trip (0.997 V, ff). The comparator bench
+       judges its trips at DRV. Not built yet: ``switch_rising`` and
+       ``switch_falling`` on the block, step 6.
    * - 31
      - A pull-up on V_O from the 1.0 V FORCE_HP pin lifts it to only 0.35
        to 0.60 V against the comparator's pull-down, so a forced-HP run

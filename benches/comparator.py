@@ -10,12 +10,7 @@ from scirect.compbench import CompBenchError
 
 
 def environment(name, given):
-    if given is not None:
-        return given
-    value = os.environ.get(name)
-    if not value:
-        raise CompBenchError(f"${name} is not set and no option gives it")
-    return value
+    return pathbench.environment(name, given, CompBenchError)
 
 
 def say(line):

@@ -13,6 +13,7 @@ from scirect.measure import stress as device_stress
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import path_study  # noqa: E402
+from path_study_report import table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "runs" / "comparator_study"
@@ -94,6 +95,21 @@ def run_deck(name, text):
     return folder, output
 
 
+def result_values(name, text, count):
+    """Run a deck that echoes one RESULT line and return its count numbers."""
+    _, output = run_deck(name, text)
+    match = re.search(r"^RESULT (.+)$", output, re.M)
+    if not match:
+        raise StudyError(f"{name}: no result line")
+    try:
+        values = [float(value) for value in match.group(1).split()]
+    except ValueError:
+        raise StudyError(f"{name}: garbled result line {match.group(1)!r}") from None
+    if len(values) != count:
+        raise StudyError(f"{name}: {len(values)} values in the result line, expected {count}")
+    return values
+
+
 def crossings(values, level):
     """Indices where values pass level downwards and upwards."""
     above = values > level
@@ -149,11 +165,7 @@ echo RESULT $&i(vref) $&i(vout) $&v(vo)
 .endc
 .end
 """
-    _, output = run_deck(name, text)
-    match = re.search(r"^RESULT (\S+) (\S+) (\S+)", output, re.M)
-    if not match:
-        raise StudyError(f"{name}: no result line")
-    from_vref, from_vout, vo = (float(value) for value in match.groups())
+    from_vref, from_vout, vo = result_values(name, text, 3)
     if vo > vref / 10:
         raise StudyError(f"{name}: V_O is {vo:.3f} V, not in its low state")
     return -from_vref, -from_vout
@@ -178,13 +190,7 @@ echo RESULT {' '.join(f'$&v({net})' for net in nets)}
 .endc
 .end
 """
-    _, output = run_deck(name, text)
-    match = re.search(r"^RESULT (.+)$", output, re.M)
-    if not match:
-        raise StudyError(f"{name}: no result line")
-    values = [float(value) for value in match.group(1).split()]
-    if len(values) != len(nets):
-        raise StudyError(f"{name}: {len(values)} voltages for {len(nets)} nets")
+    values = result_values(name, text, len(nets))
     voltages = {net: np.array([value, value]) for net, value in zip(nets, values)}
     return device_stress.stress(devices, voltages, np.array([0.0, 1.0]), (0.0, 1.0))
 
@@ -324,11 +330,7 @@ echo RESULT $&v(vo) $&v(drv) $&i(vout) $&i(vref)
 .endc
 .end
 """
-        _, output = run_deck(name, deck)
-        match = re.search(r"^RESULT (\S+) (\S+) (\S+) (\S+)", output, re.M)
-        if not match:
-            raise StudyError(f"{name}: no result line")
-        vo, drv, from_vout, from_vref = (float(value) for value in match.groups())
+        vo, drv, from_vout, from_vref = result_values(name, deck, 4)
         print(f"{corner} VOUT {TOP_VOUT} V, VREF 3.6 V: V_O {vo:.3f} V, DRV {drv:.3f} V, {-from_vout * 1e6:.3f} uA "
               f"from VOUT, {-from_vref * 1e6:.3f} uA from VREF", flush=True)
         rows.append({"design": label, "corner": corner, "vo": vo, "drv": drv, "from_vout": -from_vout,
@@ -342,14 +344,6 @@ def read_rows(name):
         raise StudyError(f"no results {path}; run that stage first")
     with open(path, newline="") as handle:
         return list(csv.DictReader(handle))
-
-
-def table(title, header, rows):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}" for cell in row[1:])
-    return "\n".join(lines) + "\n"
 
 
 def millivolts(value):

@@ -6,18 +6,9 @@ import time
 from pathlib import Path
 
 from scirect import pathbench, reduce, spice
-from scirect.pathbench import PathBenchError
+from scirect.pathbench import PathBenchError, environment
 
 PORT_NETS = {"vinp": "vinp", "vinn": "vinn", "out": "out", "gnd": "0"}
-
-
-def environment(name, given):
-    if given is not None:
-        return given
-    value = os.environ.get(name)
-    if not value:
-        raise PathBenchError(f"${name} is not set and no option gives it")
-    return value
 
 
 def bench_nets(text, cell, source):

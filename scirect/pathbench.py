@@ -1,5 +1,6 @@
 # Path bench at 900 MHz
 import math
+import os
 import re
 import shutil
 import time
@@ -32,6 +33,16 @@ MEASURES = ("pin", "pout", "pce")
 
 class PathBenchError(RuntimeError):
     """A point that cannot be judged: a failed run, a missing or garbled output, or a point that did not settle."""
+
+
+def environment(name, given, error=PathBenchError):
+    """An option's value, or else the environment variable that signoff sets for a command bench."""
+    if given is not None:
+        return given
+    value = os.environ.get(name)
+    if not value:
+        raise error(f"${name} is not set and no option gives it")
+    return value
 
 
 @dataclass(frozen=True)

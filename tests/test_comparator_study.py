@@ -104,3 +104,18 @@ def test_report_without_results_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(study, "RUNS", tmp_path)
     with pytest.raises(study.StudyError, match="no results"):
         study.write_report(tmp_path / "out.rst")
+
+
+@pytest.mark.parametrize("output, expected", [
+    ("RESULT 1.5 -2e-9 0.01\n", None),
+    ("no result here\n", "no result line"),
+    ("RESULT 1.5 high 0.01\n", "garbled"),
+    ("RESULT 1.5 -2e-9\n", "2 values"),
+], ids=["three values", "missing", "garbled", "one short"])
+def test_result_line_is_read_or_refused(monkeypatch, tmp_path, output, expected):
+    monkeypatch.setattr(study, "run_deck", lambda name, text: (tmp_path, output))
+    if expected is None:
+        assert study.result_values("deck", "", 3) == [1.5, -2e-9, 0.01]
+    else:
+        with pytest.raises(study.StudyError, match=expected):
+            study.result_values("deck", "", 3)
